@@ -1,0 +1,36 @@
+* VIN decoupling gate current
+
+.include ../../ip/decap_vin.sp
+
+* Supplies through 10 ohm, EN high on one unit and low on the other
+Vsrc1 src1 0 pwl(0 0 100n {vin})
+Rsrc1 src1 vin1 10
+Ven1 en1 0 pwl(0 0 100n {vin})
+xon vin1 en1 0 decap_vin
+
+Vsrc2 src2 0 pwl(0 0 100n {vin})
+Rsrc2 src2 vin2 10
+Ven2 en2 0 0
+xoff vin2 en2 0 decap_vin
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(vsrc1) i(vsrc2)
+tran 1n 2u
+
+* Average the supply current once the ramp has settled
+echo "decap_gate: averaging supply current from 1.5 us to 2 us"
+let ion = 0
+let ioff = 0
+meas tran ion avg i(vsrc1) from=1.5u to=2u
+meas tran ioff avg i(vsrc2) from=1.5u to=2u
+if ion >= 0 or ioff >= 0
+  echo "decap_gate: error, a current measure failed or read no current"
+  quit 1
+end
+let gate_ua = -ion * 1e6
+let gate_off_ua = -ioff * 1e6
+print gate_ua gate_off_ua
+.endc
+.end

@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Transfer-period measurements for the doubler benches."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Table reading
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2 or header[0] != "time":
+            raise MeasureError(f"{path}: header does not start with time")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unparsed line") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: fewer than three rows")
+    values = np.array(rows)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: non-finite value")
+    if np.any(np.diff(values[:, 0]) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    return {name.lower(): values[:, column] for column, name in enumerate(header)}
+
+
+def column(table, name):
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in table:
+            return table[key]
+    raise MeasureError(f"no column {name}")
+
+
+# Edges and means
+
+def crossings(time, signal, level, rising=True):
+    """Interpolated times where signal crosses level upwards (or downwards)."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+
+
+def value_at(time, signal, when):
+    return float(np.interp(when, time, signal))
+
+
+def mean_over(time, signal, start, stop):
+    """Time-weighted mean of a piecewise-linear signal over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([value_at(time, signal, start)], signal[inside],
+                             [value_at(time, signal, stop)]))
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
+    return float(area / (stop - start))
+
+
+# Steady state
+
+def transfer_starts(table, logic_high):
+    """Entries of S1 and S3: each starts one transfer."""
+    time = column(table, "time")
+    level = 0.5 * logic_high
+    starts = np.concatenate((crossings(time, column(table, "p1"), level),
+                             crossings(time, column(table, "p3"), level)))
+    return np.sort(starts)
+
+
+def requests_per_transfer(starts, requests):
+    """Most transfers that followed any one REG request, before the next."""
+    if len(requests) == 0:
+        raise MeasureError("no REG request")
+    edges = np.append(requests, math.inf)
+    counts = [int(np.sum((starts > edges[k]) & (starts <= edges[k + 1])))
+              for k in range(len(requests))]
+    return max(counts)
+
+
+def regulation_start(table, logic_high):
+    """First end of a REG request after VDD's lowest point in the first half of the run.
+
+    A run whose pump never satisfies REG is judged on its second half, so that its
+    figures still show how far it fell short."""
+    time = column(table, "time")
+    vdd = column(table, "vdd")
+    first_half = time <= 0.5 * (time[0] + time[-1])
+    lowest = time[np.argmin(np.where(first_half, vdd, np.inf))]
+    ends = crossings(time, column(table, "reg"), 0.5 * logic_high, rising=False)
+    ends = ends[ends > lowest]
+    return ends[0] if len(ends) else 0.5 * (time[0] + time[-1])
+
+
+def steady(table, load_ohm, logic_high=1.2, skip=6, least=15):
+    time = column(table, "time")
+    vdd = column(table, "vdd")
+
+    # Window from regulation onwards
+    engaged = regulation_start(table, logic_high)
+    starts = transfer_starts(table, logic_high)
+    starts = starts[starts > engaged][skip:]
+    if len(starts) < least + 1:
+        raise MeasureError(f"{max(len(starts) - 1, 0)} whole transfer periods after settling, need {least}")
+    first, last = starts[0], starts[-1]
+    periods = len(starts) - 1
+
+    # Power in and out
+    vdd_mean = mean_over(time, vdd, first, last)
+    p_load = mean_over(time, vdd ** 2 / load_ohm, first, last)
+    stored = 0.5 * 2e-9 * (value_at(time, vdd, last) ** 2 - value_at(time, vdd, first) ** 2)
+    p_out = p_load + stored / (last - first)
+    p_in = mean_over(time, column(table, "vin") * column(table, "ipv"), first, last)
+    if p_in <= 0:
+        raise MeasureError("no power drawn from the PV stack")
+    control = sum(mean_over(time, table[name], first, last)
+                  for name in table if name.endswith(":power"))
+    if not any(name.endswith(":power") for name in table):
+        raise MeasureError("no block power columns")
+
+    # Requests and charge ends
+    window = (time >= first) & (time <= last)
+    level = 0.5 * logic_high
+    requests = crossings(time, column(table, "reg"), level)
+    requests = requests[(requests >= first) & (requests < last)]
+    ends_ratio = []
+    timeouts = 0
+    done_rises = crossings(time, column(table, "done"), level)
+    for half in ("a", "b"):
+        charge = column(table, "ch" + half)
+        begins = crossings(time, charge, level)
+        for end in crossings(time, charge, level, rising=False):
+            if not first < end < last:
+                continue
+            ratio = value_at(time, column(table, "top" + half), end) / value_at(time, column(table, "vin"), end)
+            ends_ratio.append(ratio)
+
+            # A charge that saw no DONE since it began was ended by the time-out
+            begin = begins[begins < end]
+            if len(begin) == 0 or not np.any((done_rises > begin[-1]) & (done_rises <= end)):
+                timeouts += 1
+    if not ends_ratio:
+        raise MeasureError("no charge ended inside the window")
+
+    return {
+        "vdd_mean": vdd_mean,
+        "efficiency_pct": 100.0 * p_out / p_in,
+        "control_uw": 1e6 * control,
+        "ripple_mv": 1e3 * float(np.ptp(vdd[window])),
+        "freq_khz": 1e-3 * periods / (last - first),
+        "transfers_per_request": float(requests_per_transfer(starts[:-1], requests)),
+        "charge_end_ratio": float(min(ends_ratio)),
+        "timeouts": float(timeouts),
+        "phase_cmp_ua": 1e6 * mean_over(time, column(table, "iphase"), first, last),
+        "pin_uw": 1e6 * p_in,
+        "pout_uw": 1e6 * p_out,
+        "periods": float(periods),
+    }
+
+
+# Start-up
+
+def settle_time(table, enable_time, logic_high=1.2, tolerance=0.02, tail=3,
+                low=1.16, high=1.24):
+    """Time from EN until VDD stays within tolerance of the mean of the last transfer periods."""
+    time = column(table, "time")
+    vdd = column(table, "vdd")
+    starts = transfer_starts(table, logic_high)
+    if len(starts) < tail + 1:
+        raise MeasureError(f"{len(starts)} transfers, need {tail + 1}")
+    final = mean_over(time, vdd, starts[-tail - 1], starts[-1])
+    if not low <= final <= high:
+        raise MeasureError(f"final mean VDD {final:.4f} V lies outside {low} to {high} V")
+    if starts[-tail - 1] < 0.8 * time[-1]:
+        raise MeasureError("the last transfers are not near the end of the run, so VDD is not regulating")
+    outside = np.nonzero(np.abs(vdd - final) > tolerance * final)[0]
+    if len(outside) == 0:
+        raise MeasureError("VDD never left its final band, so the run did not start from zero")
+    last_out = outside[-1]
+    if last_out + 1 >= len(time):
+        raise MeasureError("VDD is still outside its final band at the end of the run")
+    settled = time[last_out + 1]
+    figures = {"settle_us": 1e6 * (settled - enable_time), "final_v": final}
+
+    # Transfers per request once regulating
+    if "reg" in table:
+        requests = crossings(time, column(table, "reg"), 0.5 * logic_high)
+        requests = requests[requests > settled]
+        if len(requests):
+            figures["transfers_per_request"] = float(
+                requests_per_transfer(starts[starts > settled], requests))
+    return figures
+
+
+# Entry point
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ("steady", "startup"):
+        raise MeasureError("usage: measure.py steady|startup [RUN_FOLDER]")
+    kind = argv[1]
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder given and SIGNOFF_DIR is unset")
+    table = read_table(os.path.join(folder, kind + ".dat"))
+    if kind == "steady":
+        figures = steady(table, float(column(table, "load_ohm")[0]))
+    else:
+        figures = settle_time(table, float(column(table, "t_enable_col")[0]))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,40 @@
+* Drylight-Doubler start-up from VDD at zero
+.include pv_stack.sp
+.include ../ip/doubler.sp
+
+.param load_uw = 0
+.param t_enable = 1u
+.csparam t_enable = {t_enable}
+
+* PV stack
+xpv pv 0 pv_stack light={light}
+vpv pv vin 0
+
+* Reference and enable edge
+vref_source ref_source 0 0.6
+rref ref_source vref 10k
+venable enable_ramp 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} 1)
+ben en_source 0 v = v(vin) * v(enable_ramp)
+ren en_source en 1k
+
+* Load, none unless a row sets one
+rl vdd 0 {1.44 / (max(load_uw, 1e-6) * 1e-6)}
+cl vdd 0 2n
+
+xdut vin vdd vref en 0 doubler
+
+.ic v(vdd)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(vin) v(xdut.p1) v(xdut.p3) v(xdut.reg)
+tran 1n 32u 0 0.2n
+let p1 = v(xdut.p1)
+let p3 = v(xdut.p3)
+let reg = v(xdut.reg)
+let t_enable_col = 0 * time + t_enable
+wrdata startup.dat vdd p1 p3 reg t_enable_col
+.endc
+.end

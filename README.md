@@ -1,0 +1,118 @@
+# Drylight-Doubler
+
+Drylight-Doubler is a hard macro in IHP SG13G2 that regulates a 1.20 V supply (VDD) from two stacked indoor photovoltaic cells (VIN, 0.63 to 1.06 V). It is a 2:1 switched-capacitor doubler split into two halves that work in antiphase. Between the two transfer phases a sharing phase shorts the two bottom plates, so the half that sat at VIN hands half of its parasitic charge to the half that sat at ground. A self-timed controller of four latches runs the phases. A half stops charging when its top plate reaches 0.9 VIN, and the next transfer waits until VDD/2 falls below VREF, so the switching frequency follows the load.
+
+This release is a first cut at transistor level. Every block is a hand-written SPICE subcircuit on the kit's devices, and nothing has been drawn yet.
+
+## Block diagram
+
+```
+ VIN ──┬──────────┬──────────────┬──────────────────────┬──────────── [decap_vin]
+       │          │              │                      │
+   [startup]  [vin_divider]  [power_stage] ───────────────────── VDD ──┬── [vdd_divider] ── HALF ──┐
+       │        VTH ──┐       A: flying cap, SC, SD, bottom driver     │                            │
+       └── VDD  SENSE ┤       B: flying cap, SC, SD, bottom driver     │            VREF ── [comparator: regulation] ── REG
+                      │       sharing switch, VH rail, buffers         │                            │
+          [comparator: phase] ── DONE ──┐   ^ P1 P3 SH CHA CHB      load: R and 2 nF                │
+                 ^ PEN                  │   │                                                       │
+   EN ───────────┴───────────────── [controller] ◄──────────────────────────────────────────────────┘
+                                    four latches, RC delays, time-out, power-good reset
+   [bias] ── NBIAS to both comparators
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn, so nothing is extracted) and names the run that made it. The runs are `signoff sim signoff/doubler.toml BENCH --corner CORNER` with the row's conditions, on the commit that carries this README. Rows that are not met, or not yet measured, are listed in `signoff/pending` with their best figure.
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the tools listed under Requirements. Run the main job, the steady-state bench at the typical corner with a 400 uW load at 100% light, which prints the mean VDD (`vdd_mean`) and the efficiency (`efficiency_pct`) among its figures:
+
+```
+make steady
+```
+
+Run the tests:
+
+```
+make test
+```
+
+The whole sign-off, as CI runs it, is `make signoff`. It takes about an hour on 8 cores.
+
+## Requirements
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command. It runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
+| ngspice 45 | circuit simulation, one thread a run |
+| IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | device models (PSP through OSDI, rhigh, cap_cmim) |
+| Python 3 with NumPy and pytest | the transfer-period measurements and their tests |
+| GNU make, patch | the targets and the planted faults |
+
+`.ci/run` installs the Python packages and fails when a tool or the kit is missing.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| VIN | input | 0.63 to 1.06 V | PV stack, two cells in series |
+| VDD | output | 1.20 V regulated | load supply, a resistor beside 2 nF |
+| VREF | input | 0.60 V through 10 kOhm | regulation reference |
+| EN | input | 0 or VIN, 1 ns edges | enable, VIN domain |
+| VSS | ground | 0 V | substrate and ground |
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| doubler | `ip/doubler.sp`, `ip/doubler_body.sp` | top level; the body holds the block instances and their estimated wire loads |
+| power_stage | `ip/power_stage.sp` | two lv PMOS flying capacitors of about 88 pF, hv NMOS charge switches with MIM bootstraps, hv PMOS delivery switches on a VH rail, VIN-powered bottom-plate drivers, lv NMOS sharing switch, SENSE switches and clamp |
+| comparator | `ip/comparator.sp` | NMOS pair, PMOS mirror, common-source second stage, output inverter, enable; one cell for regulation and phase |
+| bias | `ip/bias.sp` | weak-inversion beta multiplier on rhigh with start-up |
+| vdd_divider | `ip/vdd_divider.sp` | rhigh 1:1 divider of 2.4 MOhm, compensated with cap_cmim |
+| vin_divider | `ip/vin_divider.sp` | rhigh 9:1 divider of 1 MOhm, gated by EN |
+| controller | `ip/controller.sp`, `ip/level_shifter.sp` | four state latches, RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing), power-good and power-on delay, EN level shifter |
+| startup | `ip/startup.sp` | two lv PMOS from VIN to VDD, on under EN while VDD is below VIN and the controller is in reset |
+| decap_vin | `ip/decap_vin.sp` | about 1 nF of lv PMOS on VIN behind an EN-gated switch |
+
+## Testbenches
+
+Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit's models for each corner. The PV stack (`benches/pv_stack.sp`) is one diode for the two cells (N = 2.66, EG = 2.24 eV, XTI = 6) with 24 Ohm in series and 1.46 kOhm in shunt, and its photocurrent (1.707 mA at 100% light) follows the light and holds over temperature. `benches/pvcheck.sp` checks it against the eight fitted figures.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| steady | the macro from the PV stack into R = 1.44 V² / P beside 2 nF, VDD started at 1.2 V, EN raised at 10 ns; the run stops after a count of transfers | vdd_mean, efficiency_pct, control_uw, ripple_mv, freq_khz, transfers_per_request, charge_end_ratio, timeouts, phase_cmp_ua |
+| startup | the macro from VDD at zero, EN raised at 1 us, no load unless a row sets one, 40 us | settle_us, final_v, transfers_per_request |
+| powerdown | EN low, load connected, VIN at open circuit | iin_ua, vdd_v |
+| loadstep | 80, 320 and 80 uW steps at 8 and 16 us | error_mv |
+| sharing | power_stage alone through its phase inputs, SC and SD held open, with and without the sharing switch | charge_ratio |
+| biasstart | bias alone, VDD ramped over 100 us, against a copy with start-up forced | current_ratio |
+| decap_gate | one decap_vin with EN high and low | gate_ua, gate_off_ua |
+| controller_states | 16 controllers, each started from one combination of its latches | recovered |
+| pvcheck | the PV stack at 100% and 60% light | Isc, Voc, Vmpp, Pmpp |
+
+`benches/measure.py` reads the waveforms that steady and startup write, averages over whole transfer periods from the end of the first REG request after VDD's lowest point, and finds the settling time against the mean of the last transfer periods. It refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
+
+CPU_TABLE
+
+### Simulator settings
+
+Every run uses Gear integration with a relative tolerance of 1e-3 and a time step of at most 0.2 ns in the macro benches. With longer steps ngspice 45 stops with "timestep too small" at the controller's state changes, so the step limit stays until that is understood (see `doc/failures/`).
+
+## Planted faults
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| sharing switch gate tied low | `tests/faults/sharing_gate_low.patch` | bottom_plate_charge |
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet, with its best figure, and every part of the specification that is not built yet. CI prints it at the end of every run.
+
+## References
+
+- C. Carvalho and N. Paulino, "A MOSFET only, Step-Up DC-DC Micro Power Converter, for Solar Energy Harvesting Applications", journal paper.
+- D. M. de Mattos, "Integrated DC-DC Converter Design for Photovoltaic Energy Harvesting in Indoor Ultra-Low Voltage and Low-Power Environments", Master's thesis, Federal University of Pampa, 2025.
