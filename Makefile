@@ -2,7 +2,7 @@
 CONFIG := signoff/doubler.toml
 CORNER ?= tt
 
-.PHONY: test steady startup sharing signoff lock clean
+.PHONY: test steady startup sharing states signoff lock clean
 
 # Unit tests of the project's own measurements
 test:
@@ -10,13 +10,17 @@ test:
 
 # Main job: regulation and efficiency at 400 uW, 100% light
 steady:
-	signoff sim $(CONFIG) steady --corner $(CORNER) --at light=1.0 --at load_uw=400
+	signoff sim $(CONFIG) steady --corner $(CORNER) --at light=1.0 --at load_uw=400 --samples 0 -j 1 --out build/signoff/main_steady
 
 startup:
-	signoff sim $(CONFIG) startup --corner $(CORNER) --at light=1.0
+	signoff sim $(CONFIG) startup --corner $(CORNER) --at light=1.0 --samples 0 -j 1 --out build/signoff/main_startup
 
 sharing:
-	signoff sim $(CONFIG) sharing --corner $(CORNER) --at light=1.0
+	signoff sim $(CONFIG) sharing --corner $(CORNER) --at light=1.0 --out build/signoff/main_sharing
+
+# Controller from each of its 16 forced latch states, about 30 minutes a corner
+states:
+	signoff sim $(CONFIG) controller_states --corner ss_cold,ff_hot -j 2 --out build/signoff/main_states
 
 # Whole sign-off, as CI runs it
 signoff:

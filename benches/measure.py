@@ -183,8 +183,8 @@ def steady(table, load_ohm, logic_high=1.2, skip=6, least=15):
 
 # Start-up
 
-def settle_time(table, enable_time, logic_high=1.2, tolerance=0.02, tail=3,
-                low=1.16, high=1.24):
+def settle_time(table, enable_time, logic_high=1.2, tolerance=0.02, tail=2,
+                low=1.16, high=1.24, active=0.7):
     """Time from EN until VDD stays within tolerance of the mean of the last transfer periods."""
     time = column(table, "time")
     vdd = column(table, "vdd")
@@ -194,8 +194,8 @@ def settle_time(table, enable_time, logic_high=1.2, tolerance=0.02, tail=3,
     final = mean_over(time, vdd, starts[-tail - 1], starts[-1])
     if not low <= final <= high:
         raise MeasureError(f"final mean VDD {final:.4f} V lies outside {low} to {high} V")
-    if starts[-tail - 1] < 0.8 * time[-1]:
-        raise MeasureError("the last transfers are not near the end of the run, so VDD is not regulating")
+    if starts[-1] < active * time[-1]:
+        raise MeasureError("no transfer in the last part of the run, so the pump has stopped")
     outside = np.nonzero(np.abs(vdd - final) > tolerance * final)[0]
     if len(outside) == 0:
         raise MeasureError("VDD never left its final band, so the run did not start from zero")

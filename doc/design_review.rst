@@ -74,3 +74,58 @@ Findings on the first plan
      - ``steady`` at 400 uW and tt prints ``charge_end_ratio``, the lowest top-plate voltage
        over VIN at a charge end, and ``timeouts`` (rows ``charge_end_400u`` and
        ``timeouts_400u``).
+
+Findings of a second reading
+----------------------------
+
+A second reading of the plan and the specification, again without simulation, gave four more
+cases. Each was checked against the circuits in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 8
+     - At 60% light, 50 °C and slow process the open-circuit VIN is about 0.77 V. A start-up
+       PMOS that stops a threshold short of VIN leaves VDD below the power-good trip, so
+       reset never releases, and a load makes it worse. No row started the macro there or
+       with a load.
+     - blocks start-up
+     - The start-up pass device stays fully on while VDD is below VIN and the controller is in
+       reset, and blocks reverse current once VDD passes VIN. Power-good trips at 0.45 to
+       0.49 V.
+     - ``startup`` from VDD at zero at 60% light, 50 °C, ss, 30 uW (row ``startup_dim_hot``)
+       and at 100% light into 200 uW (row ``startup_loaded``).
+   * - 9
+     - The start-up row measures settling against the run's own final value, so a macro that
+       stalls at 0.9 V with the pump still cycling would pass it, and the steady runs start
+       near 1.20 V and cannot see it.
+     - hides a failure
+     - The start-up measurement refuses a run whose mean VDD over its last transfer periods
+       lies outside 1.16 to 1.24 V, or whose last transfers are not near the end of the run,
+       and it prints that mean beside ``settle_us``.
+     - ``startup`` at every corner (row ``startup_final``); the known-answer tests of the
+       measurement include a stall at 0.9 V and a stopped pump.
+   * - 10
+     - With a time-out of four charge time constants (32 ns) and DONE 35 ns after entry, the
+       time-out ends every charge at 400 uW, so a dead phase comparator would pass every row.
+     - hides a failure
+     - The time-out sits at about 120 to 150 ns at tt, well beyond DONE, which arrives about
+       22 ns after entry.
+     - ``steady`` at 400 uW and tt prints ``charge_end_ratio`` and ``timeouts`` (rows
+       ``charge_end_400u`` and ``timeouts_400u``).
+   * - 11
+     - The two efficiency rows at 400 uW are stated on the extracted power stage, but a
+       configuration of kind models judges the schematic, so 3% of modelled bottom-plate
+       parasitic against 8% drawn would pass at about 56% while the macro gives 54.6%.
+     - overstates a figure
+     - Not built yet: the power stage is not drawn in this release. Once it is, steady must run
+       with the extracted power_stage inside the doubler, fail when that netlist is missing,
+       and label its figure as extracted.
+     - Listed as ``extracted_efficiency`` in ``signoff/pending``; until then both rows carry a
+       schematic figure.
