@@ -10,7 +10,8 @@ test:
 
 # Main job: regulation and efficiency at 400 uW, 100% light
 steady:
-	signoff sim $(CONFIG) steady --corner $(CORNER) --at light=1.0 --at load_uw=400 --samples 0 -j 1 --out build/signoff/main_steady
+	python3 tools/main_config.py $(CONFIG) build/main/steady.toml
+	signoff sim build/main/steady.toml steady --corner $(CORNER) -j 1 --out build/signoff/main_steady
 
 startup:
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at light=1.0 --samples 0 -j 1 --out build/signoff/main_startup

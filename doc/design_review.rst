@@ -47,8 +47,9 @@ Findings on the first plan
      - Reset counted from EN, not from VDD, can release before the latches are powered. No
        latch set stalls the ring and two set short VIN through a bottom driver.
      - blocks start-up
-     - Reset released after a VDD power-good and a delay counted from it; zero or two latches
-       set return to S2.
+     - Reset released after a VDD power-good and a delay counted from it. No latch set, or two
+       opposite latches set, returns to S2 through reset. Two neighbouring latches resolve to
+       the later state instead of S2, which is a legal state with only one bottom driver on.
      - ``controller_states`` starts the controller from each of the 16 latch states at every
        corner (row ``latch_states_recovered``); ``startup`` from VDD at zero at every corner.
    * - 5
@@ -97,8 +98,8 @@ cases. Each was checked against the circuits in this release.
        with a load.
      - blocks start-up
      - The start-up pass device stays fully on while VDD is below VIN and the controller is in
-       reset, and blocks reverse current once VDD passes VIN. Power-good trips at 0.45 to
-       0.49 V.
+       reset, and blocks reverse current once VDD passes VIN. Power-good trips at 0.445 to
+       0.493 V across the corners.
      - ``startup`` from VDD at zero at 60% light, 50 °C, ss, 30 uW (row ``startup_dim_hot``)
        and at 100% light into 200 uW (row ``startup_loaded``).
    * - 9

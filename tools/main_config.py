@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Main-job configuration, cut down from the sign-off configuration."""
+
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+ROWS = ("regulation_400u", "efficiency_400u", "control_power_400u")
+
+
+def value(item):
+    """TOML text of a string, number, boolean, list or inline table."""
+    if isinstance(item, dict):
+        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
+    if isinstance(item, list):
+        return "[" + ", ".join(value(entry) for entry in item) + "]"
+    if isinstance(item, bool):
+        return "true" if item else "false"
+    if isinstance(item, (int, float)):
+        return repr(item)
+    return json.dumps(item)
+
+
+def table(name, entries):
+    lines = [name]
+    lines += [f"{key} = {value(entry)}" for key, entry in entries.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main(source, target):
+    config = tomllib.loads(Path(source).read_text())
+    limits = tomllib.loads(Path(config["include"]).read_text())
+
+    # Keep the kit, corners and cells, one bench and the rows at 400 uW
+    parts = ["# Written by tools/main_config.py from " + source + "; do not edit\n"]
+    parts.append(f'kind = "{limits["kind"]}"\nkit = "{limits["kit"]}"\n')
+    parts.append(table("[models]", limits["models"]))
+    parts += [table("[[corner]]", corner) for corner in limits["corner"]]
+    parts.append(table("[library]", config["library"]))
+    if "spice" in config:
+        parts.append(table("[spice]", config["spice"]))
+    parts += [table("[[bench]]", bench) for bench in config["bench"] if bench["name"] == "steady"]
+    rows = [row for row in limits["spec"] if row["name"] in ROWS]
+    if len(rows) != len(ROWS):
+        raise SystemExit(f"main_config: rows {ROWS} not all found in {config['include']}")
+    parts += [table("[[spec]]", row) for row in rows]
+
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text("\n".join(parts))
+    print(f"main_config: wrote {target} with {len(rows)} rows")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: main_config.py SIGNOFF_CONFIG OUTPUT")
+    main(sys.argv[1], sys.argv[2])

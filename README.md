@@ -22,9 +22,43 @@ This release is a first cut at transistor level. Every block is a hand-written S
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn, so nothing is extracted) and names the run that made it. The runs are `signoff sim signoff/doubler.toml BENCH --corner CORNER` with the row's conditions, on the commit that carries this README. Rows that are not met, or not yet measured, are listed in `signoff/pending` with their best figure.
+Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| regulation_400u | 1.16 to 1.24 V | 1.2023 V | tt, 400 uW, 100% light | A | met |
+| regulation_100u | 1.16 to 1.24 V | 1.2038 to 1.2080 V | tt, ss_cold, ff_hot, 100 uW, 80% light | A | met |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1971 to 1.2110 V | 3 corners, 3 samples each, 30 uW, 60% light | A | met |
+| vdd_mean_200u | 1.16 to 1.24 V | 1.1954 to 1.2073 V | 7 of 9 runs | A | open: 2 runs stop in ngspice |
+| efficiency_400u | at least 55% | 66.70% | tt, 400 uW | A | met on the schematic; the extracted power stage is not built |
+| efficiency_400u_stretch | at least 60% | 66.70% | tt, 400 uW | A | stretch, met on the schematic |
+| efficiency_200u | at least 50% | 55.64 to 65.29% | 7 of 9 runs, least at ss_cold | A | open: 2 runs stop in ngspice |
+| control_power_400u | at most 60 uW | 17.04 uW | tt, 400 uW | A | met |
+| bottom_plate_charge | at most 0.65 | 0.5017 (1.000 with the planted fault) | tt | A | met, fault caught |
+| startup_settle | at most 30 us | 5.09, 5.22, 5.26 us | tt, ss_cold, ff_hot, no load | A, measured again | met |
+| powerdown_current | at most 5 uA | 0.406 uA | ff_hot, 200 uW load | A | met |
+| load_step | at most 60 mV | 16.1 mV (tt), 20.4 mV (ss_cold) | ff_hot stops in ngspice | A | open |
+| bias_startup | at least 0.95 | 1.000 | every corner | A | met |
+| model_efficiency_400u, light_step_stretch | | | | | not built |
+
+Rows of the project's own, from the design reviews:
+
+| Row | Limit | Figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| charge_end_400u | at least 0.9 | 0.987 | tt, 400 uW | A | met |
+| timeouts_400u | at most 0 | 0 | tt, 400 uW | A | met |
+| transfers_per_request_30u | at most 1 | 1 | ss_cold, 30 uW | A | met |
+| transfers_per_request_0u | at most 1 | 1 | ss_cold, no load (start-up run) | A, measured again | met |
+| phase_comparator_200u | at most 1.72 uA | 0.715 and 0.725 uA | ss_cold, 2 of 3 samples | A | open: 1 run stops in ngspice |
+| startup_final | 1.16 to 1.24 V | 1.2076 to 1.2116 V | every corner, no load | A, measured again | met |
+| startup_dim_hot | 1.16 to 1.24 V | 1.2041 V, settled after 22.7 us | ss, 50 C, 60% light, 30 uW | A | met |
+| startup_loaded | 1.16 to 1.24 V | 1.2046 V, settled after 6.6 us | tt, 200 uW | A | met |
+| powerdown_current_30u | at most 5 uA | 0.406 uA | ff_hot, 30 uW load | A | met |
+| decap_gate_off | at most 2 uA | 0.410 uA | ff_hot | A | met |
+| latch_states_recovered | 16 | 16 at tt, ss_cold, ff_hot in block runs | | block runs outside CI | open: not yet finished inside a sign-off run |
+| pv_* (eight rows) | within 2.5% of the fit | Isc 1.679 / 1.008 mA, Voc 938.4 / 875.2 mV, Vmpp 719.2 / 634.0 mV, Pmpp 813.1 / 358.3 uW | tt, 100% / 60% light | A | met |
+
+Other figures of run A at tt, 400 uW and 100% light: 15.5 mV of VDD ripple (peak to peak), 9.97 MHz of transfers, 1.95 uA of mean phase comparator current and 407 uW delivered from 611 uW drawn from the cells.
 
 ## Getting started
 
@@ -33,6 +67,8 @@ You need the tools listed under Requirements. Run the main job, the steady-state
 ```
 make steady
 ```
+
+It takes about 3 minutes of CPU time (172 s and 178 s in two runs). The target first writes `build/main/steady.toml` with `tools/main_config.py`, a cut-down copy of the sign-off configuration that holds only the three rows at 400 uW, so the run judges nothing else.
 
 Run the tests:
 
@@ -49,7 +85,7 @@ The whole sign-off, as CI runs it, is `make signoff`. It takes about an hour on 
 | `signoff` | the project's sign-off command. It runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | circuit simulation, one thread a run |
 | IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | device models (PSP through OSDI, rhigh, cap_cmim) |
-| Python 3 with NumPy and pytest | the transfer-period measurements and their tests |
+| Python 3.11 or later with NumPy and pytest | the transfer-period measurements, their tests and the main-job configuration |
 | GNU make, patch | the targets and the planted faults |
 
 `.ci/run` installs the Python packages and fails when a tool or the kit is missing.
@@ -96,7 +132,25 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 `benches/measure.py` reads the waveforms that steady and startup write, averages over whole transfer periods from the end of the first REG request after VDD's lowest point, and finds the settling time against the mean of the last transfer periods. It refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
 
-CPU_TABLE
+### Run times
+
+Each bench runs on one ngspice thread. The times below are wall times of run A, where eight runs shared eight cores, so they stand close to the CPU time of each run. Run alone with `make steady`, the steady run at 400 uW and tt took 172 s of CPU time, inside the 4 minutes it is allowed. The lighter loads take longer, because every run limits the time step to 0.2 ns (see Simulator settings), and they miss that budget.
+
+| Bench | Condition | Time |
+|---|---|---|
+| steady | tt, 400 uW | 258 s |
+| steady | tt, 200 uW | 767 s |
+| steady | tt, 100 uW, 80% light | 826 s |
+| steady | tt, 30 uW, 60% light | 1051 s |
+| startup | tt, no load | 548 s |
+| startup | tt, 200 uW | 604 s |
+| loadstep | tt | 492 s |
+| sharing | tt | 58 s |
+| powerdown | ff_hot | 19 s |
+| biasstart, decap_gate, pvcheck | tt | under 3 s |
+| controller_states | one corner | 20 to 30 minutes |
+
+The whole sign-off took 51 minutes of simulation in run A, so CI misses its 30-minute aim.
 
 ### Simulator settings
 
