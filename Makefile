@@ -10,7 +10,7 @@ test:
 
 # Main job: regulation and efficiency at 400 uW, 100% light
 steady:
-	python3 tools/main_config.py $(CONFIG) build/main/steady.toml
+	python3 tools/main_config.py steady $(CONFIG) build/main/steady.toml
 	signoff sim build/main/steady.toml steady --corner $(CORNER) -j 1 --out build/signoff/main_steady
 
 startup:
@@ -21,7 +21,8 @@ sharing:
 
 # Controller from each of its 16 forced latch states, about 30 minutes a corner
 states:
-	signoff sim $(CONFIG) controller_states --corner ss_cold,ff_hot -j 2 --out build/signoff/main_states
+	python3 tools/main_config.py states $(CONFIG) build/main/states.toml
+	signoff sim build/main/states.toml controller_states --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/main_states
 
 # Whole sign-off, as CI runs it
 signoff:

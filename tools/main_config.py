@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Main-job configuration, cut down from the sign-off configuration."""
+"""Configurations for single jobs, cut down from the sign-off configuration."""
 
 import json
 import sys
@@ -7,6 +7,15 @@ import tomllib
 from pathlib import Path
 
 ROWS = ("regulation_400u", "efficiency_400u", "control_power_400u")
+
+# The forced-state run takes 20 to 30 minutes a corner, so it stays outside CI
+STATES_BENCH = {"name": "controller_states", "deck": "benches/blocks/controller_states.sp", "minutes": 60}
+STATES_ROW = {
+    "name": "latch_states_recovered",
+    "about": "Forced latch states, of 16, from which the controller reaches the S1 to S4 sequence (transistors)",
+    "figure": "controller_states.recovered",
+    "min": 16,
+}
 
 
 def value(item):
@@ -28,7 +37,7 @@ def table(name, entries):
     return "\n".join(lines) + "\n"
 
 
-def main(source, target):
+def main(job, source, target):
     config = tomllib.loads(Path(source).read_text())
     limits = tomllib.loads(Path(config["include"]).read_text())
 
@@ -40,10 +49,14 @@ def main(source, target):
     parts.append(table("[library]", config["library"]))
     if "spice" in config:
         parts.append(table("[spice]", config["spice"]))
-    parts += [table("[[bench]]", bench) for bench in config["bench"] if bench["name"] == "steady"]
-    rows = [row for row in limits["spec"] if row["name"] in ROWS]
-    if len(rows) != len(ROWS):
-        raise SystemExit(f"main_config: rows {ROWS} not all found in {config['include']}")
+    if job == "steady":
+        parts += [table("[[bench]]", bench) for bench in config["bench"] if bench["name"] == "steady"]
+        rows = [row for row in limits["spec"] if row["name"] in ROWS]
+        if len(rows) != len(ROWS):
+            raise SystemExit(f"main_config: rows {ROWS} not all found in {config['include']}")
+    else:
+        parts.append(table("[[bench]]", STATES_BENCH))
+        rows = [STATES_ROW]
     parts += [table("[[spec]]", row) for row in rows]
 
     Path(target).parent.mkdir(parents=True, exist_ok=True)
@@ -52,6 +65,6 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: main_config.py SIGNOFF_CONFIG OUTPUT")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4 or sys.argv[1] not in ("steady", "states"):
+        raise SystemExit("usage: main_config.py steady|states SIGNOFF_CONFIG OUTPUT")
+    main(sys.argv[1], sys.argv[2], sys.argv[3])

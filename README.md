@@ -55,7 +55,7 @@ Rows of the project's own, from the design reviews:
 | startup_loaded | 1.16 to 1.24 V | 1.2046 V, settled after 6.6 us | tt, 200 uW | A | met |
 | powerdown_current_30u | at most 5 uA | 0.406 uA | ff_hot, 30 uW load | A | met |
 | decap_gate_off | at most 2 uA | 0.410 uA | ff_hot | A | met |
-| latch_states_recovered | 16 | 16 at tt, ss_cold, ff_hot in block runs | | block runs outside CI | open: not yet finished inside a sign-off run |
+| latch_states_recovered | 16 | 16 | tt, ss_cold, ff_hot | block runs of the same deck outside CI | run by `make states`, not in CI |
 | pv_* (eight rows) | within 2.5% of the fit | Isc 1.679 / 1.008 mA, Voc 938.4 / 875.2 mV, Vmpp 719.2 / 634.0 mV, Pmpp 813.1 / 358.3 uW | tt, 100% / 60% light | A | met |
 
 Other figures of run A at tt, 400 uW and 100% light: 15.5 mV of VDD ripple (peak to peak), 9.97 MHz of transfers, 1.95 uA of mean phase comparator current and 407 uW delivered from 611 uW drawn from the cells.
@@ -127,7 +127,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | sharing | power_stage alone through its phase inputs, SC and SD held open, with and without the sharing switch | charge_ratio |
 | biasstart | bias alone, VDD ramped over 100 us, against a copy with start-up forced | current_ratio |
 | decap_gate | one decap_vin with EN high and low | gate_ua, gate_off_ua |
-| controller_states | 16 controllers, each started from one combination of its latches | recovered |
+| controller_states | 16 controllers, each started from one combination of its latches; too long for CI, so `make states` runs it | recovered |
 | pvcheck | the PV stack at 100% and 60% light | Isc, Voc, Vmpp, Pmpp |
 
 `benches/measure.py` reads the waveforms that steady and startup write, averages over whole transfer periods from the end of the first REG request after VDD's lowest point, and finds the settling time against the mean of the last transfer periods. It refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
@@ -148,7 +148,7 @@ Each bench runs on one ngspice thread. The times below are wall times of run A, 
 | sharing | tt | 58 s |
 | powerdown | ff_hot | 19 s |
 | biasstart, decap_gate, pvcheck | tt | under 3 s |
-| controller_states | one corner | 20 to 30 minutes |
+| controller_states (`make states`, outside CI) | one corner | 20 to 30 minutes |
 
 The whole sign-off took 51 minutes of simulation in run A, so CI misses its 30-minute aim.
 
