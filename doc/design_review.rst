@@ -52,8 +52,8 @@ Findings on the first plan
        the later state instead of S2, which is a legal state with only one bottom driver on.
      - ``controller_states`` starts the controller from each of the 16 latch states at every
        corner; it takes 20 to 30 minutes a corner, so ``make states`` runs it outside CI (16 of
-       16 recovered at tt, ss_cold and ff_hot). ``startup`` from VDD at zero at every corner
-       runs in CI.
+       16 recovered at ss_cold and ff_hot in a full sign-off run). ``startup`` from VDD at zero
+       at every corner runs in CI.
    * - 5
      - A start-up PMOS gated by EN conducts in power-down, about 63 uA into a 200 uW load at
        ff_hot.

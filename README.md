@@ -22,7 +22,7 @@ This release is a first cut at transistor level. Every block is a hand-written S
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
+Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Run B is the same sign-off on commit 9dedb9e, which gave every figure of run A again, ended SIGNOFF OPEN, and also ran the forced-state bench that is now left to `make states`. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Rows of the project's own, from the design reviews:
 | startup_loaded | 1.16 to 1.24 V | 1.2046 V, settled after 6.6 us | tt, 200 uW | A | met |
 | powerdown_current_30u | at most 5 uA | 0.406 uA | ff_hot, 30 uW load | A | met |
 | decap_gate_off | at most 2 uA | 0.410 uA | ff_hot | A | met |
-| latch_states_recovered | 16 | 16 | tt, ss_cold, ff_hot | block runs of the same deck outside CI | run by `make states`, not in CI |
+| latch_states_recovered | 16 | 16 | ss_cold and ff_hot | B | met; run by `make states`, no longer in CI |
 | pv_* (eight rows) | within 2.5% of the fit | Isc 1.679 / 1.008 mA, Voc 938.4 / 875.2 mV, Vmpp 719.2 / 634.0 mV, Pmpp 813.1 / 358.3 uW | tt, 100% / 60% light | A | met |
 
 Other figures of run A at tt, 400 uW and 100% light: 15.5 mV of VDD ripple (peak to peak), 9.97 MHz of transfers, 1.95 uA of mean phase comparator current and 407 uW delivered from 611 uW drawn from the cells.
