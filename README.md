@@ -22,7 +22,7 @@ This release is a first cut at transistor level. Every block is a hand-written S
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Run B is the same sign-off on commit 9dedb9e, which gave every figure of run A again, ended SIGNOFF OPEN, and also ran the forced-state bench that is now left to `make states`. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
+Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Run B is the same sign-off on commit 9dedb9e. It gave the same start-up figures as the re-measurement and stopped in the same three runs, ended SIGNOFF OPEN, and also ran the forced-state bench that is now left to `make states`. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
