@@ -41,7 +41,7 @@ def main(job, source, target):
     config = tomllib.loads(Path(source).read_text())
     limits = tomllib.loads(Path(config["include"]).read_text())
 
-    # Keep the kit, corners and cells, one bench and the rows at 400 uW
+    # Keep the kit, corners and cells, then one bench and its rows
     parts = ["# Written by tools/main_config.py from " + source + "; do not edit\n"]
     parts.append(f'kind = "{limits["kind"]}"\nkit = "{limits["kit"]}"\n')
     parts.append(table("[models]", limits["models"]))
