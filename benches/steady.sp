@@ -39,7 +39,7 @@ cl VDD 0 2n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vin) i(vpv) v(p1) v(p3) v(reg) v(cha) v(chb) v(done) v(xps.topa) v(xps.topb) xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power
+save v(vdd) v(vin) i(vpv) v(p1) v(p3) v(reg) v(cha) v(chb) v(done) v(topa) v(topb) xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power
 
 * Run until enough transfers, a chunk at a time
 * The 0.2 ns step limit is needed: with longer steps ngspice stalls with
@@ -63,8 +63,6 @@ end
 
 * Export for the period measurements
 let ipv = i(vpv)
-let topa = v(xps.topa)
-let topb = v(xps.topb)
 let iphase = xcph:power / v(vdd)
 let load_ohm = 0 * time + rload
 wrdata steady.dat vdd vin ipv p1 p3 reg cha chb done topa topb iphase load_ohm xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power

@@ -101,7 +101,7 @@ CWG GATE VSS 20f
 .ends ps_half
 
 * Power stage
-.subckt power_stage VIN VDRV VDD SCA SCB SDA SDB UPA UPB DNA DNB SH EN SENSE VSS
+.subckt power_stage VIN VDRV VDD SCA SCB SDA SDB UPA UPB DNA DNB SH EN SENSE TOPA TOPB VSS
 
 * Halves
 XA VIN VDRV VDD VH EN ENB SCA SDA UPA DNA TOPA BOTA SENSE VSS ps_half
