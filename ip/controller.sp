@@ -5,28 +5,55 @@
 XLS VIN VDD EN env envb VSS level_shifter
 
 * power-good detector
-* pgx follows VDD until the NMOS sinks VDD/2 through 2 MOhm, which sets the trip near 0.5 V.
-XRPG VDD pgx VSS rhigh w=0.5u l=735u b=0
-XMPG pgx VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
+* The detector NMOS sees 0.6 VDD, so VDD must reach about 1.7 of its threshold before pgx
+* falls. The trip then follows the threshold, as the slowest logic below does. Once pgx is low,
+* XMPGH shorts one upper unit, which lowers the trip for hysteresis.
+XRPU1 VDD pgu VSS rhigh w=0.5u l=160u b=0 $ four units of about 0.45 MOhm above
+XRPU2 pgu pgh VSS rhigh w=0.5u l=160u b=0
+XRPU3 pgh pgi VSS rhigh w=0.5u l=160u b=0
+XRPU4 pgi pgd VSS rhigh w=0.5u l=160u b=0
+XRPL1 pgd pgl VSS rhigh w=0.5u l=160u b=0 $ six units below, so pgd is 0.6 VDD
+XRPL2 pgl pgm VSS rhigh w=0.5u l=160u b=0
+XRPL3 pgm pgn VSS rhigh w=0.5u l=160u b=0
+XRPL4 pgn pgo VSS rhigh w=0.5u l=160u b=0
+XRPL5 pgo pgp VSS rhigh w=0.5u l=160u b=0
+XRPL6 pgp VSS VSS rhigh w=0.5u l=160u b=0
+XMPGH pgu pgx VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ shorts XRPU1 while good
+XRPG VDD pgx VSS rhigh w=0.5u l=735u b=0 $ about 2 MOhm load
+XMPG1 pgx pgd pgs VSS sg13_lv_nmos w=0.3u l=5u ng=1 $ long pair, so the trip sits near threshold
+XMPG2 pgs pgd VSS VSS sg13_lv_nmos w=0.3u l=5u ng=1
 
 * power-on delay, counted from power-good
 XMPOS por1 pgx VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 * delay resistor, on while EN is high
-XMPOR por envb por1 VDD sg13_lv_pmos w=0.15u l=12u ng=1
+XMPOR1 por2 envb por1 VDD sg13_lv_pmos w=0.15u l=6u ng=1
+XMPOR2 por envb por2 VDD sg13_lv_pmos w=0.15u l=6u ng=1
 XMPOD1 por pgx VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPOD2 por envb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCPOR por VSS cap_cmim w=20u l=20u
-* restart the power-on delay on two opposite states
+
+* restart the power-on delay on an illegal state
 XMIL1 il1 s1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMIL2 por s3 il1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMIL3 il2 s2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMIL4 por s4 il2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMNO1 no1 s1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNO2 no2 s2 no1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNO3 no3 s3 no2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNO4 none s4 no3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNO5 none s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMNO6 none s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMNO7 none s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMNO8 none s4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMIL5 por none VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* reset and run
 XMRSP rst por VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMRSN rst por VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * snap the release edge so the latches see one clean step
 XMPFB por rst VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMRUP RUN rst VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMRUN RUN rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRUP RUN rst VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMRUN RUN rst VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * charge and sharing state decode
 XMCG1 cg1 s1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -39,25 +66,26 @@ XMSR3 shrb s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMSR4 shrb s4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * blanking delay
-XMBLR bnode chgb VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
+XMBLR bnode chgb VDD VDD sg13_lv_pmos w=0.15u l=0.4u ng=1 $ short, against the smallest valid MIM
 XMBLD bnode chgb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCBL bnode VSS cap_cmim w=3u l=3u
+XCBL bnode VSS cap_cmim w=7u l=7u $ smallest valid MIM
 XMBLP blankb bnode VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMBLN blankb bnode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * hold-off delay
-XMHOR hnode chgb VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1
+XMHOR hnode chgb VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1 $ about 30 ns with the 7 um MIM
 XMHOD hnode chgb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCHO hnode VSS cap_cmim w=5.5u l=5.5u
+XCHO hnode VSS cap_cmim w=7u l=7u
 XMHOP holdb hnode VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMHON holdb hnode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMHIP hold holdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMHIN hold holdb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * charge time-out, ended early by DONE
-XMTOR tnode chgb VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1
+XMTOR1 tmid chgb VDD VDD sg13_lv_pmos w=0.15u l=7.5u ng=1 $ two in series, as 15 um is out of range
+XMTOR2 tnode chgb tmid VDD sg13_lv_pmos w=0.15u l=7.5u ng=1
 XMTOD tnode chgb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCTO tnode VSS cap_cmim w=6u l=6u
+XCTO tnode VSS cap_cmim w=7u l=7u
 XMDIP doneb DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMDIN doneb DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * DONE counts only after blanking, and then holds the node high until the state is left
@@ -69,73 +97,97 @@ XMEIP end endb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMEIN end endb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * sharing delay
-XMSHR snode shrb VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
+XMSHR snode shrb VDD VDD sg13_lv_pmos w=0.15u l=1.2u ng=1 $ about 10 ns with the 7 um MIM
 XMSHD snode shrb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCSH snode VSS cap_cmim w=5.5u l=5.5u
+XCSH snode VSS cap_cmim w=7u l=7u
 XMSHP shb snode VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSHN shb snode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMSIP shok shb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSIN shok shb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
+* go into a charge state
+* goa = shok and RUN and holdb. holdb interlocks the charge timers, which must have reset
+* before a charge state is entered.
+XMGA1 goab shok VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMGA2 goab RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMGA3 goab holdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMGA4 goab shok ga1 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XMGA5 ga1 RUN ga2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XMGA6 ga2 holdb VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XMGA7 goa goab VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMGA8 goa goab VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* go into a sharing state
+* gob = hold and end and REG and shb. shb interlocks the sharing timer in the same way.
+XMGB1 gobb hold VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMGB2 gobb end VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMGB3 gobb REG VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMGB4 gobb shb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMGB5 gobb hold gb1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMGB6 gb1 end gb2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMGB7 gb2 REG gb3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMGB8 gb3 shb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMGB9 gob gobb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMGB10 gob gobb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
 * state latches S1 to S4
-* Keepers are weak so that every set and reset pull-down wins outright.
-XMK1A s1 s1b VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMK1B s1 s1b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMK1C s1b s1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMK1D s1b s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMK2A s2 s2b VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-* long so that the no-state pull-up below can flip it
-XMK2B s2 s2b VSS VSS sg13_lv_nmos w=0.15u l=0.6u ng=1
-XMK2C s2b s2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMK2D s2b s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMK3A s3 s3b VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMK3B s3 s3b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMK3C s3b s3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMK3D s3b s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMK4A s4 s4b VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMK4B s4 s4b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMK4C s4b s4 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMK4D s4b s4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* Each latch is static: set by its predecessor and go, cleared by its successor, so no
+* device ever fights another. sNb = not(sN or predecessor and go), sN = nor(sNb, successor, rst).
+* S1 from S4 on goa
+XM1B1 u1 s1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM1B2 s1b s4 u1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM1B3 s1b goa u1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM1B4 s1b s1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1B5 s1b s4 n1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1B6 n1 goa VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1Q1 v1a s1b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM1Q2 v1b s2 v1a VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM1Q3 s1 rst v1b VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM1Q4 s1 s1b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM1Q5 s1 s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM1Q6 s1 rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* set S1 from S4 and S3 from S2 after sharing, never in reset
-* holdb interlocks the charge timers, which must have reset before a charge state is entered.
-XMSE1 s1b s4 sx VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMSE3 s3b s2 sx VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMSEA sx shok sy VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMSEB sy RUN sz VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMSEC sz holdb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+* S2 from S1 on gob, and in reset
+XM2B1 u2a s2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM2B2 u2b rst u2a VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM2B3 s2b s1 u2b VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM2B4 s2b gob u2b VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM2B5 s2b s2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM2B6 s2b s1 n2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM2B7 n2 gob VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM2B8 s2b rst VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM2Q1 v2a s2b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM2Q2 s2 s3 v2a VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM2Q3 s2 s2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM2Q4 s2 s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* set S2 from S1 and S4 from S3 on hold-off, charge end and REG
-* shb interlocks the sharing timer in the same way.
-XMSE2 s2b s1 trig VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMSE4 s4b s3 trig VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMTRA trig hold tr1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMTRB tr1 end tr2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMTRC tr2 REG tr3 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMTRD tr3 shb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+* S3 from S2 on goa
+XM3B1 u3 s3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM3B2 s3b s2 u3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM3B3 s3b goa u3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM3B4 s3b s3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM3B5 s3b s2 n3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM3B6 n3 goa VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM3Q1 v3a s3b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM3Q2 v3b s4 v3a VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM3Q3 s3 rst v3b VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM3Q4 s3 s3b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM3Q5 s3 s4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM3Q6 s3 rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* reset into S2
-XMRS2 s2b rst VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMRR1 s1 rst VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMRR3 s3 rst VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMRR4 s4 rst VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-
-* clear each state from the next two
-* A state cleared by either successor resolves two adjacent latches to the later one
-* and clears two opposite latches together, which the no-state pull-up then sends to S2.
-XMCL1A s1 s2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMCL1B s1 s3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMCL2A s2 s3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMCL2B s2 s4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMCL3A s3 s4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMCL3B s3 s1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMCL4A s4 s1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMCL4B s4 s2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-
-* set S2 when no latch is set
-XMNO1 no1 s1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMNO2 no2 s3 no1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMNO3 s2 s4 no2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* S4 from S3 on gob
+XM4B1 u4 s4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM4B2 s4b s3 u4 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM4B3 s4b gob u4 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM4B4 s4b s4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM4B5 s4b s3 n4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM4B6 n4 gob VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM4Q1 v4a s4b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM4Q2 v4b s1 v4a VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM4Q3 s4 rst v4b VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM4Q4 s4 s4b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM4Q5 s4 s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM4Q6 s4 rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * P1 while S1 alone
 XMP1A p1a s1b VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
@@ -186,12 +238,51 @@ XMPEC PEN chgb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMPED PEN end VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * estimated wire loads
-CW1 s1 VSS 3f
-CW2 s2 VSS 3f
-CW3 s3 VSS 3f
-CW4 s4 VSS 3f
-CW5 end VSS 3f
-CW6 rst VSS 3f
-CW7 chgb VSS 2f
-CW8 shrb VSS 2f
+* Floorplan of about 40 um by 30 um: a local net runs about 10 um of Metal1 and Metal2
+* (1.5 fF), a latch or timer output that crosses the block about 25 um (3 fF).
+CW_env env VSS 3f
+CW_envb envb VSS 3f
+CW_pgx pgx VSS 1.5f
+CW_pgd pgd VSS 1.5f
+CW_por por VSS 3f
+CW_rst rst VSS 3f
+CW_none none VSS 1.5f
+CW_s1 s1 VSS 3f
+CW_s2 s2 VSS 3f
+CW_s3 s3 VSS 3f
+CW_s4 s4 VSS 3f
+CW_s1b s1b VSS 3f
+CW_s2b s2b VSS 3f
+CW_s3b s3b VSS 3f
+CW_s4b s4b VSS 3f
+CW_goa goa VSS 3f
+CW_gob gob VSS 3f
+CW_goab goab VSS 1.5f
+CW_gobb gobb VSS 1.5f
+CW_chgb chgb VSS 3f
+CW_shrb shrb VSS 3f
+CW_bnode bnode VSS 1.5f
+CW_blankb blankb VSS 1.5f
+CW_hnode hnode VSS 1.5f
+CW_holdb holdb VSS 3f
+CW_hold hold VSS 1.5f
+CW_tnode tnode VSS 1.5f
+CW_doneb doneb VSS 1.5f
+CW_endb endb VSS 1.5f
+CW_end end VSS 3f
+CW_snode snode VSS 1.5f
+CW_shb shb VSS 3f
+CW_shok shok VSS 1.5f
+CW_n1 n1 VSS 0.5f
+CW_n2 n2 VSS 0.5f
+CW_n3 n3 VSS 0.5f
+CW_n4 n4 VSS 0.5f
+CW_ga1 ga1 VSS 0.5f
+CW_ga2 ga2 VSS 0.5f
+CW_gb1 gb1 VSS 0.5f
+CW_gb2 gb2 VSS 0.5f
+CW_gb3 gb3 VSS 0.5f
+CW_il1 il1 VSS 0.5f
+CW_il2 il2 VSS 0.5f
+CW_td1 td1 VSS 0.5f
 .ends controller

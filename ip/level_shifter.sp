@@ -13,4 +13,9 @@ XMLB OUT OUTB VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 * pull-downs
 XMDA OUTB IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMDB OUT inb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+* estimated wire loads
+CWINB inb VSS 1.5f
+CWOUT OUT VSS 3f
+CWOUTB OUTB VSS 1.5f
 .ends level_shifter

@@ -18,8 +18,10 @@ XMPASS VDD gate mid VDD sg13_lv_pmos w=40u l=0.13u ng=8
 * high. ABOVE rises once VDD passes VIN. About 0.1 uA in each sink.
 XMREF ref ref VIN VIN sg13_lv_pmos w=1u l=1u ng=1
 XMCMP above ref VDD VDD sg13_lv_pmos w=1u l=1u ng=1
-XMSR ref EN VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
-XMSC above EN VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XMSR1 ref EN refs VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ two 10 um in series, 20 um is out of range
+XMSR2 refs EN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XMSC1 above EN aboves VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XMSC2 aboves EN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
 * gate high when VDD is above VIN or the pump runs
 XMN1P nor1 above VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -32,4 +34,11 @@ XMGN gate gateb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * estimated wire loads
 CWMID mid VSS 10f
 CWGATE gate VSS 10f
+CWENB enb VSS 2f
+CWREF ref VSS 2f
+CWABOVE above VSS 2f
+CWNOR nor1 VSS 1f
+CWGATEB gateb VSS 2f
+CWREFS refs VSS 0.5f
+CWABOVES aboves VSS 0.5f
 .ends startup

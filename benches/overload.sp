@@ -1,0 +1,48 @@
+* Drylight-Doubler overload and recovery
+.include pv_stack.sp
+.include ../ip/doubler.sp
+
+.param t_over = 4u
+.param t_back = 14u
+.csparam t_back = {t_back}
+
+* PV stack
+xpv pv 0 pv_stack light={light}
+vpv pv vin 0
+
+* Reference and enable edge
+vref_source ref_source 0 0.6
+rref ref_source vref 10k
+venable enable_ramp 0 pwl(0 0 10n 0 11n 1)
+ben en_source 0 v = v(vin) * v(enable_ramp)
+ren en_source en 1k
+
+* Load: 200 uW, plus 500 uW between the steps
+* 700 uW is more than the cells give through the doubler, so VDD collapses.
+rl vdd 0 {1.44 / 200u}
+rover vdd over {1.44 / 500u}
+sover over 0 over_control 0 load_switch
+vover over_control 0 pwl(0 0 {t_over} 0 {t_over + 10n} 1 {t_back} 1 {t_back + 10n} 0)
+.model load_switch sw (vt=0.5 vh=0.1 ron=1 roff=1e12)
+cl vdd 0 2n
+
+xdut vin vdd vref en 0 doubler
+
+.ic v(vdd)=1.2
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(vin) v(xdut.p1) v(xdut.p3) v(xdut.reg) v(xdut.run)
+tran 10n 44u
+meas tran vdd_lowest min v(vdd) from={t_over} to={t_back}
+let lowest_v = vdd_lowest
+print lowest_v
+let p1 = v(xdut.p1)
+let p3 = v(xdut.p3)
+let reg = v(xdut.reg)
+let t_enable_col = 0 * time + t_back
+wrdata overload.dat vdd p1 p3 reg t_enable_col
+.endc
+.end
