@@ -6,4 +6,16 @@ The smallest deck that still stopped was the 30 uW, 60% light steady run at tt w
 
 Two facts explain the stop. The default charge tolerance of ngspice (chgtol, 10 fC) is larger than the whole charge on any controller net (1 to 3 fF at 1.2 V), so truncation-error control never shortened a step at a logic edge. A step that jumped a whole edge then failed Newton, and the retries at smaller steps never recovered, apparently because the PSP devices restart from the diverged iterate. This also explains why 20 fF on every node helped (24 fC is above 10 fC) while 5 fF did not.
 
-The fix sets `chgtol=1e-16` and `trtol=1` in the sign-off configuration, both tighter than the defaults, with reltol still 1e-3. Truncation-error control then sees every edge, and the 0.2 ns limit is dropped from every macro bench. With `tran 10n` and `trtol=7` the stop came back, and with a 2 ns step and the default trtol it came back at 0.84 us. With the fix, the full steady bench at tt ran without a stop at 30 uW and 60% light (1.2074 V, 437 s of CPU against about 660 s with the step limit) and at 200 uW (1.2047 V, 61.3%, 828 s).
+The fix sets `chgtol=1e-17` and `trtol=1` in the sign-off configuration, both tighter than the defaults, with reltol still 1e-3, and the macro benches print every 5 ns. Truncation-error control then sees every edge, and the 0.2 ns limit is dropped from every macro bench. The settings were found on the stopping decks:
+
+| Deck | Settings | Result |
+| --- | --- | --- |
+| steady, 30 uW, 60% light, tt | chgtol 1e-16, 2 ns output step, default trtol | stops at 0.84 us |
+| same | chgtol 1e-16, trtol 1, 10 ns | runs to its end: 1.2074 V, 437 s of CPU (about 660 s with the step limit) |
+| steady, 200 uW, tt | chgtol 1e-16, trtol 1, 10 ns | runs to its end: 1.2047 V, 61.3%, 828 s |
+| startup, ss, 50 C, 60% light, 30 uW | chgtol 1e-16, trtol 1, 10 ns and 5 ns | stops at 13.0 us and 12.0 us |
+| same | chgtol 1e-17, trtol 1, 5 ns | runs to its end, 587 s |
+| startup, ss_cold, 200 uW | chgtol 1e-16, trtol 1, 10 ns and 5 ns | stops at 19.2 us and 15.6 us |
+| loadstep, ff_hot | chgtol 1e-16, trtol 1, 10 ns | not finished after 15 minutes |
+
+The deck that still stopped at chgtol 1e-16 did so with steps of 0.3 ns, so the account above is not the whole story, and the settings are judged by the sign-off runs themselves.
