@@ -115,31 +115,94 @@ def regulation_start(table, logic_high):
     return ends[0] if len(ends) else 0.5 * (time[0] + time[-1])
 
 
-def steady(table, load_ohm, logic_high=1.2, skip=6, least=15):
+# Block powers from .probe p(X), and the limits of a steady window
+CONTROL_BLOCKS = ("xbias", "xdivd", "xdivi", "xcreg", "xcph", "xctl")
+OTHER_BLOCKS = {"stage_uw": "xps", "decap_uw": "xdec", "startup_uw": "xsu"}
+BENCH_INPUTS = ("input_ref", "input_enable")
+LOAD_CAP = 2e-9
+VIN_DECAP = 1e-9
+DRIFT_LIMIT_PCT = 0.1
+BALANCE_LIMIT_PCT = 1.0
+
+
+def block_power(table, name, first, last):
+    key = name + ":power"
+    if key not in table:
+        raise MeasureError(f"no power column for block {name}")
+    return mean_over(column(table, "time"), table[key], first, last)
+
+
+def decap_share(time, vin, p_in_signal, first, last):
+    """Energy that the VIN decap gives up or takes over a window, in percent of the input energy."""
+    e_in = mean_over(time, p_in_signal, first, last) * (last - first)
+    if e_in <= 0:
+        raise MeasureError("no power drawn from the PV stack")
+    v0, v1 = value_at(time, vin, first), value_at(time, vin, last)
+    return 100.0 * 0.5 * VIN_DECAP * abs(v1 ** 2 - v0 ** 2) / e_in
+
+
+def settled_window(table, starts, least):
+    """Earliest window, of an even count of whole periods ending at the last transfer, with VIN settled.
+
+    An even count starts and ends the window at entries of the same half. The
+    window is refused when the VIN decap's energy change over it exceeds
+    DRIFT_LIMIT_PCT of the input energy, since the input power misses it."""
+    time = column(table, "time")
+    vin = column(table, "vin")
+    p_in_signal = vin * column(table, "ipv")
+    periods = len(starts) - 1
+    least_seen = math.inf
+    for k in range(periods - least + 1):
+        if (periods - k) % 2:
+            continue
+        share = decap_share(time, vin, p_in_signal, starts[k], starts[-1])
+        if share <= DRIFT_LIMIT_PCT:
+            return k, share
+        least_seen = min(least_seen, share)
+    raise MeasureError(f"VIN has not settled: the decap gives {least_seen:.3g}% of the input energy "
+                       f"at best, limit {DRIFT_LIMIT_PCT}%")
+
+
+def steady(table, load_ohm, logic_high=1.2, skip=6, least=16):
     time = column(table, "time")
     vdd = column(table, "vdd")
+    vin = column(table, "vin")
+    if "settled_flag" not in table:
+        raise MeasureError("no settled_flag column from the bench")
+    if np.any(table["settled_flag"] < 0.5):
+        raise MeasureError("the bench stopped before VIN settled")
 
-    # Window from regulation onwards
+    # Window from regulation onwards, once VIN has settled
     engaged = regulation_start(table, logic_high)
     starts = transfer_starts(table, logic_high)
     starts = starts[starts > engaged][skip:]
     if len(starts) < least + 1:
         raise MeasureError(f"{max(len(starts) - 1, 0)} whole transfer periods after settling, need {least}")
+    k, drift = settled_window(table, starts, least)
+    starts = starts[k:]
     first, last = starts[0], starts[-1]
     periods = len(starts) - 1
 
     # Power in and out
     vdd_mean = mean_over(time, vdd, first, last)
     p_load = mean_over(time, vdd ** 2 / load_ohm, first, last)
-    stored = 0.5 * 2e-9 * (value_at(time, vdd, last) ** 2 - value_at(time, vdd, first) ** 2)
+    stored = 0.5 * LOAD_CAP * (value_at(time, vdd, last) ** 2 - value_at(time, vdd, first) ** 2)
     p_out = p_load + stored / (last - first)
-    p_in = mean_over(time, column(table, "vin") * column(table, "ipv"), first, last)
+    p_in = mean_over(time, vin * column(table, "ipv"), first, last)
     if p_in <= 0:
         raise MeasureError("no power drawn from the PV stack")
-    control = sum(mean_over(time, table[name], first, last)
-                  for name in table if name.endswith(":power"))
-    if not any(name.endswith(":power") for name in table):
-        raise MeasureError("no block power columns")
+
+    # Energy balance over every block
+    # Columns of blocks beyond the named ones still enter the balance.
+    blocks = {name[:-len(":power")]: mean_over(time, table[name], first, last)
+              for name in table if name.endswith(":power")}
+    control = sum(block_power(table, name, first, last) for name in CONTROL_BLOCKS)
+    others = {figure: block_power(table, name, first, last) for figure, name in OTHER_BLOCKS.items()}
+    inputs = sum(mean_over(time, column(table, name), first, last) for name in BENCH_INPUTS)
+    balance_pct = 100.0 * (p_in + inputs - p_out - sum(blocks.values())) / p_in
+    if abs(balance_pct) > BALANCE_LIMIT_PCT:
+        raise MeasureError(f"energy balance misses by {balance_pct:.3g}% of the input power, "
+                           f"limit {BALANCE_LIMIT_PCT}%")
 
     # Requests and charge ends
     window = (time >= first) & (time <= last)
@@ -155,7 +218,7 @@ def steady(table, load_ohm, logic_high=1.2, skip=6, least=15):
         for end in crossings(time, charge, level, rising=False):
             if not first < end < last:
                 continue
-            ratio = value_at(time, column(table, "top" + half), end) / value_at(time, column(table, "vin"), end)
+            ratio = value_at(time, column(table, "top" + half), end) / value_at(time, vin, end)
             ends_ratio.append(ratio)
 
             # A charge that saw no DONE since it began was ended by the time-out
@@ -165,7 +228,7 @@ def steady(table, load_ohm, logic_high=1.2, skip=6, least=15):
     if not ends_ratio:
         raise MeasureError("no charge ended inside the window")
 
-    return {
+    figures = {
         "vdd_mean": vdd_mean,
         "efficiency_pct": 100.0 * p_out / p_in,
         "control_uw": 1e6 * control,
@@ -178,7 +241,13 @@ def steady(table, load_ohm, logic_high=1.2, skip=6, least=15):
         "pin_uw": 1e6 * p_in,
         "pout_uw": 1e6 * p_out,
         "periods": float(periods),
+        "window_start_us": 1e6 * first,
+        "vin_decap_pct": drift,
+        "balance_pct": balance_pct,
+        "inputs_uw": 1e6 * inputs,
     }
+    figures.update({figure: 1e6 * value for figure, value in others.items()})
+    return figures
 
 
 # Start-up

@@ -5,11 +5,27 @@
 
 .param load_power = {load_uw * 1e-6}
 .param rload = {1.44 / max(load_power, 1e-9)}
-.param chunk = {25 * 40e-12 * 1.2 / max(load_power, 5e-6)}
-.param rises = {load_uw > 50 ? 30 : 12}
+.param chunk = {10 * 40e-12 * 1.2 / max(load_power, 5e-6)}
+.param rises = {load_uw > 50 ? 30 : 14}
 .csparam rload = {rload}
 .csparam chunk = {chunk}
+.param ref_ohm = 10k
+.param enable_ohm = 1k
 .csparam rises = {rises}
+.csparam ref_ohm = {ref_ohm}
+.csparam enable_ohm = {enable_ohm}
+
+* Settling check and its bounds
+* The deck stops at half of the measurement's 0.1 point limit, so the longer
+* window that the measurement takes is settled too.
+.param window_rises = 8
+.param settle_pct = 0.05
+.param cvin = 1n
+.param max_chunks = 200
+.csparam window_rises = {window_rises}
+.csparam settle_pct = {settle_pct}
+.csparam cvin = {cvin}
+.csparam max_chunks = {max_chunks}
 
 * Macro ground
 vground VSS 0 0
@@ -22,49 +38,90 @@ vpv pv VIN 0
 * EN rises after an operating point with the macro off, because the running
 * ring has no operating point of its own.
 vref_source ref_source 0 0.6
-rref ref_source VREF 10k
+rref ref_source VREF {ref_ohm}
 venable enable_ramp 0 pwl(0 0 10n 0 11n 1)
 ben en_source 0 v = v(VIN) * v(enable_ramp)
-ren en_source EN 1k
+ren en_source EN {enable_ohm}
 rl VDD 0 {rload}
 cl VDD 0 2n
 
 * Near the operating point
 .ic v(VDD)=1.2
 
-* Block powers
-.probe p(xbias) p(xdivd) p(xdivi) p(xcreg) p(xcph) p(xctl)
+* Power of every block
+* The wire loads of the body, about 140 fF in all, are not probed, because
+* every probe adds nodes and moves the "timestep too small" stops. A window
+* that begins and ends at the same state leaves them at the same levels, and
+* even 0.5 * 140 fF * (1.2 V)^2 = 0.1 pJ over a 1 us window is 0.1 uW.
+.probe p(xps) p(xdec) p(xsu) p(xbias) p(xdivd) p(xdivi) p(xcreg) p(xcph) p(xctl)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vin) i(vpv) v(p1) v(p3) v(reg) v(cha) v(chb) v(done) v(topa) v(topb) xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power
+save v(vdd) v(vin) i(vpv) v(ref_source) v(vref) v(en_source) v(en) v(p1) v(p3) v(reg) v(cha) v(chb) v(done) v(topa) v(topb)
+save xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power
 
-* Run until enough transfers, a chunk at a time
+* Run in chunks until VIN has settled after enough transfers
+* The window is the last window_rises entries of S1, ending at entry number
+* target. A window whose VIN decap energy is too large moves target on by one
+* A-B pair of transfers, and a new chunk runs once target lies beyond the run.
 * The 0.2 ns step limit is needed: with longer steps ngspice stalls with
 * "timestep too small" at the controller's state changes.
-let transfers = 0
 let tcheck = chunk
+let target = rises
+let chunks = 0
+let settled = 0
+let drift_pct = -1
 stop when time > $&tcheck
 tran 1n 5m 0 0.2n
-let count = 0
-while count < 200
-  meas tran transfers when v(p1)=0.6 rise=$&rises
+while chunks < max_chunks
+  let transfers = -1
+  meas tran transfers when v(p1)=0.6 rise=$&target
   if transfers > 0
-    break
+    let window_start = target - window_rises
+    let t_first = -1
+    meas tran t_first when v(p1)=0.6 rise=$&window_start
+    let pv_power = v(vin) * i(vpv)
+    let e_in = 0
+    meas tran e_in integ pv_power from=$&t_first to=$&transfers
+    meas tran vin_first find v(vin) at=$&t_first
+    meas tran vin_last find v(vin) at=$&transfers
+    let drift_pct = 100 * 0.5 * cvin * abs(vin_last^2 - vin_first^2) / e_in
+    echo "steady: S1 entry $&target, VIN decap energy $&drift_pct % of the input"
+    if drift_pct < settle_pct
+      let settled = 1
+      break
+    end
+    let target = target + 1
+  else
+    delete all
+    let tcheck = tcheck + chunk
+    stop when time > $&tcheck
+    resume
+    let chunks = chunks + 1
+
+    * Stop at once when the transient has given up
+    let t_now = time[length(time) - 1]
+    if t_now < tcheck
+      echo "steady: the transient stopped at $&t_now s"
+      break
+    end
   end
-  delete all
-  let tcheck = tcheck + chunk
-  stop when time > $&tcheck
-  resume
-  let count = count + 1
+end
+if settled < 1
+  echo "steady: VIN did not settle within $&max_chunks chunks"
 end
 
 * Export for the period measurements
+* The VREF and EN inputs are written as the power that the bench delivers
+* into those nets, so the measurement can close the balance on them.
 let ipv = i(vpv)
 let iphase = xcph:power / v(vdd)
 let load_ohm = 0 * time + rload
-wrdata steady.dat vdd vin ipv p1 p3 reg cha chb done topa topb iphase load_ohm xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power
+let settled_flag = 0 * time + settled
+let input_ref = v(vref) * (v(ref_source) - v(vref)) / ref_ohm
+let input_enable = v(en) * (v(en_source) - v(en)) / enable_ohm
+wrdata steady.dat vdd vin ipv p1 p3 reg cha chb done topa topb iphase load_ohm settled_flag input_ref input_enable xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power
 .endc
 .end

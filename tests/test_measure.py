@@ -21,7 +21,21 @@ def square(time, start, high_for, period):
     return np.where((time >= start) & (phase < high_for), 1.2, 0.0)
 
 
-def steady_table(count=60, doubled_requests=False, top_a=0.8, top_b=0.8, done_high=True):
+# Block powers of the synthetic macro, W
+CONTROL = {"xctl": 10e-6, "xcreg": 5e-6, "xcph": 2.4e-6, "xbias": 1e-6, "xdivd": 1.2e-6, "xdivi": 0.8e-6}
+LEAKS = {"xdec": 1.5e-6, "xsu": 0.5e-6}
+INPUTS = {"input_ref": 4e-6, "input_enable": 4e-6}
+STAGE_DRAW = 612e-6
+LOAD_OHM = 3600.0
+
+
+def steady_table(count=60, doubled_requests=False, top_a=0.8, top_b=0.8, done_high=True,
+                 vin=None, vin_slope=None, vdd_ramp=0.0, miss=0.0):
+    """Balanced synthetic run: the stage draws STAGE_DRAW, from the PV stack and the VIN decap.
+
+    vin(time) and vin_slope(time) give a moving VIN, whose 1 nF decap then supplies
+    part of the draw. miss takes that fraction of the PV power out of the stage's
+    column, so the balance misses by it."""
     time = np.arange(0, count * PERIOD, 0.25e-9)
     table = {"time": time}
 
@@ -45,14 +59,33 @@ def steady_table(count=60, doubled_requests=False, top_a=0.8, top_b=0.8, done_hi
     if doubled_requests:
         table["reg"] = square(time, 2e-9, 2e-9, 2 * PERIOD)
 
-    # VDD: 1.2 V with a 20 mV sawtooth that averages to zero
-    table["vdd"] = 1.2 + 0.02 * (np.mod(time, PERIOD) / PERIOD - 0.5)
-    table["vin"] = np.full_like(time, 0.85)
-    table["ipv"] = np.full_like(time, 400e-6)
-    table["xctl:power"] = np.full_like(time, 10e-6)
-    table["xcreg:power"] = np.full_like(time, 5e-6)
+    # VDD: 1.2 V with a 20 mV ripple that averages to zero over a period, and a ramp
+    phase = 2 * np.pi * (time - 5e-9) / PERIOD
+    ramp = vdd_ramp / time[-1]
+    vdd = 1.2 + 0.01 * np.sin(phase) + ramp * time
+    vdd_slope = 0.01 * 2 * np.pi / PERIOD * np.cos(phase) + ramp
+    table["vdd"] = vdd
+
+    # VIN and the share of the draw that its decap gives
+    vin_now = np.full_like(time, 0.85) if vin is None else vin(time)
+    decap = 1e-9 * vin_now * (np.zeros_like(time) if vin_slope is None else vin_slope(time))
+    p_pv = STAGE_DRAW + decap
+    table["vin"] = vin_now
+    table["ipv"] = p_pv / vin_now
+
+    # Blocks and bench inputs
+    for name, power in {**CONTROL, **LEAKS}.items():
+        table[name + ":power"] = np.full_like(time, power)
+    table["xdec:power"] = table["xdec:power"] + decap
+    for name, power in INPUTS.items():
+        table[name] = np.full_like(time, power)
+    out = vdd ** 2 / LOAD_OHM + 2e-9 * vdd * vdd_slope
+    fixed = sum(CONTROL.values()) + sum(LEAKS.values()) - sum(INPUTS.values())
+    table["xps:power"] = p_pv - out - fixed - decap - miss * p_pv
+
     table["iphase"] = np.full_like(time, 2e-6)
-    table["load_ohm"] = np.full_like(time, 3600.0)
+    table["load_ohm"] = np.full_like(time, LOAD_OHM)
+    table["settled_flag"] = np.ones_like(time)
     return table
 
 
@@ -64,21 +97,157 @@ def write(table, path):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
+def load_power():
+    """Mean load power of 1.2 V with a 10 mV sine ripple."""
+    return (1.2 ** 2 + 0.5 * 0.01 ** 2) / LOAD_OHM
+
+
 def test_steady_known_answer():
-    figures = measure.steady(steady_table(), 3600.0)
-    assert figures["vdd_mean"] == pytest.approx(1.2, abs=2e-4)
-    p_out = np.mean((1.2 + 0.02 * (np.linspace(0, 1, 10001) - 0.5)) ** 2) / 3600.0
-    assert figures["efficiency_pct"] == pytest.approx(100 * p_out / (0.85 * 400e-6), rel=2e-3)
-    assert figures["control_uw"] == pytest.approx(15.0, rel=1e-6)
+    figures = measure.steady(steady_table(), LOAD_OHM)
+    assert figures["vdd_mean"] == pytest.approx(1.2, abs=2e-5)
+    assert figures["efficiency_pct"] == pytest.approx(100 * load_power() / STAGE_DRAW, rel=2e-4)
+    assert figures["pin_uw"] == pytest.approx(612.0, rel=1e-6)
+    assert figures["control_uw"] == pytest.approx(20.4, rel=1e-6)
+    assert figures["stage_uw"] == pytest.approx(1e6 * (STAGE_DRAW - load_power()) - 20.4 - 2.0 + 8.0, rel=1e-4)
+    assert figures["decap_uw"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["startup_uw"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["inputs_uw"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["balance_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["vin_decap_pct"] == 0
     assert figures["freq_khz"] == pytest.approx(1e-3 / PERIOD, rel=1e-3)
     assert figures["ripple_mv"] == pytest.approx(20.0, rel=0.01)
     assert figures["transfers_per_request"] == 1
     assert figures["phase_cmp_ua"] == pytest.approx(2.0, rel=1e-6)
     assert figures["timeouts"] == 0
+    assert figures["periods"] % 2 == 0
+
+
+def test_stored_energy_counts_with_its_sign():
+    # A 20 mV rise of VDD over 6 us stores about 8 uW in the 2 nF
+    for ramp in (0.02, -0.02):
+        table = steady_table(vdd_ramp=ramp)
+        figures = measure.steady(table, LOAD_OHM)
+        time, vdd = table["time"], table["vdd"]
+        first = figures["window_start_us"] * 1e-6
+        last = first + figures["periods"] * PERIOD
+        p_load = measure.mean_over(time, vdd ** 2 / LOAD_OHM, first, last)
+        stored = 1e-9 * (np.interp(last, time, vdd) ** 2 - np.interp(first, time, vdd) ** 2) / (last - first)
+        assert abs(stored) > 6e-6
+        assert figures["efficiency_pct"] == pytest.approx(100 * (p_load + stored) / STAGE_DRAW, abs=0.01)
+        assert figures["balance_pct"] == pytest.approx(0.0, abs=0.02)
+
+
+# VIN settling
+
+def test_decaying_vin_refused():
+    # A steady fall whose decap energy is 0.15% of the input in every window
+    slope = -0.0015 * STAGE_DRAW / (1e-9 * 0.85)
+    table = steady_table(vin=lambda t: 0.85 + slope * t, vin_slope=lambda t: slope + 0 * t)
+    with pytest.raises(measure.MeasureError, match="VIN has not settled"):
+        measure.steady(table, LOAD_OHM)
+
+
+def test_slow_vin_fall_accepted_within_limit():
+    # The same fall at 0.06% gives the true efficiency within its share
+    slope = -0.0006 * STAGE_DRAW / (1e-9 * 0.85)
+    table = steady_table(vin=lambda t: 0.85 + slope * t, vin_slope=lambda t: slope + 0 * t)
+    figures = measure.steady(table, LOAD_OHM)
+    assert figures["vin_decap_pct"] == pytest.approx(0.06, rel=0.02)
+    true = 100 * load_power() / STAGE_DRAW
+    assert figures["efficiency_pct"] == pytest.approx(true, abs=0.001 * true)
+    assert figures["efficiency_pct"] > true
+
+
+def test_window_waits_for_vin_to_settle():
+    # VIN falls 30 mV with a 0.5 us time constant, as after EN rises
+    tau = 0.5e-6
+    table = steady_table(vin=lambda t: 0.85 + 0.03 * np.exp(-t / tau),
+                         vin_slope=lambda t: -0.03 / tau * np.exp(-t / tau))
+    figures = measure.steady(table, LOAD_OHM)
+    first = figures["window_start_us"] * 1e-6
+    last = first + figures["periods"] * PERIOD
+    assert first > 1e-6
+    assert figures["periods"] >= 16
+
+    # Recompute the decap's share over the chosen window
+    vin = table["vin"]
+    e_in = measure.mean_over(table["time"], vin * table["ipv"], first, last) * (last - first)
+    v0, v1 = (np.interp(when, table["time"], vin) for when in (first, last))
+    share = 100 * 0.5e-9 * (v0 ** 2 - v1 ** 2) / e_in
+    assert figures["vin_decap_pct"] == pytest.approx(share, rel=0.01)
+    assert 0.05 < share <= 0.1
+
+    # The figure lies within that share of the true efficiency
+    true = 100 * load_power() / STAGE_DRAW
+    assert figures["efficiency_pct"] == pytest.approx(true, abs=0.001 * true)
+    assert figures["balance_pct"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_vin_rising_is_refused_too():
+    tau = 2e-6
+    table = steady_table(vin=lambda t: 0.85 - 0.03 * np.exp(-t / tau),
+                         vin_slope=lambda t: 0.03 / tau * np.exp(-t / tau))
+    with pytest.raises(measure.MeasureError, match="VIN has not settled"):
+        measure.steady(table, LOAD_OHM)
+
+
+def test_unsettled_bench_refused():
+    table = steady_table()
+    table["settled_flag"][:] = 0.0
+    with pytest.raises(measure.MeasureError, match="before VIN settled"):
+        measure.steady(table, LOAD_OHM)
+    del table["settled_flag"]
+    with pytest.raises(measure.MeasureError):
+        measure.steady(table, LOAD_OHM)
+
+
+# Energy balance
+
+@pytest.mark.parametrize("miss", [0.005, -0.005])
+def test_small_balance_miss_reported(miss):
+    figures = measure.steady(steady_table(miss=miss), LOAD_OHM)
+    assert figures["balance_pct"] == pytest.approx(100 * miss, abs=0.01)
+
+
+@pytest.mark.parametrize("miss", [0.02, -0.02])
+def test_balance_miss_refused(miss):
+    with pytest.raises(measure.MeasureError, match="energy balance"):
+        measure.steady(steady_table(miss=miss), LOAD_OHM)
+
+
+@pytest.mark.parametrize("name", ["input_ref", "input_enable"])
+def test_bench_inputs_enter_with_their_sign(name):
+    table = steady_table()
+    table[name] = -table[name]
+    with pytest.raises(measure.MeasureError, match="energy balance"):
+        measure.steady(table, LOAD_OHM)
+
+
+def test_extra_block_enters_balance():
+    table = steady_table()
+    table["cw_p1:power"] = np.full_like(table["time"], 0.015 * STAGE_DRAW)
+    with pytest.raises(measure.MeasureError, match="energy balance"):
+        measure.steady(table, LOAD_OHM)
+
+
+@pytest.mark.parametrize("name", ["xps", "xdec", "xsu", "xbias", "xdivd", "xdivi", "xcreg", "xcph", "xctl"])
+def test_every_block_needed(name):
+    table = steady_table()
+    del table[name + ":power"]
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.steady(table, LOAD_OHM)
+
+
+@pytest.mark.parametrize("name", ["input_ref", "input_enable", "ipv"])
+def test_every_input_needed(name):
+    table = steady_table()
+    del table[name]
+    with pytest.raises(measure.MeasureError):
+        measure.steady(table, LOAD_OHM)
 
 
 def test_steady_counts_two_transfers_per_request():
-    figures = measure.steady(steady_table(doubled_requests=True), 3600.0)
+    figures = measure.steady(steady_table(doubled_requests=True), LOAD_OHM)
     assert figures["transfers_per_request"] == 2
 
 
@@ -87,31 +256,24 @@ def test_charge_end_read_at_falling_edge():
     # A different value at the rising edge must not be read
     early = np.mod(table["time"] - 5e-9, 2 * PERIOD) < 10e-9
     table["topa"] = np.where((table["p1"] > 0.6) & ~early, 0.8, 0.1)
-    figures = measure.steady(table, 3600.0)
+    figures = measure.steady(table, LOAD_OHM)
     assert figures["charge_end_ratio"] == pytest.approx(0.8 / 0.85, rel=1e-3)
 
 
 @pytest.mark.parametrize("top_a, top_b", [(0.70, 0.80), (0.80, 0.70)])
 def test_charge_end_picks_worst_half(top_a, top_b):
-    figures = measure.steady(steady_table(top_a=top_a, top_b=top_b), 3600.0)
+    figures = measure.steady(steady_table(top_a=top_a, top_b=top_b), LOAD_OHM)
     assert figures["charge_end_ratio"] == pytest.approx(0.70 / 0.85, rel=1e-3)
 
 
 def test_timeouts_counted_when_done_low():
-    figures = measure.steady(steady_table(done_high=False), 3600.0)
+    figures = measure.steady(steady_table(done_high=False), LOAD_OHM)
     assert figures["timeouts"] > 0
 
 
 def test_steady_needs_enough_periods():
     with pytest.raises(measure.MeasureError):
-        measure.steady(steady_table(count=12), 3600.0)
-
-
-def test_steady_needs_block_power():
-    table = steady_table()
-    del table["xctl:power"], table["xcreg:power"]
-    with pytest.raises(measure.MeasureError):
-        measure.steady(table, 3600.0)
+        measure.steady(steady_table(count=12), LOAD_OHM)
 
 
 def test_file_round_trip(tmp_path):
@@ -202,7 +364,7 @@ def test_short_done_pulse_ends_charge():
     # DONE pulses 2 ns before each charge end and has fallen again at the end
     table["done"] = np.maximum(square(table["time"], 33e-9, 1.5e-9, 2 * PERIOD),
                                square(table["time"], 33e-9 + PERIOD, 1.5e-9, 2 * PERIOD))
-    assert measure.steady(table, 3600.0)["timeouts"] == 0
+    assert measure.steady(table, LOAD_OHM)["timeouts"] == 0
     # A DONE pulse after the charge end does not count
     table["done"] = square(table["time"], 40e-9, 1.5e-9, PERIOD)
-    assert measure.steady(table, 3600.0)["timeouts"] > 0
+    assert measure.steady(table, LOAD_OHM)["timeouts"] > 0
