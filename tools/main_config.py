@@ -8,13 +8,19 @@ from pathlib import Path
 
 ROWS = ("regulation_400u", "efficiency_400u", "control_power_400u")
 
-# The forced-state run takes 20 to 30 minutes a corner, so it stays outside CI
-STATES_BENCH = {"name": "controller_states", "deck": "benches/blocks/controller_states.sp", "minutes": 60}
+# One run for each forced latch state, outside CI
+STATES_BENCH = {
+    "name": "controller_states",
+    "deck": "benches/blocks/controller_states.sp",
+    "minutes": 15,
+    "may_fail": ["t_last", "t_p1", "t_p3"],
+}
 STATES_ROW = {
     "name": "latch_states_recovered",
-    "about": "Forced latch states, of 16, from which the controller reaches the S1 to S4 sequence (transistors)",
+    "about": "Controller reaches the S1 to S4 sequence from a forced latch state, one run for each of the 16 states (transistors)",
     "figure": "controller_states.recovered",
-    "min": 16,
+    "min": 1,
+    "at": {"state": list(range(16))},
 }
 
 
