@@ -5,7 +5,7 @@
 
 .param load_power = {load_uw * 1e-6}
 .param rload = {1.44 / max(load_power, 1e-9)}
-.param chunk = {10 * 40e-12 * 1.2 / max(load_power, 5e-6)}
+.param chunk = {25 * 40e-12 * 1.2 / max(load_power, 5e-6)}
 .param rises = {load_uw > 50 ? 30 : 14}
 .csparam rload = {rload}
 .csparam chunk = {chunk}
@@ -109,7 +109,7 @@ while chunks < max_chunks
     end
   end
 end
-if settled < 1
+if chunks >= max_chunks
   echo "steady: VIN did not settle within $&max_chunks chunks"
 end
 
