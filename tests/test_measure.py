@@ -137,6 +137,19 @@ def test_stored_energy_counts_with_its_sign():
         assert figures["balance_pct"] == pytest.approx(0.0, abs=0.02)
 
 
+@pytest.mark.parametrize("count", [60, 61])
+def test_window_holds_whole_pairs(count):
+    # Halves that draw unequal power must weigh equally
+    table = steady_table(count=count)
+    table["xps:power"] = table["xps:power"] + np.where(table["p1"] + table["cha"] > 0.6, 30e-6, 0.0)
+    table["ipv"] = table["ipv"] + np.where(table["p1"] + table["cha"] > 0.6, 30e-6, 0.0) / table["vin"]
+    figures = measure.steady(table, LOAD_OHM)
+    assert figures["periods"] % 2 == 0
+    assert figures["window_start_us"] * 1e-6 + figures["periods"] * PERIOD == pytest.approx(
+        5e-9 + (count - 1) * PERIOD, abs=0.25e-9)
+    assert figures["pin_uw"] == pytest.approx(612 + 30 * 40 / 200, rel=1e-4)
+
+
 # VIN settling
 
 def test_decaying_vin_refused():
@@ -283,7 +296,7 @@ def test_file_round_trip(tmp_path):
     assert figures["vdd_mean"] == pytest.approx(1.2, abs=2e-4)
 
 
-@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "no_time.dat"])
+@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "no_time.dat", "nan_value.dat"])
 def test_garbled_input_fails(name):
     with pytest.raises(measure.MeasureError):
         measure.read_table(os.path.join(CASES, name))
