@@ -1,8 +1,9 @@
 # Drylight-Doubler
 CONFIG := signoff/doubler.toml
 CORNER ?= tt
+JOBS ?= 2
 
-.PHONY: test steady startup sharing states signoff lock clean
+.PHONY: test steady startup sharing states blocks signoff lock clean
 
 # Unit tests of the project's own measurements
 test:
@@ -19,10 +20,15 @@ startup:
 sharing:
 	signoff sim $(CONFIG) sharing --corner $(CORNER) --at light=1.0 --out build/signoff/main_sharing
 
-# Controller from each of its 16 forced latch states, about 30 minutes a corner
+# Controller from each of its 16 forced latch states, one run a state
 states:
 	python3 tools/main_config.py states $(CONFIG) build/main/states.toml
-	signoff sim build/main/states.toml controller_states --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/main_states
+	signoff sim build/main/states.toml controller_states --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/signoff/main_states
+
+# Controller sequence and timing at the corners
+blocks:
+	python3 tools/main_config.py blocks $(CONFIG) build/main/blocks.toml
+	signoff sim build/main/blocks.toml controller --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/signoff/main_blocks
 
 # Whole sign-off, as CI runs it
 signoff:

@@ -15,12 +15,51 @@ STATES_BENCH = {
     "minutes": 15,
     "may_fail": ["t_last", "t_p1", "t_p3"],
 }
-STATES_ROW = {
+STATES_ROWS = [{
     "name": "latch_states_recovered",
     "about": "Controller reaches the S1 to S4 sequence from a forced latch state, one run for each of the 16 states (transistors)",
     "figure": "controller_states.recovered",
     "min": 1,
     "at": {"state": list(range(16))},
+}]
+
+# Controller sequence and timing, outside CI
+BLOCKS_BENCH = {
+    "name": "controller",
+    "deck": "benches/blocks/controller.sp",
+    "minutes": 15,
+}
+BLOCKS_ROWS = [
+    {
+        "name": "controller_order",
+        "about": "Phases that follow their own half, or sharing that overlaps a phase (transistors)",
+        "figure": "controller.order_errors",
+        "max": 0,
+    },
+    {
+        "name": "controller_wait",
+        "about": "No phase change while REG is low, 1 for held (transistors)",
+        "figure": "controller.wait_held",
+        "min": 1,
+    },
+    {
+        "name": "controller_break_before_make",
+        "about": "Shortest gap between the sharing switch and a phase (transistors)",
+        "figure": "controller.gap_ns",
+        "min": 0,
+        "unit": "ns",
+    },
+    {
+        "name": "controller_transitions",
+        "about": "Phase and sharing edges checked for order once released (transistors)",
+        "figure": "controller.transitions",
+        "min": 20,
+    },
+]
+
+JOBS = {
+    "states": (STATES_BENCH, STATES_ROWS),
+    "blocks": (BLOCKS_BENCH, BLOCKS_ROWS),
 }
 
 
@@ -61,8 +100,8 @@ def main(job, source, target):
         if len(rows) != len(ROWS):
             raise SystemExit(f"main_config: rows {ROWS} not all found in {config['include']}")
     else:
-        parts.append(table("[[bench]]", STATES_BENCH))
-        rows = [STATES_ROW]
+        bench, rows = JOBS[job]
+        parts.append(table("[[bench]]", bench))
     parts += [table("[[spec]]", row) for row in rows]
 
     Path(target).parent.mkdir(parents=True, exist_ok=True)
@@ -71,6 +110,6 @@ def main(job, source, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("steady", "states"):
-        raise SystemExit("usage: main_config.py steady|states SIGNOFF_CONFIG OUTPUT")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("steady", *JOBS):
+        raise SystemExit("usage: main_config.py steady|states|blocks SIGNOFF_CONFIG OUTPUT")
     main(sys.argv[1], sys.argv[2], sys.argv[3])
