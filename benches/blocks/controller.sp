@@ -45,7 +45,7 @@ CRUN run 0 100f
 
 .control
 set num_threads=1
-save v(p1) v(p3) v(sh) v(pen) v(run) v(en) v(cha) v(chb) i(vdd)
+save v(p1) v(p3) v(sh) v(pen) v(run) v(en) v(cha) v(chb) i(vdd) v(vdd) v(xdut.pgx)
 run
 let vh = vdd/2
 
@@ -168,5 +168,11 @@ echo "transitions = $&transitions"
 echo "order_errors = $&order_errors"
 echo "wait_held = $&wait_held"
 echo "idd_ua = $&idd_ua"
+
+* power-good trip from a DC sweep of VDD
+* The trip is where pgx falls through VDD/2 and lets the power-on delay start.
+dc VDD 0 1.3 1m
+let pg_margin = v(xdut.pgx) - 0.5 * v(vdd)
+meas dc pg_trip_v when pg_margin=0 fall=1
 .endc
 .end
