@@ -22,18 +22,18 @@ This release is a first cut at transistor level. Every block is a hand-written S
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Run B is the same sign-off on commit 9dedb9e. It gave the same start-up figures as the re-measurement and stopped in the same three runs, ended SIGNOFF OPEN, and also ran the forced-state bench that is now left to `make states`. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
+Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Run B is the same sign-off on commit 9dedb9e. It gave the same start-up figures as the re-measurement and stopped in the same three runs, ended SIGNOFF OPEN, and also ran the forced-state bench that is now left to `make states`. Run C is `signoff sim` of the steady bench alone at tt and 100% light, with 400 uW and with 200 uW, on commit 685d4cd, whose measurement waits for VIN to settle and checks the energy balance. Run D is `make blocks` on commit c2c2517 and the forced-state bench at tt, one run for each state, on commit da34936. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| regulation_400u | 1.16 to 1.24 V | 1.2023 V | tt, 400 uW, 100% light | A | met |
+| regulation_400u | 1.16 to 1.24 V | 1.2019 V | tt, 400 uW, 100% light | C | met |
 | regulation_100u | 1.16 to 1.24 V | 1.2038 to 1.2080 V | tt, ss_cold, ff_hot, 100 uW, 80% light | A | met |
 | vdd_mean_30u | 1.16 to 1.24 V | 1.1971 to 1.2110 V | 3 corners, 3 samples each, 30 uW, 60% light | A | met |
 | vdd_mean_200u | 1.16 to 1.24 V | 1.1954 to 1.2073 V | 7 of 9 runs | A | open: 2 runs stop in ngspice |
-| efficiency_400u | at least 55% | 66.70% | tt, 400 uW | A | met on the schematic; the extracted power stage is not built |
-| efficiency_400u_stretch | at least 60% | 66.70% | tt, 400 uW | A | stretch, met on the schematic |
+| efficiency_400u | at least 55% | 65.67% | tt, 400 uW | C | met on the schematic; the extracted power stage is not built |
+| efficiency_400u_stretch | at least 60% | 65.67% | tt, 400 uW | C | stretch, met on the schematic |
 | efficiency_200u | at least 50% | 55.64 to 65.29% | 7 of 9 runs, least at ss_cold | A | open: 2 runs stop in ngspice |
-| control_power_400u | at most 60 uW | 17.04 uW | tt, 400 uW | A | met |
+| control_power_400u | at most 60 uW | 16.86 uW | tt, 400 uW | C | met |
 | bottom_plate_charge | at most 0.65 | 0.5017 (1.000 with the planted fault) | tt | A | met, fault caught |
 | startup_settle | at most 30 us | 5.09, 5.22, 5.26 us | tt, ss_cold, ff_hot, no load | A, measured again | met |
 | powerdown_current | at most 5 uA | 0.406 uA | ff_hot, 200 uW load | A | met |
@@ -55,10 +55,29 @@ Rows of the project's own, from the design reviews:
 | startup_loaded | 1.16 to 1.24 V | 1.2046 V, settled after 6.6 us | tt, 200 uW | A | met |
 | powerdown_current_30u | at most 5 uA | 0.406 uA | ff_hot, 30 uW load | A | met |
 | decap_gate_off | at most 2 uA | 0.410 uA | ff_hot | A | met |
-| latch_states_recovered | 16 | 16 | ss_cold and ff_hot | B | met; run by `make states`, no longer in CI |
+| latch_states_recovered | 1 in every run | 16 of 16 states (16 of 16 in run B at ss_cold and ff_hot) | tt | D | met; run by `make states`, not in CI |
 | pv_* (eight rows) | within 2.5% of the fit | Isc 1.679 / 1.008 mA, Voc 938.4 / 875.2 mV, Vmpp 719.2 / 634.0 mV, Pmpp 813.1 / 358.3 uW | tt, 100% / 60% light | A | met |
 
-Other figures of run A at tt, 400 uW and 100% light: 15.5 mV of VDD ripple (peak to peak), 9.97 MHz of transfers, 1.95 uA of mean phase comparator current and 407 uW delivered from 611 uW drawn from the cells.
+Run A printed 66.70% for efficiency_400u over a window of 17 transfers that began while VIN was still settling and held an odd count of transfers (see `doc/failures/`).
+
+The power at tt and 100% light in run C, over a settled window of whole A and B pairs:
+
+| Figure | 400 uW | 200 uW |
+|---|---|---|
+| drawn from the cells (`pin_uw`) | 610.14 uW | 327.22 uW |
+| delivered (`pout_uw`) | 400.69 uW | 201.50 uW |
+| efficiency (`efficiency_pct`) | 65.67% | 61.58% |
+| power stage (`stage_uw`) | 181.63 uW | 105.71 uW |
+| comparators, controller, bias and dividers (`control_uw`) | 16.86 uW | 12.00 uW |
+| VIN decap (`decap_uw`) | 9.54 uW | 6.57 uW |
+| start-up (`startup_uw`) | 1.11 uW | 1.30 uW |
+| VREF and EN inputs (`inputs_uw`) | 0.0014 uW | 0.0010 uW |
+| energy balance error (`balance_pct`) | 0.050% | 0.041% |
+| VIN decap energy over the input (`vin_decap_pct`) | 0.025% | 0.003% |
+| window | 46 transfers from 4.29 us | 64 transfers from 2.88 us |
+| mean VDD, ripple | 1.2019 V, 15.8 mV | 1.2047 V, 16.1 mV |
+| transfer rate | 9.78 MHz | 4.28 MHz |
+| phase comparator current | 1.92 uA | 0.98 uA |
 
 ## Getting started
 
@@ -68,7 +87,7 @@ You need the tools listed under Requirements. Run the main job, the steady-state
 make steady
 ```
 
-It takes about 3 minutes of CPU time (172 s and 178 s in two runs). The target first writes `build/main/steady.toml` with `tools/main_config.py`, a cut-down copy of the sign-off configuration that holds only the three rows at 400 uW, so the run judges nothing else.
+It takes about 6 minutes of CPU time (349 s in run C). The target first writes `build/main/steady.toml` with `tools/main_config.py`, a cut-down copy of the sign-off configuration that holds only the three rows at 400 uW, so the run judges nothing else.
 
 Run the tests:
 
@@ -127,14 +146,15 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | sharing | power_stage alone through its phase inputs, SC and SD held open, with and without the sharing switch | charge_ratio |
 | biasstart | bias alone, VDD ramped over 100 us, against a copy with start-up forced | current_ratio |
 | decap_gate | one decap_vin with EN high and low | gate_ua, gate_off_ua |
-| controller_states | 16 controllers, each started from one combination of its latches; too long for CI, so `make states` runs it | recovered |
+| controller_states | one controller started from the latch combination `state` (0 to 15, S1 in bit 0), one run a state; `make states` runs all 16 at three corners outside CI | recovered (1 or 0), recovery_ns |
+| controller | the controller alone, with DONE following PEN by 30 ns, DONE cut to force a time-out and REG held low to hold a transfer; `make blocks` runs it at three corners and judges the order, the wait and the gaps | release_us, holdoff_ns, sharing_ns, timeout_ns, gap_ns, transitions, order_errors, wait_held, idd_ua |
 | pvcheck | the PV stack at 100% and 60% light | Isc, Voc, Vmpp, Pmpp |
 
-`benches/measure.py` reads the waveforms that steady and startup write, averages over whole transfer periods from the end of the first REG request after VDD's lowest point, and finds the settling time against the mean of the last transfer periods. It refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
+`benches/measure.py` reads the waveforms that steady and startup write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after VDD's lowest point. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. The steady bench runs in chunks until its last 16 transfers hold VIN within half that limit, for at most 200 chunks. The wire loads of the body (about 140 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
 
 ### Run times
 
-Each bench runs on one ngspice thread. The times below are wall times of run A, where eight runs shared eight cores, so they stand close to the CPU time of each run. Run alone with `make steady`, the steady run at 400 uW and tt took 172 s of CPU time, inside the 4 minutes it is allowed. The lighter loads take longer, because every run limits the time step to 0.2 ns (see Simulator settings), and they miss that budget.
+Each bench runs on one ngspice thread. The times below are wall times of run A, where eight runs shared eight cores, so they stand close to the CPU time of each run. The steady run at 400 uW and tt took 349 s of CPU time in run C, over the 4 minutes that it is allowed. The deck of commit 5d7efe6 took 239 s on the same machine and stopped at 6 us, but VIN had not settled by the 30th entry of S1, so the bench now runs one more chunk of 3 us. The 200 uW run at tt took 497 s in run C. The lighter loads take longer, because every run limits the time step to 0.2 ns (see Simulator settings), and they miss that budget.
 
 | Bench | Condition | Time |
 |---|---|---|
@@ -148,7 +168,8 @@ Each bench runs on one ngspice thread. The times below are wall times of run A, 
 | sharing | tt | 58 s |
 | powerdown | ff_hot | 19 s |
 | biasstart, decap_gate, pvcheck | tt | under 3 s |
-| controller_states (`make states`, outside CI) | one corner | 20 to 30 minutes |
+| controller_states (`make states`, outside CI) | tt, one state | 17 s (run D), 4.5 minutes for all 16 |
+| controller (`make blocks`, outside CI) | three corners | 6.3 minutes in all (run D) |
 
 The whole sign-off took 51 minutes of simulation in run A, so CI misses its 30-minute aim.
 
