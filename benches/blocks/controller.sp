@@ -170,9 +170,11 @@ echo "wait_held = $&wait_held"
 echo "idd_ua = $&idd_ua"
 
 * power-good trip from a DC sweep of VDD
-* The trip is where pgx falls through VDD/2 and lets the power-on delay start.
-dc VDD 0 1.3 1m
+* The trip is where pgx crosses VDD/2 and lets the power-on delay start. The
+* sweep runs downwards, because at ss_cold the operating point at VDD = 0
+* fails and ngspice then crashes.
+dc VDD 1.3 0 -1m
 let pg_margin = v(xdut.pgx) - 0.5 * v(vdd)
-meas dc pg_trip_v when pg_margin=0 fall=1
+meas dc pg_trip_v when pg_margin=0 cross=1
 .endc
 .end
