@@ -40,14 +40,24 @@ CRUN run 0 100f
 
 * rshunt of 1 TOhm only helps the models past "timestep too small"
 .options method=gear reltol=1e-4 rshunt=1e12
-.csparam vdd = {vdd}
+.csparam supply = {vdd}
 .tran 0.2n 9u
 
 .control
 set num_threads=1
 save v(p1) v(p3) v(sh) v(pen) v(run) v(en) v(cha) v(chb) i(vdd) v(vdd) v(xdut.pgx)
+
+* power-good trip from a DC sweep of VDD
+* The trip is where pgx crosses VDD/2 and lets the power-on delay start. The
+* sweep runs ahead of the transient and downwards from the corner's supply,
+* because at ss_cold an operating point at other supplies fails and ngspice
+* then crashes.
+dc VDD $&supply 0 -1m
+let pg_margin = v(xdut.pgx) - 0.5 * v(vdd)
+meas dc pg_trip_v when pg_margin=0 cross=1
+
 run
-let vh = vdd/2
+let vh = supply / 2
 
 * release
 meas tran t_en when v(en)=vh rise=1
@@ -168,13 +178,5 @@ echo "transitions = $&transitions"
 echo "order_errors = $&order_errors"
 echo "wait_held = $&wait_held"
 echo "idd_ua = $&idd_ua"
-
-* power-good trip from a DC sweep of VDD
-* The trip is where pgx crosses VDD/2 and lets the power-on delay start. The
-* sweep runs downwards, because at ss_cold the operating point at VDD = 0
-* fails and ngspice then crashes.
-dc VDD 1.3 0 -1m
-let pg_margin = v(xdut.pgx) - 0.5 * v(vdd)
-meas dc pg_trip_v when pg_margin=0 cross=1
 .endc
 .end
