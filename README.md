@@ -22,7 +22,7 @@ This release is a first cut at transistor level. Every block is a hand-written S
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Run B is the same sign-off on commit 9dedb9e. It gave the same start-up figures as the re-measurement and stopped in the same three runs, ended SIGNOFF OPEN, and also ran the forced-state bench that is now left to `make states`. Run C is `signoff sim` of the steady bench alone at tt and 100% light, with 400 uW and with 200 uW, on commit 685d4cd, whose measurement waits for VIN to settle and checks the energy balance. Run D is `make blocks` on commit c2c2517 and the forced-state bench at tt, one run for each state, on commit da34936. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
+Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Run B is the same sign-off on commit 9dedb9e. It gave the same start-up figures as the re-measurement and stopped in the same three runs, ended SIGNOFF OPEN, and also ran the forced-state bench that is now left to `make states`. Run C is `signoff sim` of the steady bench alone at tt, with 400 uW and with 200 uW at 100% light on commit 685d4cd, and with 30 uW at 60% light on commit d9ae2c7, which holds the same bench and measurement. Its measurement waits for VIN to settle and checks the energy balance. Run D is `make blocks` on commit a332ccb, and the forced-state bench, one run for each state, at tt on commit da34936 and at ss_cold and ff_hot on commit a332ccb. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -55,29 +55,31 @@ Rows of the project's own, from the design reviews:
 | startup_loaded | 1.16 to 1.24 V | 1.2046 V, settled after 6.6 us | tt, 200 uW | A | met |
 | powerdown_current_30u | at most 5 uA | 0.406 uA | ff_hot, 30 uW load | A | met |
 | decap_gate_off | at most 2 uA | 0.410 uA | ff_hot | A | met |
-| latch_states_recovered | 1 in every run | 16 of 16 states (16 of 16 in run B at ss_cold and ff_hot) | tt | D | met; run by `make states`, not in CI |
+| latch_states_recovered | 1 in every run | 1 in each of the 16 runs | tt, ss_cold, ff_hot | D | met; run by `make states`, not in CI |
 | pv_* (eight rows) | within 2.5% of the fit | Isc 1.679 / 1.008 mA, Voc 938.4 / 875.2 mV, Vmpp 719.2 / 634.0 mV, Pmpp 813.1 / 358.3 uW | tt, 100% / 60% light | A | met |
 
 Run A printed 66.70% for efficiency_400u over a window of 17 transfers that began while VIN was still settling and held an odd count of transfers (see `doc/failures/`).
 
-The power at tt and 100% light in run C, over a settled window of whole A and B pairs:
+The power at tt in run C, over a settled window of whole A and B pairs:
 
-| Figure | 400 uW | 200 uW |
-|---|---|---|
-| drawn from the cells (`pin_uw`) | 610.14 uW | 327.22 uW |
-| delivered (`pout_uw`) | 400.69 uW | 201.50 uW |
-| efficiency (`efficiency_pct`) | 65.67% | 61.58% |
-| power stage (`stage_uw`) | 181.63 uW | 105.71 uW |
-| comparators, controller, bias and dividers (`control_uw`) | 16.86 uW | 12.00 uW |
-| VIN decap (`decap_uw`) | 9.54 uW | 6.57 uW |
-| start-up (`startup_uw`) | 1.11 uW | 1.30 uW |
-| VREF and EN inputs (`inputs_uw`) | 0.0014 uW | 0.0010 uW |
-| energy balance error (`balance_pct`) | 0.050% | 0.041% |
-| VIN decap energy over the input (`vin_decap_pct`) | 0.025% | 0.003% |
-| window | 46 transfers from 4.29 us | 64 transfers from 2.88 us |
-| mean VDD, ripple | 1.2019 V, 15.8 mV | 1.2047 V, 16.1 mV |
-| transfer rate | 9.78 MHz | 4.28 MHz |
-| phase comparator current | 1.92 uA | 0.98 uA |
+| Figure | 400 uW, 100% light | 200 uW, 100% light | 30 uW, 60% light |
+|---|---|---|---|
+| drawn from the cells (`pin_uw`) | 610.14 uW | 327.22 uW | 58.36 uW |
+| delivered (`pout_uw`) | 400.69 uW | 201.50 uW | 30.37 uW |
+| efficiency (`efficiency_pct`) | 65.67% | 61.58% | 52.04% |
+| power stage (`stage_uw`) | 181.63 uW | 105.71 uW | 16.13 uW |
+| comparators, controller, bias and dividers (`control_uw`) | 16.86 uW | 12.00 uW | 8.32 uW |
+| VIN decap (`decap_uw`) | 9.54 uW | 6.57 uW | 2.35 uW |
+| start-up (`startup_uw`) | 1.11 uW | 1.30 uW | 1.15 uW |
+| VREF and EN inputs (`inputs_uw`) | 0.0014 uW | 0.0010 uW | 0.0005 uW |
+| energy balance error (`balance_pct`) | 0.050% | 0.041% | 0.048% |
+| VIN decap energy over the input (`vin_decap_pct`) | 0.025% | 0.003% | 0.00004% |
+| window | 46 transfers from 4.29 us | 64 transfers from 2.88 us | 28 transfers from 8.50 us |
+| mean VDD, ripple | 1.2019 V, 15.8 mV | 1.2047 V, 16.1 mV | 1.2074 V, 14.9 mV |
+| transfer rate | 9.78 MHz | 4.28 MHz | 0.90 MHz |
+| phase comparator current | 1.92 uA | 0.98 uA | 0.23 uA |
+
+The gate current of the VIN decap accounts for only about 1.4 uW of its 9.54 uW at 400 uW (1.615 uA at 0.85 V, decap_gate, tt, commit 1c33580). The rest is lost while the decap carries the ripple current of the charges.
 
 ## Getting started
 
@@ -154,7 +156,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 ### Run times
 
-Each bench runs on one ngspice thread. The times below are wall times of run A, where eight runs shared eight cores, so they stand close to the CPU time of each run. The steady run at 400 uW and tt took 349 s of CPU time in run C, over the 4 minutes that it is allowed. The deck of commit 5d7efe6 took 239 s on the same machine and stopped at 6 us, but VIN had not settled by the 30th entry of S1, so the bench now runs one more chunk of 3 us. The 200 uW run at tt took 497 s in run C. The lighter loads take longer, because every run limits the time step to 0.2 ns (see Simulator settings), and they miss that budget.
+Each bench runs on one ngspice thread. The times below are wall times of run A, where eight runs shared eight cores, so they stand close to the CPU time of each run. The steady run at 400 uW and tt took 349 s of CPU time in run C, over the 4 minutes that it is allowed. The deck of commit 5d7efe6 took 239 s on the same machine and stopped at 6 us, but VIN had not settled by the 30th entry of S1, so the bench now runs one more chunk of 3 us. In run C the 200 uW run at tt took 497 s, and the 30 uW run at 60% light 679 s. The lighter loads take longer, because every run limits the time step to 0.2 ns (see Simulator settings), and they miss that budget.
 
 | Bench | Condition | Time |
 |---|---|---|
@@ -168,8 +170,8 @@ Each bench runs on one ngspice thread. The times below are wall times of run A, 
 | sharing | tt | 58 s |
 | powerdown | ff_hot | 19 s |
 | biasstart, decap_gate, pvcheck | tt | under 3 s |
-| controller_states (`make states`, outside CI) | tt, one state | 17 s (run D), 4.5 minutes for all 16 |
-| controller (`make blocks`, outside CI) | three corners | 6.3 minutes in all (run D) |
+| controller_states (`make states`, outside CI) | one state | 16 to 17 s (run D), about 4.5 minutes for the 16 states of a corner |
+| controller (`make blocks`, outside CI) | three corners | 6.0 minutes in all (run D) |
 
 The whole sign-off took 51 minutes of simulation in run A, so CI misses its 30-minute aim.
 
