@@ -52,8 +52,8 @@ Findings on the first plan
        the later state instead of S2, which is a legal state with only one bottom driver on.
      - ``controller_states`` starts the controller from one of the 16 latch states, one run a
        state, and ``make states`` runs all 16 at tt, ss_cold and ff_hot outside CI (16 of 16
-       recovered at every corner in run D). ``startup`` from VDD at
-       zero at every corner runs in CI.
+       recovered at every corner in run D). ``startup`` from VDD at zero at every corner runs
+       in CI.
    * - 5
      - A start-up PMOS gated by EN conducts in power-down, about 63 uA into a 200 uW load at
        ff_hot.
