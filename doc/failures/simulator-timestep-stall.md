@@ -1,6 +1,6 @@
 # ngspice stops with "timestep too small" at controller state changes
 
-Runs of the whole macro stopped at controller state changes with "Timestep too small", the step cut to 1.25e-21 s, naming a different diode each time. A 0.2 ns step limit kept most runs alive, at two to four times the CPU time.
+Runs of the whole macro stopped at controller state changes with "Timestep too small", the step cut to 1.25e-21 s, naming a different diode each time. A 0.2 ns step limit kept most runs alive, at two to four times the CPU time, but did not make a run safe: the steady run at tt and 400 uW stopped at 2.76 us on commit dd96279 and ran to its end on commit 685d4cd, which differ only in the length of the simulation chunks.
 
 The smallest deck that still stopped was the 30 uW, 60% light steady run at tt without the step limit, which stopped 0.83 us after the start in 10 s of CPU. In it, ngspice took full 1 ns steps straight through the controller's edges and then failed Newton at every smaller step down to 1e-20 s. Ten times more Newton iterations (itl4=100) left the stop at exactly the same instant, and `set ngdebug` showed NaN in the solution. The diode that ngspice names is only the first device in its list: removing the isolbox estimates moved the complaint to the PV diode. Plain resistors for rhigh, ideal capacitors for cap_cmim, an RC delay for the bench's delay line and devices brought inside their model ranges each moved the stop but none removed it.
 
