@@ -9,8 +9,18 @@ XMP1 NBIAS PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ wide enough to run from 0.8 
 XMP2 PB PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ matches XMP1
 
 * start-up
-* The pull-up is a 100 um long PMOS, so it sources only tens of nA that MK sinks once the core runs.
-XMW KICK VSS VDD VDD sg13_lv_pmos w=0.15u l=100u ng=1 $ weak pull-up
+* The pull-up is ten 10 um PMOS in series, 100 um in all, so it sources only tens of nA that MK
+* sinks once the core runs. The model is valid to 10 um, so one long device is not used.
+XMW1 KICK VSS WEAK1 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ longest valid unit
+XMW2 WEAK1 VSS WEAK2 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ same unit
+XMW3 WEAK2 VSS WEAK3 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ same unit
+XMW4 WEAK3 VSS WEAK4 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ same unit
+XMW5 WEAK4 VSS WEAK5 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ same unit
+XMW6 WEAK5 VSS WEAK6 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ same unit
+XMW7 WEAK6 VSS WEAK7 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ same unit
+XMW8 WEAK7 VSS WEAK8 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ same unit
+XMW9 WEAK8 VSS WEAK9 VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ same unit
+XMW10 WEAK9 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ same unit
 XMK KICK NBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ one mirror unit, far above the pull-up
 XMS PB KICK VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 $ pulls PB low while the core is off
 
