@@ -9,7 +9,7 @@ xdivi VIN VTH EN VSS vin_divider
 
 * Comparators
 xcreg VREF HALF REG VDD NBIAS VDD VSS comparator
-xcph SENSE VTH DONE PEN NBIAS VDD VSS comparator
+xcph SENSE VTH DONE PEN NBIAS VDD VSS comparator current=4 pair_width=2u pair_length=0.5u load_length=0.3u
 
 * Controller and start-up
 xctl VIN VDD EN REG DONE P1 P3 SH CHA CHB PEN RUN VSS controller

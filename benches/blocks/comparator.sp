@@ -31,19 +31,24 @@ rref vref_source vref 10k
 xreg vref half out_reg vdd_reg nbias vdd_reg 0 comparator
 
 * drive the phase comparator
-* SENSE rises at 20 mV/ns from 0.14 V through VTH and stops at VIN, behind the sense switch resistance.
+* The top plate rises at 20 mV/ns from 0.14 V through VTH and stops at VIN. SENSE follows
+* through a copy of the power stage's sense switch, its gate at the bootstrapped level.
 xdivider_phase vin vth_phase vin 0 vin_divider
 vpen pen 0 pwl(0 0 2.5u 0 2.5002u {vdd})
-vsense sense_source 0 pwl(0 0.14 2.5u 0.14 {2.5u + (vin - 0.14) / 0.02 * 1n} {vin})
-rsense sense_source sense 1k
-xphase sense vth_phase out_phase pen nbias vdd_phase 0 comparator
+vtop top 0 pwl(0 0.14 2.5u 0.14 {2.5u + (vin - 0.14) / 0.02 * 1n} {vin})
+vboot boot 0 {1.85 * vdd}
+xsense top boot sense 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xclamp sense 0 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xother 0 0 sense 0 sg13_hv_nmos w=1u l=0.45u ng=1
+cwire_sense sense 0 30f
+xphase sense vth_phase out_phase pen nbias vdd_phase 0 comparator current=4 pair_width=2u pair_length=0.5u load_length=0.3u
 
 * enable with INP above INN
 xdivider_powerup vin vth_powerup vin 0 vin_divider
 vhigh high_source 0 {0.9 * vin + 0.05}
 rhigh_source high_source high 10k
 ven_powerup en_powerup 0 pwl(0 0 3.5u 0 3.5002u {vdd})
-xpowerup high vth_powerup out_powerup en_powerup nbias vdd_powerup 0 comparator
+xpowerup high vth_powerup out_powerup en_powerup nbias vdd_powerup 0 comparator current=4 pair_width=2u pair_length=0.5u load_length=0.3u
 
 * load the outputs like the controller
 xload_reg_p load_reg out_reg vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -60,7 +65,7 @@ cwire_powerup out_powerup 0 5f
 .control
 set num_threads=1
 set numdgt=5
-save v(out_reg) v(half) v(vref) v(rail) v(out_phase) v(sense) v(vth_phase) v(out_powerup) v(pen) v(en_powerup) i(vreg) i(vphase) i(vbias)
+save v(out_reg) v(half) v(vref) v(rail) v(out_phase) v(sense) v(top) v(vth_phase) v(out_powerup) v(pen) v(en_powerup) i(vreg) i(vphase) i(vbias)
 let switch_level = supply_level / 2
 
 * find the trip point
@@ -108,21 +113,26 @@ let offset_mv = tran1.offset_mv
 
 * measure the phase comparator
 meas tran cross_time when v(sense)=v(vth_phase) rise=1 from=2.5u
+meas tran top_time when v(top)=v(vth_phase) rise=1 from=2.5u
 meas tran phase_time when v(out_phase)=$&switch_level rise=1 from=2.5u
 meas tran iphase_off avg i(vphase) from=2.2u to=2.5u
+let settled = 2.5u + 5n
+meas tran iphase_on avg i(vphase) from=$&settled to=$&cross_time
 let early_end = cross_time - 1n
 meas tran false_high_v max v(out_phase) from=2.5u to=$&early_end
 meas tran vth_ratio_v find v(vth_phase) at=2.4u
 let ramp_delay_ns = (phase_time - cross_time) * 1e9
+let top_delay_ns = (phase_time - top_time) * 1e9
 let idd_off_ua = -iphase_off * 1e6
+let phase_on_ua = -iphase_on * 1e6
 let vth_ratio = vth_ratio_v / input_level
 
 * measure the power-up
 meas tran powerup_time when v(out_powerup)=$&switch_level rise=1 from=3.5u
 let powerup_ns = (powerup_time - 3.5001e-6) * 1e9
 
-print offset_mv delay_rise_ns delay_fall_ns delay_ns ramp_delay_ns powerup_ns false_high_v
-print idd_low_ua idd_high_ua idd_ua idd_off_ua bias_ua
+print offset_mv delay_rise_ns delay_fall_ns delay_ns ramp_delay_ns top_delay_ns powerup_ns false_high_v
+print idd_low_ua idd_high_ua idd_ua idd_off_ua phase_on_ua bias_ua
 print half_ratio half_follow_pct vth_ratio
 .endc
 .end
