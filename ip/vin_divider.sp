@@ -19,10 +19,12 @@ XRL9 LOWER8 GATED VSS rhigh w=0.5u l=10u b=2 $ same unit
 * EN is only VIN high (0.63 V at least), so the switch is sized to stay far below one unit.
 XMG GATED EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ on resistance well under 1% of the lower string
 
-* filter the kickback
-* The comparator's source node jumps by about 0.5 V when it is enabled and kicks VTH through the pair's gate.
-* With 2 pF the kick stays near 10 mV, and VTH still settles within about 1 us of EN.
-XCF VTH VSS cap_cmim w=36u l=36u $ about 2 pF against 90 kOhm
+* compensate the string
+* VIN droops by 30 to 60 mV during each charge, and VTH must follow at once, so the
+* capacitors divide by ten like the string. Together they still hold the kick from
+* the comparator's enable to a few mV.
+XCU VTH VIN cap_cmim w=35u l=35u $ 1.84 pF, bottom plate on VIN
+XCL VTH VSS cap_cmim w=11u l=11u $ 0.18 pF, a ninth of XCU less the wire and gate load on VTH
 
 * estimated wire load
 CWIRE VTH VSS 10f
