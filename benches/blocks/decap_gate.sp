@@ -17,14 +17,14 @@ xoff vin2 en2 0 decap_vin
 .control
 set num_threads=1
 save i(vsrc1) i(vsrc2)
-tran 1n 2u
+tran 5n 15u
 
-* Average the supply current once the ramp has settled
-echo "decap_gate: averaging supply current from 1.5 us to 2 us"
+* Average the supply current once the soft start has ended
+echo "decap_gate: averaging supply current from 13 us to 15 us"
 let ion = 0
 let ioff = 0
-meas tran ion avg i(vsrc1) from=1.5u to=2u
-meas tran ioff avg i(vsrc2) from=1.5u to=2u
+meas tran ion avg i(vsrc1) from=13u to=15u
+meas tran ioff avg i(vsrc2) from=13u to=15u
 if ion >= 0 or ioff >= 0
   echo "decap_gate: error, a current measure failed or read no current"
   quit 1
