@@ -1,0 +1,66 @@
+* Drylight-Doubler re-enable under load
+.include pv_stack.sp
+.include ../ip/doubler.sp
+
+.param load_uw = 400
+.param t_drop = 7.5u
+.param t_return = {t_drop + 1u}
+.param t_stop = {t_return + 14u}
+.csparam t_drop = {t_drop}
+.csparam t_return = {t_return}
+.csparam t_stop = {t_stop}
+.csparam logic_half = 0.6
+
+* PV stack with its current read
+xpv pv 0 pv_stack light={light}
+vpv pv vin 0
+
+* Reference, enable edges and load
+* EN first rises after an operating point with the macro off, as in the steady
+* testbench, so the VIN decap starts from its leakage level. It falls for 1 us
+* once the macro regulates.
+vref_source ref_source 0 0.6
+rref ref_source vref 10k
+venable enable_ramp 0 pwl(0 0 10n 0 11n 1 {t_drop} 1 {t_drop + 1n} 0 {t_return} 0 {t_return + 1n} 1)
+ben en_source 0 v = v(vin) * v(enable_ramp)
+ren en_source en 1k
+rl vdd 0 {1.44 / (max(load_uw, 1e-6) * 1e-6)}
+cl vdd 0 2n
+
+xdut vin vdd vref en 0 doubler
+
+* Near the operating point
+.ic v(vdd)=1.2
+
+.control
+set num_threads=1
+save v(vdd) v(vin) v(en) v(xdut.p1)
+
+* Run with a step limit
+* The 0.2 ns step limit is needed: with longer steps ngspice stalls with
+* "timestep too small" at the controller's state changes.
+echo "enable: EN up at 10 ns, down for 1 us from t_drop, run to t_stop"
+tran 2.5n $&t_stop 0 0.2n
+
+* Find the lowest VIN and VDD after each enable
+let first_end = t_return - 1.2u
+meas tran vin_first_min min v(vin) from=20n to=$&first_end
+meas tran vin_return_min min v(vin) from=$&t_return to=$&t_stop
+meas tran vdd_return_min min v(vdd) from=$&t_return to=$&t_stop
+meas tran vin_before avg v(vin) from=$&first_end to=$&t_drop
+
+* Average VDD over five whole P1 periods at the end of the run
+echo "enable: averaging VDD over five P1 periods in the last 2 us"
+let tail_start = t_stop - 2u
+meas tran period_start when v(xdut.p1)=$&logic_half rise=1 from=$&tail_start
+meas tran period_stop when v(xdut.p1)=$&logic_half rise=6 from=$&tail_start
+meas tran vdd_final avg v(vdd) from=$&period_start to=$&period_stop
+
+let vin_first_min_v = vin_first_min
+let vin_return_min_v = vin_return_min
+let vdd_return_min_v = vdd_return_min
+let vin_before_v = vin_before
+let vdd_final_v = vdd_final
+print vin_before_v vin_first_min_v vin_return_min_v vdd_return_min_v vdd_final_v
+.endc
+.end
