@@ -141,7 +141,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| steady | the macro from the PV stack into R = 1.44 V² / P beside 2 nF, VDD started at 1.2 V, EN raised at 10 ns; the run stops after a count of transfers | vdd_mean, efficiency_pct, control_uw, ripple_mv, freq_khz, transfers_per_request, charge_end_ratio, timeouts, phase_cmp_ua |
+| steady | the macro from the PV stack into R = 1.44 V² / P beside 2 nF, VDD started at 1.2 V, EN raised at 10 ns; the run stops once a count of transfers has passed and VIN has settled | vdd_mean, efficiency_pct, control_uw, stage_uw, decap_uw, startup_uw, inputs_uw, balance_pct, vin_decap_pct, ripple_mv, freq_khz, transfers_per_request, charge_end_ratio, timeouts, phase_cmp_ua |
 | startup | the macro from VDD at zero, EN raised at 1 us, no load unless a row sets one, 40 us | settle_us, final_v, transfers_per_request |
 | powerdown | EN low, load connected, VIN at open circuit | iin_ua, vdd_v |
 | loadstep | 80, 320 and 80 uW steps at 8 and 16 us | error_mv |
