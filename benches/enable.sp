@@ -36,11 +36,9 @@ xdut vin vdd vref en 0 doubler
 set num_threads=1
 save v(vdd) v(vin) v(en) v(xdut.p1)
 
-* Run with a step limit
-* The 0.2 ns step limit is needed: with longer steps ngspice stalls with
-* "timestep too small" at the controller's state changes.
+* Run through the drop and the return
 echo "enable: EN up at 10 ns, down for 1 us from t_drop, run to t_stop"
-tran 2.5n $&t_stop 0 0.2n
+tran 5n $&t_stop
 
 * Find the lowest VIN and VDD after each enable
 let first_end = t_return - 1.2u

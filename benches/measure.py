@@ -287,8 +287,8 @@ def settle_time(table, enable_time, logic_high=1.2, tolerance=0.02, tail=2,
 # Entry point
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("steady", "startup"):
-        raise MeasureError("usage: measure.py steady|startup [RUN_FOLDER]")
+    if len(argv) not in (2, 3) or argv[1] not in ("steady", "startup", "overload"):
+        raise MeasureError("usage: measure.py steady|startup|overload [RUN_FOLDER]")
     kind = argv[1]
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -297,6 +297,7 @@ def main(argv):
     if kind == "steady":
         figures = steady(table, float(column(table, "load_ohm")[0]))
     else:
+        # Recovery after an overload is measured as a start-up from the load's release
         figures = settle_time(table, float(column(table, "t_enable_col")[0]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -66,15 +66,13 @@ save xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:po
 * The window is the last window_rises entries of S1, ending at entry number
 * target. A window whose VIN decap energy is too large moves target on by one
 * A-B pair of transfers, and a new chunk runs once target lies beyond the run.
-* The 0.2 ns step limit is needed: with longer steps ngspice stalls with
-* "timestep too small" at the controller's state changes.
 let tcheck = chunk
 let target = rises
 let chunks = 0
 let settled = 0
 let drift_pct = -1
 stop when time > $&tcheck
-tran 1n 5m 0 0.2n
+tran 5n 5m
 while chunks < max_chunks
   let transfers = -1
   meas tran transfers when v(p1)=0.6 rise=$&target

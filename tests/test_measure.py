@@ -381,3 +381,20 @@ def test_short_done_pulse_ends_charge():
     # A DONE pulse after the charge end does not count
     table["done"] = square(table["time"], 40e-9, 1.5e-9, PERIOD)
     assert measure.steady(table, LOAD_OHM)["timeouts"] > 0
+
+
+def test_overload_recovery_read_from_release(tmp_path, capsys):
+    table = startup_table(enable=14e-6, stop=44e-6)
+    table["t_enable_col"] = np.full_like(table["time"], 14e-6)
+    write(table, tmp_path / "overload.dat")
+    measure.main(["measure.py", "overload", str(tmp_path)])
+    printed = capsys.readouterr().out
+    expected = measure.settle_time(table, 14e-6)
+    assert f"settle_us = {expected['settle_us']:.6g}" in printed
+    assert f"final_v = {expected['final_v']:.6g}" in printed
+
+
+def test_overload_needs_its_own_file(tmp_path):
+    write(startup_table(), tmp_path / "startup.dat")
+    with pytest.raises(measure.MeasureError, match="no waveform file"):
+        measure.main(["measure.py", "overload", str(tmp_path)])
