@@ -100,8 +100,8 @@ cases. Each was checked against the circuits in this release.
        with a load.
      - blocks start-up
      - The start-up pass device stays fully on while VDD is below VIN and the controller is in
-       reset, and blocks reverse current once VDD passes VIN. Power-good trips at 0.445 to
-       0.493 V across the corners.
+       reset, and blocks reverse current once VDD passes VIN. Power-good now trips at 0.48 V
+       (ff_hot), 0.58 V (tt) and 0.69 V (ss_cold) as VDD rises (finding 14 below).
      - ``startup`` from VDD at zero at 60% light, 50 °C, ss, 30 uW (row ``startup_dim_hot``)
        and at 100% light into 200 uW (row ``startup_loaded``).
    * - 9
@@ -132,3 +132,101 @@ cases. Each was checked against the circuits in this release.
        and label its figure as extracted.
      - Listed as ``extracted_efficiency`` in ``signoff/pending``; until then both rows carry a
        schematic figure.
+
+Findings on the first release
+-----------------------------
+
+The netlists, benches and results of the first release were read against the specification and
+the plan, with a whole sign-off and runs outside the project, by a reviewer who had no part in
+the design. Figures in the last column are those of the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 12
+     - ngspice stops with "timestep too small" at controller state changes in 4 of 43 sign-off
+       runs, and a 0.2 ns step limit that keeps the rest alive makes the sign-off take 43
+       minutes.
+     - holds three binding rows open
+     - The default charge tolerance (10 fC) exceeded the whole charge on any controller net,
+       so truncation-error control never shortened a step at a logic edge, and a failed step
+       never recovered. The configuration now sets ``chgtol=1e-17`` and ``trtol=1`` (tighter
+       than the defaults, reltol still 1e-3), every controller and start-up net carries a wire
+       load from a floorplan estimate, and no bench limits its step. The evidence is in
+       ``doc/failures/simulator-timestep-stall.md``.
+     - Every macro bench of the sign-off; a run that still stops is listed in
+       ``signoff/pending`` with its time.
+   * - 13
+     - The same stop hid a real hang: after S3 to S4 the ratioed latches settled with s2 and s4
+       both near 0.75 V, and the ring stopped while REG asked for charge.
+     - blocks regulation
+     - The four state latches are static CMOS, each set only by its predecessor and a go
+       signal and cleared only by its successor or reset.
+     - ``controller_states`` from each of the 16 latch states at ss_cold and ff_hot (row
+       ``latch_states_recovered``, back in CI); every steady run.
+   * - 14
+     - After a 700 uW overload the pump stops near 0.75 V while power-good trips only at
+       0.45 V, so VDD rests at 0.54 V and never recovers.
+     - blocks operation after a load burst
+     - Power-good compares 0.6 VDD with an NMOS threshold, so it trips where the slowest logic
+       stops, and a PMOS shorts one divider unit once good for hysteresis. The trip is 0.48,
+       0.58 and 0.69 V at ff_hot, tt and ss_cold. Reset then turns the start-up switch on.
+     - ``overload`` at every corner (row ``overload_recovery``): 200 uW, then 700 uW for 10 us,
+       then 200 uW, with the mean VDD over the last transfer periods within 1.16 to 1.24 V.
+   * - 15
+     - Raising EN connects the 1 nF VIN decap, discharged to about 0.33 V by its own gate
+       current, and pulls VIN and EN to 0.34 to 0.5 V.
+     - degrades start-up and re-enable
+     - The decap switch turns on through about 65 kOhm with 2.4 pF of feedback, so it recharges
+       the decap over about 1.5 us without adding power-down current.
+     - ``enable`` drops EN for 1 us at 400 uW and needs VDD back in its band at every corner
+       (row ``enable_recovery_400u``); ``decap_gate`` and ``powerdown`` keep the off current.
+   * - 16
+     - The 400 uW efficiency is read over 17 transfers while VIN still falls, so the VIN decap
+       supplies about 10.5 uW that the input power misses, and an odd window leaves the two
+       flying capacitors with different energy at its ends.
+     - overstates the main figure
+     - The window starts once the decap's energy change is under 0.1% of the input energy,
+       holds an even number of at least 16 transfers, and the run is refused when input power
+       misses output plus every block's probed power by more than 1%.
+     - ``steady`` prints ``balance_pct`` and ``vin_decap_pct``; known-answer tests in
+       ``tests/test_measure.py`` (decaying VIN, balance misses of 0.5% and 2%, odd windows).
+   * - 17
+     - Six lv MOS of 12 to 100 um length and four cap_cmim of 3 to 6 um set the time-out,
+       power-good, power-on delay and bias start-up outside the models' valid ranges.
+     - makes timing figures extrapolations
+     - Series stacks of devices of at most 10 um, and cap_cmim of 7 um with the delay devices
+       rescaled to keep each RC product.
+     - ``biasstart`` at every corner (row ``bias_startup``); ``controller_states`` and
+       ``make blocks`` (the controller bench at three corners).
+   * - 18
+     - The charge ends at 0.987 VIN, because the phase comparator's 20 ns delay is 2.5 charge
+       time constants.
+     - departs from the specified technique
+     - The phase comparator runs at four times the current with a smaller pair while enabled,
+       and the 0.9 VIN divider is a capacitive divider as well, so VTH follows VIN through a
+       charge.
+     - Rows ``charge_end_400u`` (0.9 to 0.96 at every corner) and ``phase_comparator_delay``
+       (``comparator`` bench, every corner).
+   * - 19
+     - The forced-state bench is 16 pasted controllers, and the comparator and controller
+       benches that failure notes cite run nowhere.
+     - leaves cited checks unrun
+     - One controller with its start state as a parameter, swept by the configuration; the
+       comparator bench runs in CI and the controller bench in ``make blocks``.
+     - Rows ``latch_states_recovered`` and ``phase_comparator_delay``; ``make blocks``.
+   * - 20
+     - The power stage as written cannot pass LVS or DRC once drawn: its schematic holds
+       estimates with no drawn counterpart, the A and B wells need 1.8 um of p-well between
+       them, and Magic gives no n-well capacitance.
+     - blocks the layout sign-off
+     - See the power stage's layout page in the README: estimates out of the cell, a coarse
+       common-centroid interleave, and the well junction written from the drawn wells.
+     - ``signoff run signoff/power_stage.toml`` (DRC, LVS and the characterisation row) and
+       the planted layout fault.
