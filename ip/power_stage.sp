@@ -1,9 +1,9 @@
 * Doubler power stage
 
 * Logic cells
-.subckt ps_inv IN OUT VP VN wp=1u wn=0.5u l=0.13u
-XP OUT IN VP VP sg13_lv_pmos w={wp} l={l}
-XN OUT IN VN VN sg13_lv_nmos w={wn} l={l}
+.subckt ps_inv IN OUT VP VN wp=1u wn=0.5u l=0.13u ng=1
+XP OUT IN VP VP sg13_lv_pmos w={wp} l={l} ng={ng}
+XN OUT IN VN VN sg13_lv_nmos w={wn} l={l} ng={ng}
 .ends ps_inv
 
 .subckt ps_nand2 A B OUT VP VN wp=1u wn=1u
@@ -36,15 +36,9 @@ XD2 MID OUT VP VN ps_inv wp=0.6u wn=0.3u l=1.5u
 * depletion.
 XCF TOP BOT TOP TOP sg13_lv_pmos w=10u l=10u ng=1 m=72
 
-* N-well to substrate, estimated load
-* The PSP model has no well junction. The kit's isolbox holds the n-well to
-* p-substrate junction (ddnwpsub, area and edge), and its isolated p-well is
-* shorted to the well so that only that junction remains. Four 48 um wells stand
-* in for the unit array until the layout is extracted, about 1 pF at 0 V.
-XDW1 TOP TOP VSS isolbox w=48u l=48u
-XDW2 TOP TOP VSS isolbox w=48u l=48u
-XDW3 TOP TOP VSS isolbox w=48u l=48u
-XDW4 TOP TOP VSS isolbox w=48u l=48u
+* The top-plate wells' junction to the substrate is not in this cell. The
+* power_stage_wells subcircuit, written from the drawn wells, hangs it on TOPA
+* and TOPB at the level above.
 
 * Charge switch
 * About 50 ohm at tt mid-charge, with the gate near 1.85 VDD.
@@ -77,7 +71,8 @@ XNG GATE GIN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XSDD SD SDDEL VDD VSS ps_delay
 XSDN SD SDDEL SDGB VDD VSS ps_nand2 wp=2u wn=2u
 XSDI1 SDGB SDG1 VDD VSS ps_inv wp=2u wn=1u
-XSDI2 SDG1 SDG VDD VSS ps_inv wp=12u wn=6u
+* Two fingers, since a finger of the kit's lv MOS is at most 10 um wide
+XSDI2 SDG1 SDG VDD VSS ps_inv wp=12u wn=6u ng=2
 XSD VDD SDG TOP VH sg13_hv_pmos w=120u l=0.4u ng=12
 
 * Bottom-plate pull-down
@@ -93,11 +88,6 @@ XPU BOT UPG VDRV VDRV sg13_lv_pmos w=50u l=0.13u ng=10
 
 * Power-down hold
 XHD BOT ENB VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
-
-* Estimated wire loads
-CWT TOP VSS 300f
-CWB BOT VSS 200f
-CWG GATE VSS 20f
 .ends ps_half
 
 * Power stage
@@ -121,8 +111,4 @@ XVH1 VHT TOPB TOPA VHT sg13_hv_pmos w=1u l=0.4u ng=1
 XVH2 VHT TOPA TOPB VHT sg13_hv_pmos w=1u l=0.4u ng=1
 XVH3 VH VDD VHT VH sg13_hv_pmos w=1u l=0.4u ng=1
 XVH4 VH VHT VDD VH sg13_hv_pmos w=1u l=0.4u ng=1
-
-* Estimated wire loads
-CWS SENSE VSS 20f
-CWH VH VSS 50f
 .ends power_stage

@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+# Power stage layout
+
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit import PAD, Canvas, Mos, snap  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+WELLS_NETLIST = ROOT / "ip" / "power_stage_wells.sp"
+
+PORTS = "VIN VDRV VDD SCA SCB SDA SDB UPA UPB DNA DNB SH EN SENSE TOPA TOPB VSS".split()
+WIDE = {"VIN", "VDD", "VDRV", "VSS", "TOPA", "TOPB", "BOTA", "BOTB"}
+SWITCHES = {"XSC", "XSD", "XPU", "XPD", "XSW"}
+
+
+# Gates of the small logic
+def inverter(name, source, out, supply, wp, wn, l=0.13, ng=1):
+    return ([(name + ".P", "p", wp, l, ng, out, source, supply, supply)],
+            [(name + ".N", "n", wn, l, ng, out, source, "VSS", "VSS")])
+
+
+def nand(name, a, b, out, supply, wp, wn):
+    middle = name + ".MID"
+    return ([(name + ".PA", "p", wp, 0.13, 1, out, a, supply, supply), (name + ".PB", "p", wp, 0.13, 1, out, b, supply, supply)],
+            [(name + ".NA", "n", wn, 0.13, 1, out, a, middle, "VSS"), (name + ".NB", "n", wn, 0.13, 1, middle, b, "VSS", "VSS")])
+
+
+def nor(name, a, b, out, supply, wp, wn):
+    middle = name + ".MID"
+    return ([(name + ".PA", "p", wp, 0.13, 1, middle, a, supply, supply), (name + ".PB", "p", wp, 0.13, 1, out, b, middle, supply)],
+            [(name + ".NA", "n", wn, 0.13, 1, out, a, "VSS", "VSS"), (name + ".NB", "n", wn, 0.13, 1, out, b, "VSS", "VSS")])
+
+
+def delay(name, source, out):
+    first = inverter(name + ".D1", source, name + ".MID", "VDD", 0.6, 0.3, 1.5)
+    second = inverter(name + ".D2", name + ".MID", out, "VDD", 0.6, 0.3, 1.5)
+    return first[0] + second[0], first[1] + second[1]
+
+
+def joined(*gates):
+    return [device for gate in gates for device in gate[0]], [device for gate in gates for device in gate[1]]
+
+
+# Devices as (name, kind, w, l, ng, drain, gate, source, body), following ip/power_stage.sp
+def half(h):
+    def net(name):
+        return f"{name}_{h}"
+
+    top, bot = "TOP" + h, "BOT" + h
+    sc, sd, up, dn = "SC" + h, "SD" + h, "UP" + h, "DN" + h
+    logic_p, logic_n = joined(
+        delay(net("XSCD"), sc, net("SCDEL")),
+        nand(net("XLN"), sc, net("SCDEL"), net("LIFTB"), "VDD", 1, 1),
+        inverter(net("XLI1"), net("LIFTB"), net("LIFT1"), "VDD", 2, 1),
+        inverter(net("XLI2"), net("LIFT1"), net("LIFTX"), "VDD", 2, 1),
+        inverter(net("XLI3"), net("LIFTX"), net("LIFT"), "VDD", 8, 4),
+        nor(net("XGN"), sc, net("SCDEL"), net("GIN"), "VDD", 2, 0.5),
+        delay(net("XSDD"), sd, net("SDDEL")),
+        nand(net("XSDN"), sd, net("SDDEL"), net("SDGB"), "VDD", 2, 2),
+        inverter(net("XSDI1"), net("SDGB"), net("SDG1"), "VDD", 2, 1),
+        inverter(net("XSDI2"), net("SDG1"), net("SDG"), "VDD", 12, 6, ng=2),
+        inverter(net("XDNI1"), dn, net("DN1"), "VDD", 1, 0.5),
+        inverter(net("XDNI2"), net("DN1"), net("DNG"), "VDD", 6, 3),
+    )
+    vin_p, vin_n = nand(net("XUPN"), up, "EN", net("UPG"), "VIN", 3, 3)
+    boot = [(net("XPR"), "ph", 2, 0.4, 1, net("BOOT"), net("GATE"), "VDD", net("BOOT")),
+            (net("XPG"), "ph", 4, 0.4, 1, net("GATE"), net("GIN"), net("BOOT"), net("BOOT"))]
+    switches_n = [(net("XSC"), "nh", 100, 0.45, 10, "VIN", net("GATE"), top, "VSS"),
+                  (net("XSN"), "nh", 1, 0.45, 1, top, net("GATE"), "SENSE", "VSS"),
+                  (net("XNG"), "nh", 2, 0.45, 1, net("GATE"), net("GIN"), "VSS", "VSS"),
+                  (net("XPD"), "n", 20, 0.13, 4, bot, net("DNG"), "VSS", "VSS"),
+                  (net("XHD"), "n", 0.3, 2, 1, bot, "ENB", "VSS", "VSS")]
+    pull_up = (net("XPU"), "p", 50, 0.13, 10, bot, net("UPG"), "VDRV", "VDRV")
+    delivery = (net("XSD"), "ph", 120, 0.4, 12, "VDD", net("SDG"), top, "VH")
+    return dict(logic_p=logic_p, logic_n=logic_n, vin_p=vin_p, vin_n=vin_n, boot=boot,
+                switches_n=switches_n, pull_up=pull_up, delivery=delivery)
+
+
+def circuit():
+    """The two rows, in order: nmos devices, and pmos devices grouped by well."""
+    a, b = half("A"), half("B")
+    enable_p, enable_n = inverter("XENI", "EN", "ENB", "VIN", 0.5, 0.5)
+    share_p, share_n = joined(inverter("XSHI1", "SH", "SH1", "VDD", 1, 0.5), inverter("XSHI2", "SH1", "SHG", "VDD", 4, 2))
+    share_n += [("XSW", "n", 10, 0.13, 2, "BOTA", "SHG", "BOTB", "VSS"),
+                ("XCL", "nh", 1, 0.45, 1, "SENSE", "SHG", "VSS", "VSS")]
+    rail = [("XVH3", "ph", 1, 0.4, 1, "VH", "VDD", "VHT", "VH"), ("XVH4", "ph", 1, 0.4, 1, "VH", "VHT", "VDD", "VH")]
+    tops = [("XVH1", "ph", 1, 0.4, 1, "VHT", "TOPB", "TOPA", "VHT"), ("XVH2", "ph", 1, 0.4, 1, "VHT", "TOPA", "TOPB", "VHT")]
+    nmos = (a["vin_n"] + a["logic_n"] + a["switches_n"] + enable_n + share_n
+            + b["switches_n"][::-1] + b["logic_n"] + b["vin_n"])
+    pmos = [a["vin_p"] + enable_p, a["logic_p"] + share_p, a["boot"], [a["pull_up"], b["pull_up"]],
+            [a["delivery"], b["delivery"]] + rail, tops, b["boot"], b["logic_p"], b["vin_p"]]
+    return nmos, pmos
+
+
+def pin_offsets(device, every):
+    """x of each pin relative to the device's origin, without drawing it."""
+    strips = device.strips
+    offsets = [-0.45, -1.35]
+    offsets += strips[0::2] if every else strips[:1]
+    offsets += strips[1::2] if every else strips[1:2]
+    return offsets
+
+
+def clear(xs, taken, gap=PAD + 0.21):
+    return all(abs(x - other) >= gap for x in xs for other in taken)
+
+
+# Unit capacitor row: six gates of 10 um by 10 um in one active strip
+CAP = Mos("p", 60, 10, 6)
+ROW_PITCH = 12.0
+CHANGE_PITCH = 13.5  # 1.8 um of p-well between wells of A and B
+COLUMN_PITCH = 65.0
+BLOCK_ROWS = 3
+PATTERN = [["A", "B", "B", "A"], ["B", "A", "A", "B"]]  # blocks of 18 units, bottom to top, one list per column
+
+
+def cap_row(canvas, ox, oy):
+    xa, strips = CAP.xa, CAP.strips
+    canvas.box("activ", ox, oy, ox + xa, oy + 10)
+    for x in strips:
+        canvas.cuts("cont", ox + x - 0.08, oy + 0.16, ox + x + 0.08, oy + 9.84, 0)
+        canvas.box("metal1", ox + x - 0.105, oy + 0.11, ox + x + 0.105, oy + 10.88)
+    for x in strips[:-1]:
+        canvas.box("gatpoly", ox + x + 0.19, oy - 0.16, ox + x + 10.19, oy + 10.18)
+    canvas.box("gatpoly", ox + strips[0] + 0.19, oy - 0.46, ox + strips[-2] + 10.19, oy - 0.16)
+    canvas.cuts("cont", ox + strips[0] + 0.19, oy - 0.46, ox + strips[-2] + 10.19, oy - 0.16)
+    canvas.box("metal1", ox + strips[0] + 0.19, oy - 0.6, ox + strips[-2] + 10.19, oy - 0.18)
+    canvas.box("metal1", ox + strips[0] - 0.105, oy + 10.28, ox + strips[-1] + 0.105, oy + 10.88)
+    canvas.box("activ", ox, oy + 10.6, ox + xa, oy + 10.9)
+    canvas.cuts("cont", ox, oy + 10.6, ox + xa, oy + 10.9)
+    canvas.box("psd", ox - 0.18, oy - 0.3, ox + xa + 0.18, oy + 10.3)
+
+
+def cap_array(canvas, x0, y0):
+    """Draw both flying capacitors; return the wells, the metal3 straps and the array's box."""
+    rows = [y0]
+    for k in range(1, 4 * BLOCK_ROWS):
+        change = k % BLOCK_ROWS == 0 and PATTERN[0][k // BLOCK_ROWS] != PATTERN[0][k // BLOCK_ROWS - 1]
+        rows.append(rows[-1] + (CHANGE_PITCH if change else ROW_PITCH))
+    wells, straps = [], []
+    for column, blocks in enumerate(PATTERN):
+        ox = x0 + column * COLUMN_PITCH
+        for k, y in enumerate(rows):
+            cap_row(canvas, ox, y)
+
+        # Wells of blocks that share a net
+        groups = []
+        for index, half in enumerate(blocks):
+            if groups and groups[-1][0] == half:
+                groups[-1][2] = index
+            else:
+                groups.append([half, index, index])
+        for half, first, last in groups:
+            bottom, top = rows[first * BLOCK_ROWS], rows[last * BLOCK_ROWS + BLOCK_ROWS - 1]
+            well = (ox - 0.31, bottom - 0.31, ox + CAP.xa + 0.31, top + 10.9 + 0.24)
+            canvas.box("nwell", *well)
+            wells.append((half, well))
+
+            # Metal2 straps down the group: top plate on the strips, bottom plate between them
+            for x in CAP.strips:
+                canvas.box("metal2", ox + x - 0.5, bottom - 0.6, ox + x + 0.5, top + 10.88)
+                for y in rows[first * BLOCK_ROWS:last * BLOCK_ROWS + BLOCK_ROWS]:
+                    canvas.cuts("via1", max(ox + x - 0.5, ox + CAP.strips[0] - 0.105), y + 10.28,
+                                min(ox + x + 0.5, ox + CAP.strips[-1] + 0.105), y + 10.88)
+            for x in CAP.strips[:-1]:
+                middle = ox + x + 5.19
+                canvas.box("metal2", middle - 0.5, bottom - 0.6, middle + 0.5, top + 10.88)
+                for y in rows[first * BLOCK_ROWS:last * BLOCK_ROWS + BLOCK_ROWS]:
+                    canvas.cuts("via1", middle - 0.5, y - 0.6, middle + 0.5, y - 0.18)
+
+        # Metal3 straps across the array, two for each block
+        for index, half in enumerate(blocks):
+            row = rows[index * BLOCK_ROWS + 2 * column]
+            for plate, dy in (("TOP", 2.5), ("BOT", 7.5)):
+                straps.append((plate + half, row + dy, ox))
+    x1 = x0 + COLUMN_PITCH + CAP.xa
+    for net, y, ox in straps:
+        canvas.box("metal3", x0 - 1, y - 1, x1 + 1, y + 1)
+        xs = [ox + x for x in CAP.strips] if net.startswith("TOP") else [ox + x + 5.19 for x in CAP.strips[:-1]]
+        for x in xs:
+            canvas.cuts("via2", x - 0.5, y - 1, x + 0.5, y + 1)
+    return wells, straps, (x0 - 0.31, y0 - 0.6, x1 + 0.31, rows[-1] + 11.14)
+
+
+def cap_mim(canvas, mx, my, lift_x, boot_x):
+    """Draw a 36 um cap_cmim; return the metal4 landing boxes of its two plates (bottom, top)."""
+    canvas.box("mim", mx, my, mx + 36, my + 36)
+    canvas.cuts("vmim", mx, my, mx + 36, my + 36)
+    canvas.box("topmetal1", mx + 0.36, my + 0.36, mx + 35.64, my + 35.64)
+    canvas.box("metal5", mx - 0.6, my - 0.6, mx + 36.6, my + 36.6)
+
+    # Bottom plate down to metal4 through a tab
+    canvas.box("metal5", lift_x - 1, my - 3.6, lift_x + 1, my)
+    canvas.via(4, lift_x - 1, my - 3.6, lift_x + 1, my - 1.6)
+    lift = (lift_x - 1, my - 3.6, lift_x + 1, my - 1.6)
+
+    # Top plate out to an island of metal5 beside the plate
+    island = (boot_x - 2, my + 2, boot_x + 2, my + 6)
+    canvas.box("topmetal1", mx + 30, island[1], island[2], island[3])
+    canvas.box("metal5", *island)
+    canvas.box("topmetal1", *island)
+    canvas.cuts("topvia1", *island)
+    canvas.via(4, *island)
+    return lift, island
+
+
+def main(out):
+    library = gdstk.Library("power_stage", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("power_stage")
+    canvas = Canvas(cell)
+    nmos, pmos_groups = circuit()
+    pmos = [device for group in pmos_groups for device in group]
+    print(f"power_stage: {len(nmos)} nmos, {len(pmos)} pmos, {2 * len(PATTERN[0]) * BLOCK_ROWS * 6} unit capacitors")
+
+    # Channel tracks, one a net
+    nets = []
+    for device in nmos + pmos:
+        for net in (device[5], device[6], device[7], device[8]):
+            if net not in nets:
+                nets.append(net)
+    for net in ("BOOT_A", "LIFT_A", "BOOT_B", "LIFT_B", "BOTA", "BOTB"):
+        if net not in nets:
+            nets.append(net)
+    tracks, y = {}, 0.0
+    for net in nets:
+        width = 1.0 if net in WIDE else PAD
+        tracks[net] = (snap(y + width / 2), width)
+        y = snap(y + width + 0.3)
+    channel = (-0.5, y + 0.2)
+    print(f"power_stage: {len(nets)} nets in a channel {channel[1] - channel[0]:.1f} um high")
+
+    # Pmos row above the channel, one well for each run of devices on the same body
+    pins = []  # (net, x, y where the wire starts, side)
+    wells, edge, taken = [], None, []
+    for group in pmos_groups:
+        island = None
+        for k, (name, kind, w, l, ng, drain, gate, source, body) in enumerate(group):
+            device = Mos(kind, w, l, ng)
+            every = name.split("_")[0] in SWITCHES
+            origin = 0.0 if edge is None else edge + (0.3 if k else 2.0) + device.left
+            found, well = device.draw(canvas, origin, channel[1] + 0.5 + device.top, flip=True, every=every)
+            island = well if island is None else (min(island[0], well[0]), min(island[1], well[1]), max(island[2], well[2]), max(island[3], well[3]))
+            for terminal, x, start in found:
+                pins.append(({"g": gate, "s": source, "d": drain, "b": body}[terminal], x, start, "p"))
+                taken.append(x)
+            edge = origin + device.right
+        canvas.box("nwell", *island)
+        wells.append(island)
+    pmos_top = max(well[3] for well in wells)
+    row_end = edge
+
+    # Nmos row below, shifted wherever a pin would meet a pmos pin's wire
+    edge = None
+    for name, kind, w, l, ng, drain, gate, source, body in nmos:
+        device = Mos(kind, w, l, ng)
+        every = name.split("_")[0] in SWITCHES
+        origin = 0.0 if edge is None else edge + 0.4 + device.left
+        while not clear([origin + x for x in pin_offsets(device, every)], taken):
+            origin = snap(origin + 0.05)
+        found, _ = device.draw(canvas, origin, channel[0] - 0.5 - device.top, every=every)
+        for terminal, x, start in found:
+            pins.append(({"g": gate, "s": source, "d": drain, "b": body}[terminal], x, start, "n"))
+        edge = origin + device.right
+    row_end = max(row_end, edge)
+
+    # Flying capacitors above the pmos row
+    array_x0 = 20.0
+    cap_wells, straps, array = cap_array(canvas, array_x0, snap(pmos_top + 5.0))
+    risers = []  # (net, x, width, top)
+    for column in range(2):
+        ox = array_x0 + column * COLUMN_PITCH
+        order = ["TOPA", "BOTA", "TOPB", "BOTB"] if column == 0 else ["TOPB", "BOTB", "TOPA", "BOTA"]
+        for net, dx in zip(order, (10.0, 23.0, 36.0, 49.0)):
+            x = ox + dx
+            ys = [y for strap_net, y, _ in straps if strap_net == net]
+            risers.append((net, x, 2.0, max(ys) + 1))
+            for y in ys:
+                canvas.via(3, x - 1, y - 1, x + 1, y + 1)
+
+    # Bootstrap capacitors beside the array
+    mx = array[2] + 12.0
+    for k, h in enumerate("AB"):
+        my = snap(pmos_top + 8.0 + k * 48.0)
+        lift, island = cap_mim(canvas, mx, my, mx + 2 + 5 * k, mx + 40.6 + 6 * k)
+        risers.append((f"LIFT_{h}", (lift[0] + lift[2]) / 2, 2.0, lift[3]))
+        risers.append((f"BOOT_{h}", (island[0] + island[2]) / 2, 2.0, island[3]))
+
+    # Metal4 risers down to the channel
+    for net, x, width, top in risers:
+        y, track = tracks[net]
+        canvas.box("metal4", x - width / 2, y - track / 2, x + width / 2, top)
+        canvas.via(3, x - width / 2, y - track / 2, x + width / 2, y + track / 2)
+
+    # Channel wiring: a metal2 wire from each pin to its net's metal3 track
+    spans = {}
+    for net, x, start, side in pins:
+        y, width = tracks[net]
+        end = y + width / 2 if side == "n" else y - width / 2
+        canvas.box("metal2", x - PAD / 2, start, x + PAD / 2, end)
+        canvas.cuts("via2", x - PAD / 2, y - width / 2, x + PAD / 2, y + width / 2)
+        spans.setdefault(net, []).append(x)
+    for net, x, width, _ in risers:
+        spans.setdefault(net, []).extend([x - width / 2 + PAD / 2, x + width / 2 - PAD / 2])
+    for net, xs in spans.items():
+        y, width = tracks[net]
+        canvas.box("metal3", min(xs) - PAD / 2, y - width / 2, max(xs) + PAD / 2, y + width / 2)
+        if net in PORTS:
+            canvas.label("metal3", net, (min(xs) + max(xs)) / 2, y)
+    missing = [port for port in PORTS if port not in spans]
+    if missing:
+        raise SystemExit(f"power_stage: ports without a track: {missing}")
+
+    # Area of the array against a plain one with one well for each half
+    plain_height = (4 * BLOCK_ROWS - 1) * ROW_PITCH + 11.74
+    interleaved_height = array[3] - array[1]
+    print(f"power_stage: array {array[2] - array[0]:.1f} by {interleaved_height:.1f} um, "
+          f"{100 * (interleaved_height / plain_height - 1):.1f}% taller than a plain array of two wells")
+
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    box = cell.bounding_box()
+    print(f"power_stage: wrote {out}, {box[1][0] - box[0][0]:.1f} by {box[1][1] - box[0][1]:.1f} um")
+    write_wells(cap_wells)
+
+
+def write_wells(cap_wells):
+    lines = ["* Generated by layout/power_stage.py from the drawn wells; do not edit.",
+             "* Top-plate well junctions of the drawn power stage",
+             "* Each rectangular n-well is an isolbox with its isolated p-well tied to the",
+             "* n-well, which leaves the well to substrate junction of that area and perimeter.",
+             "",
+             ".subckt power_stage_wells TOPA TOPB VSS"]
+    for k, (half, (x0, y0, x1, y1)) in enumerate(sorted(cap_wells, key=lambda item: item[0])):
+        lines.append(f"XW{k + 1} TOP{half} TOP{half} VSS isolbox w={x1 - x0:.3f}u l={y1 - y0:.3f}u")
+    lines.append(".ends power_stage_wells")
+    WELLS_NETLIST.write_text("\n".join(lines) + "\n")
+    print(f"power_stage: wrote {WELLS_NETLIST.relative_to(ROOT)}, {len(cap_wells)} wells")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: python3 layout/power_stage.py OUT.gds")
+    main(sys.argv[1])
