@@ -17,6 +17,7 @@ CUTS = {
     "via3": (0.19, 0.22, 0.05), "via4": (0.19, 0.22, 0.05), "topvia1": (0.42, 0.42, 0.42),
     "vmim": (0.42, 0.84, 0.36),
 }
+ARRAY_SPACE = 0.29  # Vn.b1, between the cuts of an array larger than 3 by 3
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 PAD = 0.29  # a single via with its 0.05 enclosure
 
@@ -47,6 +48,10 @@ class Canvas:
         y0, y1 = sorted((y0, y1))
         columns = int((x1 - x0 - 2 * margin + space) / (size + space) + 1e-6)
         rows = int((y1 - y0 - 2 * margin + space) / (size + space) + 1e-6)
+        if layer.startswith("via") and columns > 3 and rows > 3:
+            space = ARRAY_SPACE
+            columns = int((x1 - x0 - 2 * margin + space) / (size + space) + 1e-6)
+            rows = int((y1 - y0 - 2 * margin + space) / (size + space) + 1e-6)
         if columns < 1 or rows < 1:
             raise ValueError(f"no room for {layer} in ({x0:.3f},{y0:.3f})-({x1:.3f},{y1:.3f})")
         left = snap((x0 + x1 - columns * (size + space) + space) / 2)
@@ -138,7 +143,7 @@ class Mos:
         if wf < 1.0:
             bar = (snap(wf / 2 - 0.145), snap(wf / 2 - 0.145) + 0.29)
             for x in odds:
-                box("metal1", x - 0.145, bar[0], x + 0.145, bar[1])
+                box("metal1", x - 0.145, bar[0], x + 0.145, bar[0] + 0.35)
                 box("via1", x - 0.095, bar[0] + 0.05, x + 0.095, bar[0] + 0.24)
         else:
             bar = (low - 0.05, high + 0.05)
