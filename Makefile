@@ -2,11 +2,16 @@
 CONFIG := signoff/doubler.toml
 CORNER ?= tt
 
-.PHONY: test steady startup sharing states signoff lock clean
+.PHONY: test gds steady startup sharing states signoff lock clean
 
 # Unit tests of the project's own measurements
 test:
 	python3 -m pytest -q tests
+
+# Power stage layout and its well netlist, drawn with gdstk
+# (python3 -m pip install gdstk)
+gds:
+	python3 layout/power_stage.py build/gds/power_stage.gds
 
 # Main job: regulation and efficiency at 400 uW, 100% light
 steady:

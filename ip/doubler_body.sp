@@ -16,7 +16,9 @@ xctl VIN VDD EN REG DONE P1 P3 SH CHA CHB PEN RUN VSS controller
 xsu VIN VDD EN RUN VSS startup
 
 * Power stage and input decoupling
+.include power_stage_wells.sp
 xps VIN VIN VDD CHA CHB P3 P1 P3 P1 P1 P3 SH EN SENSE TOPA TOPB VSS power_stage
+xpsw TOPA TOPB VSS power_stage_wells
 xdec VIN EN VSS decap_vin
 
 * Estimated wire loads

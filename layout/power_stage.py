@@ -106,10 +106,6 @@ def pin_offsets(device, every):
     return offsets
 
 
-def clear(xs, taken, gap=PAD + 0.21):
-    return all(abs(x - other) >= gap for x in xs for other in taken)
-
-
 # Unit capacitor row: six gates of 10 um by 10 um in one active strip
 CAP = Mos("p", 60, 10, 6)
 ROW_PITCH = 12.0
@@ -236,7 +232,7 @@ def main(out):
 
     # Pmos row above the channel, one well for each run of devices on the same body
     pins = []  # (net, x, y where the wire starts, side)
-    wells, edge, taken = [], None, []
+    wells, edge = [], None
     for group in pmos_groups:
         island = None
         for k, (name, kind, w, l, ng, drain, gate, source, body) in enumerate(group):
@@ -246,27 +242,11 @@ def main(out):
             found, well = device.draw(canvas, origin, channel[1] + 0.5 + device.top, flip=True, every=every)
             island = well if island is None else (min(island[0], well[0]), min(island[1], well[1]), max(island[2], well[2]), max(island[3], well[3]))
             for terminal, x, start in found:
-                pins.append(({"g": gate, "s": source, "d": drain, "b": body}[terminal], x, start, "p"))
-                taken.append(x)
+                pins.append(({"g": gate, "s": source, "d": drain, "b": body}[terminal], terminal, x, start, "p"))
             edge = origin + device.right
         canvas.box("nwell", *island)
         wells.append(island)
     pmos_top = max(well[3] for well in wells)
-    row_end = edge
-
-    # Nmos row below, shifted wherever a pin would meet a pmos pin's wire
-    edge = None
-    for name, kind, w, l, ng, drain, gate, source, body in nmos:
-        device = Mos(kind, w, l, ng)
-        every = name.split("_")[0] in SWITCHES
-        origin = 0.0 if edge is None else edge + 0.4 + device.left
-        while not clear([origin + x for x in pin_offsets(device, every)], taken):
-            origin = snap(origin + 0.05)
-        found, _ = device.draw(canvas, origin, channel[0] - 0.5 - device.top, every=every)
-        for terminal, x, start in found:
-            pins.append(({"g": gate, "s": source, "d": drain, "b": body}[terminal], x, start, "n"))
-        edge = origin + device.right
-    row_end = max(row_end, edge)
 
     # Flying capacitors above the pmos row
     array_x0 = 20.0
@@ -290,25 +270,49 @@ def main(out):
         risers.append((f"LIFT_{h}", (lift[0] + lift[2]) / 2, 2.0, lift[3]))
         risers.append((f"BOOT_{h}", (island[0] + island[2]) / 2, 2.0, island[3]))
 
+    # Nmos row below, its pins wired on metal4 and kept clear of the risers
+    edge = None
+    blocked = [(x, width) for _, x, width, _ in risers]
+    for name, kind, w, l, ng, drain, gate, source, body in nmos:
+        device = Mos(kind, w, l, ng)
+        every = name.split("_")[0] in SWITCHES
+        origin = 0.0 if edge is None else edge + 0.4 + device.left
+        while not all(abs(origin + x - middle) >= (width + PAD) / 2 + 0.21 for x in pin_offsets(device, every) for middle, width in blocked):
+            origin = snap(origin + 0.05)
+        found, _ = device.draw(canvas, origin, channel[0] - 0.5 - device.top, every=every)
+        for terminal, x, start in found:
+            pins.append(({"g": gate, "s": source, "d": drain, "b": body}[terminal], terminal, x, start, "n"))
+        edge = origin + device.right
+
     # Metal4 risers down to the channel
     for net, x, width, top in risers:
         y, track = tracks[net]
         canvas.box("metal4", x - width / 2, y - track / 2, x + width / 2, top)
         canvas.via(3, x - width / 2, y - track / 2, x + width / 2, y + track / 2)
 
-    # Channel wiring: a metal2 wire from each pin to its net's metal3 track
+    # Channel wiring: a wire from each pin to its net's metal3 track, on metal2
+    # from the pmos row and on metal4 from the nmos row, so the two never meet
     spans = {}
-    for net, x, start, side in pins:
+    for net, terminal, x, start, side in pins:
         y, width = tracks[net]
-        end = y + width / 2 if side == "n" else y - width / 2
-        canvas.box("metal2", x - PAD / 2, start, x + PAD / 2, end)
-        canvas.cuts("via2", x - PAD / 2, y - width / 2, x + PAD / 2, y + width / 2)
+        if side == "p":
+            canvas.box("metal2", x - PAD / 2, y - width / 2, x + PAD / 2, start)
+            canvas.cuts("via2", x - PAD / 2, y - width / 2, x + PAD / 2, y + width / 2)
+        else:
+            # Lengthen the metal2 pad to its minimum area, away from the drain bar's neighbours
+            canvas.box("metal2", x - PAD / 2, start - 0.21 if terminal == "d" else start, x + PAD / 2, start + PAD if terminal == "d" else start + 0.5)
+            canvas.cuts("via2", x - PAD / 2, start, x + PAD / 2, start + PAD)
+            canvas.box("metal3", x - PAD / 2, start, x + PAD / 2, start + 0.5)
+            canvas.cuts("via3", x - PAD / 2, start, x + PAD / 2, start + PAD)
+            canvas.box("metal4", x - PAD / 2, start, x + PAD / 2, y + width / 2)
+            canvas.cuts("via3", x - PAD / 2, y - width / 2, x + PAD / 2, y + width / 2)
         spans.setdefault(net, []).append(x)
     for net, x, width, _ in risers:
         spans.setdefault(net, []).extend([x - width / 2 + PAD / 2, x + width / 2 - PAD / 2])
     for net, xs in spans.items():
         y, width = tracks[net]
-        canvas.box("metal3", min(xs) - PAD / 2, y - width / 2, max(xs) + PAD / 2, y + width / 2)
+        left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
+        canvas.box("metal3", left, y - width / 2, max(right, left + 0.5), y + width / 2)
         if net in PORTS:
             canvas.label("metal3", net, (min(xs) + max(xs)) / 2, y)
     missing = [port for port in PORTS if port not in spans]

@@ -1,0 +1,125 @@
+* Power stage characterisation
+
+.include ../../ip/power_stage.sp
+.include ../../ip/power_stage_wells.sp
+
+* Supplies
+* VDD is held by the source. VIN comes through 2 ohm with 1 nF of bench
+* decoupling, and each stage's pins are fed through its own 0 V current sensors.
+Vdd vdd 0 {vdd}
+Vin vsrc 0 {vin}
+Rin vsrc vin 2
+Cin vin 0 1n
+Ren vin en 1k
+
+* Phase sources
+* A 200 ns cycle as the doubler runs it: P1 (A's bottom down, B's up and
+* delivering), SH, P3, SH, with 1 ns edges through 100 ohm. A charges during P1
+* and B during P3. SH1 shares once a cycle, for the stage that counts gate energy.
+Vp1 p1s 0 pulse(0 {vdd} 1n 1n 1n 86n 200n)
+Vp3 p3s 0 pulse(0 {vdd} 101n 1n 1n 86n 200n)
+Vsh shs 0 pulse(0 {vdd} 90n 1n 1n 8n 100n)
+Vsh1 sh1s 0 pulse(0 {vdd} 90n 1n 1n 8n 200n)
+Vcha chas 0 pulse(0 {vdd} 4n 1n 1n 76n 200n)
+Vchb chbs 0 pulse(0 {vdd} 104n 1n 1n 76n 200n)
+Vlow lows 0 0
+Rp1 p1s p1 100
+Rp3 p3s p3 100
+Rsh shs sh 100
+Rsh1 sh1s sh1 100
+Rcha chas cha 100
+Rchb chbs chb 100
+Rlow lows low 100
+
+* Stage that transfers, for the switch resistances
+Vi1 vin vin1 0
+Vr1 vin vdrv1 0
+Vd1 vdd vdd1 0
+xrun vin1 vdrv1 vdd1 cha chb p3 p1 p3 p1 p1 p3 sh en sense1 topa1 topb1 0 power_stage
+xw1 topa1 topb1 0 power_stage_wells
+Cs1 sense1 0 5f
+
+* Stage with floating top plates and sharing held off, for the bottom-plate
+* charge and the bottom drivers' gate energy
+Vi2 vin vin2 0
+Vr2 vin vdrv2 0
+Vd2 vdd vdd2 0
+xbottom vin2 vdrv2 vdd2 low low low low p3 p1 p1 p3 low en sense2 topa2 topb2 0 power_stage
+xw2 topa2 topb2 0 power_stage_wells
+Cs2 sense2 0 5f
+
+* Stage whose A half charges and B half delivers, bottom plates left floating,
+* for the charge switch's bootstrap and the delivery switch's gate, once a cycle each
+Vi3 vin vin3 0
+Vr3 vin vdrv3 0
+Vd3 vdd vdd3 0
+xgates vin3 vdrv3 vdd3 cha low low p1 low low low low sh1 en sense3 topa3 topb3 0 power_stage
+xw3 topa3 topb3 0 power_stage_wells
+Cs3 sense3 0 5f
+
+* Idle stage, for the leakage that the others carry too
+Vi4 vin vin4 0
+Vr4 vin vdrv4 0
+Vd4 vdd vdd4 0
+xidle vin4 vdrv4 vdd4 low low low low low low low low low en sense4 topa4 topb4 0 power_stage
+xw4 topa4 topb4 0 power_stage_wells
+Cs4 sense4 0 5f
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save vin vdd topa1 i(vi1) i(vd1) i(vi2) i(vr2) i(vd2) i(vd3) i(vi4) i(vd4)
+tran 0.1n 600n 0 0.2n
+
+* Switch resistances in the last cycle
+echo "power_stage_char: switch resistances from the last cycle"
+let dropsc = v(vin) - v(topa1)
+let dropsd = v(topa1) - v(vdd)
+let delivered = -i(vd1)
+let vsc = 0
+let isc = 0
+let vsd = 0
+let isd = 0
+meas tran vsc integ dropsc from=407n to=425n
+meas tran isc integ i(vi1) from=407n to=425n
+meas tran vsd integ dropsd from=506n to=525n
+meas tran isd integ delivered from=506n to=525n
+if vsc <= 0 or isc <= 0 or vsd <= 0 or isd <= 0
+  echo "power_stage_char: error, a switch measure failed or read no current"
+  quit 1
+end
+let r_sc_ohm = vsc / isc
+let r_sd_ohm = vsd / isd
+
+* Charge and energy over the last two cycles
+echo "power_stage_char: charge and energy over the last two cycles"
+let vinv = 0
+let vddv = 0
+let qbottom = 0
+let qvdd2 = 0
+let qvin2 = 0
+let qvdd3 = 0
+let qvdd4 = 0
+let qvin4 = 0
+meas tran vinv avg v(vin) from=200n to=600n
+meas tran vddv avg v(vdd) from=200n to=600n
+meas tran qbottom integ i(vr2) from=200n to=600n
+meas tran qvdd2 integ i(vd2) from=200n to=600n
+meas tran qvin2 integ i(vi2) from=200n to=600n
+meas tran qvdd3 integ i(vd3) from=200n to=600n
+meas tran qvdd4 integ i(vd4) from=200n to=600n
+meas tran qvin4 integ i(vi4) from=200n to=600n
+if vinv <= 0 or vddv <= 0 or qbottom <= 0 or qvdd2 <= qvdd4 or qvdd3 <= qvdd4 or qvin2 <= qvin4
+  echo "power_stage_char: error, a charge measure failed or read no charge"
+  quit 1
+end
+
+* Four lifts of the bottom plates, and the gate charge of four transfers and two
+let q_bottom_pc = qbottom / 4 * 1e12
+let c_bottom_pf = q_bottom_pc / vinv
+let e_gate_vin_pj = (qvin2 - qvin4) * vinv / 4 * 1e12
+let e_gate_vdd_pj = ((qvdd2 - qvdd4) / 4 + (qvdd3 - qvdd4) / 2) * vddv * 1e12
+let gate_energy_pj = e_gate_vdd_pj + e_gate_vin_pj
+print r_sc_ohm r_sd_ohm q_bottom_pc c_bottom_pf e_gate_vdd_pj e_gate_vin_pj gate_energy_pj
+.endc
+.end
