@@ -72,24 +72,46 @@ save vin vdd topa1 i(vi1) i(vd1) i(vi2) i(vr2) i(vd2) i(vd3) i(vi4) i(vd4)
 tran 0.1n 600n 0 0.2n
 
 * Switch resistances in the last cycle
+* Each is read over 8 ns from 1 ns after its current first reaches half of its
+* peak, so the window starts once the switch's gate is fully driven.
 echo "power_stage_char: switch resistances from the last cycle"
 let dropsc = v(vin) - v(topa1)
 let dropsd = v(topa1) - v(vdd)
 let delivered = -i(vd1)
+let peaksc = 0
+let peaksd = 0
+meas tran peaksc max i(vi1) from=404n to=480n
+meas tran peaksd max delivered from=501n to=580n
+if peaksc <= 0 or peaksd <= 0
+  echo "power_stage_char: error, a switch carried no current"
+  quit 1
+end
+let halfsc = peaksc / 2
+let halfsd = peaksd / 2
+let onsc = 0
+let onsd = 0
+meas tran onsc when i(vi1)=$&halfsc rise=1 from=404n to=480n
+meas tran onsd when delivered=$&halfsd rise=1 from=501n to=580n
+let startsc = onsc + 1n
+let endsc = onsc + 9n
+let startsd = onsd + 1n
+let endsd = onsd + 9n
 let vsc = 0
 let isc = 0
 let vsd = 0
 let isd = 0
-meas tran vsc integ dropsc from=407n to=425n
-meas tran isc integ i(vi1) from=407n to=425n
-meas tran vsd integ dropsd from=506n to=525n
-meas tran isd integ delivered from=506n to=525n
-if vsc <= 0 or isc <= 0 or vsd <= 0 or isd <= 0
+meas tran vsc integ dropsc from=$&startsc to=$&endsc
+meas tran isc integ i(vi1) from=$&startsc to=$&endsc
+meas tran vsd integ dropsd from=$&startsd to=$&endsd
+meas tran isd integ delivered from=$&startsd to=$&endsd
+if onsc <= 404n or onsd <= 501n or vsc <= 0 or isc <= 0 or vsd <= 0 or isd <= 0
   echo "power_stage_char: error, a switch measure failed or read no current"
   quit 1
 end
 let r_sc_ohm = vsc / isc
 let r_sd_ohm = vsd / isd
+let t_sc_ns = (onsc - 404n) * 1e9
+let t_sd_ns = (onsd - 501n) * 1e9
 
 * Charge and energy over the last two cycles
 echo "power_stage_char: charge and energy over the last two cycles"
@@ -120,6 +142,6 @@ let c_bottom_pf = q_bottom_pc / vinv
 let e_gate_vin_pj = (qvin2 - qvin4) * vinv / 4 * 1e12
 let e_gate_vdd_pj = ((qvdd2 - qvdd4) / 4 + (qvdd3 - qvdd4) / 2) * vddv * 1e12
 let gate_energy_pj = e_gate_vdd_pj + e_gate_vin_pj
-print r_sc_ohm r_sd_ohm q_bottom_pc c_bottom_pf e_gate_vdd_pj e_gate_vin_pj gate_energy_pj
+print r_sc_ohm r_sd_ohm t_sc_ns t_sd_ns q_bottom_pc c_bottom_pf e_gate_vdd_pj e_gate_vin_pj gate_energy_pj
 .endc
 .end
