@@ -60,12 +60,12 @@ def half(h):
         inverter(net("XLI2"), net("LIFT1"), net("LIFTX"), "VDD", 2, 1),
         inverter(net("XLI3"), net("LIFTX"), net("LIFT"), "VDD", 8, 4),
         nor(net("XGN"), sc, net("SCDEL"), net("GIN"), "VDD", 2, 0.5),
+        inverter(net("XDNI1"), dn, net("DN1"), "VDD", 1, 0.5),
+        inverter(net("XDNI2"), net("DN1"), net("DNG"), "VDD", 6, 3),
         delay(net("XSDD"), sd, net("SDDEL")),
         nand(net("XSDN"), sd, net("SDDEL"), net("SDGB"), "VDD", 2, 2),
         inverter(net("XSDI1"), net("SDGB"), net("SDG1"), "VDD", 2, 1),
         inverter(net("XSDI2"), net("SDG1"), net("SDG"), "VDD", 12, 6, ng=2),
-        inverter(net("XDNI1"), dn, net("DN1"), "VDD", 1, 0.5),
-        inverter(net("XDNI2"), net("DN1"), net("DNG"), "VDD", 6, 3),
     )
     vin_p, vin_n = nand(net("XUPN"), up, "EN", net("UPG"), "VIN", 3, 3)
     boot = [(net("XPR"), "ph", 2, 0.4, 1, net("BOOT"), net("GATE"), "VDD", net("BOOT")),
@@ -82,7 +82,12 @@ def half(h):
 
 
 def circuit():
-    """The two rows, in order: nmos devices, and pmos devices grouped by well."""
+    """The two rows, in order: nmos devices, and pmos devices grouped by well.
+
+    Half A runs from the left edge to the middle and half B, mirrored, from the
+    middle to the right edge, so each half's bootstrap and delivery drivers end
+    next to the devices they drive.
+    """
     a, b = half("A"), half("B")
     enable_p, enable_n = inverter("XENI", "EN", "ENB", "VIN", 0.5, 0.5)
     share_p, share_n = joined(inverter("XSHI1", "SH", "SH1", "VDD", 1, 0.5), inverter("XSHI2", "SH1", "SHG", "VDD", 4, 2))
@@ -90,10 +95,10 @@ def circuit():
                 ("XCL", "nh", 1, 0.45, 1, "SENSE", "SHG", "VSS", "VSS")]
     rail = [("XVH3", "ph", 1, 0.4, 1, "VH", "VDD", "VHT", "VH"), ("XVH4", "ph", 1, 0.4, 1, "VH", "VHT", "VDD", "VH")]
     tops = [("XVH1", "ph", 1, 0.4, 1, "VHT", "TOPB", "TOPA", "VHT"), ("XVH2", "ph", 1, 0.4, 1, "VHT", "TOPA", "TOPB", "VHT")]
-    nmos = (a["vin_n"] + a["logic_n"] + a["switches_n"] + enable_n + share_n
-            + b["switches_n"][::-1] + b["logic_n"] + b["vin_n"])
-    pmos = [a["vin_p"] + enable_p, a["logic_p"] + share_p, a["boot"], [a["pull_up"], b["pull_up"]],
-            [a["delivery"], b["delivery"]] + rail, tops, b["boot"], b["logic_p"], b["vin_p"]]
+    nmos = (a["logic_n"] + a["switches_n"] + a["vin_n"] + enable_n + share_n
+            + b["vin_n"] + b["switches_n"][::-1] + b["logic_n"][::-1])
+    pmos = [a["logic_p"], a["boot"], a["vin_p"], [a["pull_up"], b["pull_up"]], b["vin_p"] + enable_p, share_p,
+            [a["delivery"], b["delivery"]] + rail, tops, b["boot"], b["logic_p"][::-1]]
     return nmos, pmos
 
 
@@ -205,31 +210,8 @@ def cap_mim(canvas, mx, my, lift_x, boot_x):
     return lift, island
 
 
-def main(out):
-    library = gdstk.Library("power_stage", unit=1e-6, precision=1e-9)
-    cell = library.new_cell("power_stage")
-    canvas = Canvas(cell)
-    nmos, pmos_groups = circuit()
-    pmos = [device for group in pmos_groups for device in group]
-    print(f"power_stage: {len(nmos)} nmos, {len(pmos)} pmos, {2 * len(PATTERN[0]) * BLOCK_ROWS * 6} unit capacitors")
-
-    # Channel tracks, one a net
-    nets = []
-    for device in nmos + pmos:
-        for net in (device[5], device[6], device[7], device[8]):
-            if net not in nets:
-                nets.append(net)
-    for net in ("BOOT_A", "LIFT_A", "BOOT_B", "LIFT_B", "BOTA", "BOTB"):
-        if net not in nets:
-            nets.append(net)
-    tracks, y = {}, 0.0
-    for net in nets:
-        width = 1.0 if net in WIDE else PAD
-        tracks[net] = (snap(y + width / 2), width)
-        y = snap(y + width + 0.3)
-    channel = (-0.5, y + 0.2)
-    print(f"power_stage: {len(nets)} nets in a channel {channel[1] - channel[0]:.1f} um high")
-
+def place(canvas, nmos, pmos_groups, channel):
+    """Draw both rows, the capacitors and the risers for a channel; return what the wiring needs."""
     # Pmos row above the channel, one well for each run of devices on the same body
     pins = []  # (net, x, y where the wire starts, side)
     wells, edge = [], None
@@ -248,8 +230,9 @@ def main(out):
         wells.append(island)
     pmos_top = max(well[3] for well in wells)
 
-    # Flying capacitors above the pmos row
-    array_x0 = 20.0
+    # Flying capacitors above the middle of the pmos row
+    array_width = COLUMN_PITCH + CAP.xa
+    array_x0 = snap((edge - array_width) / 2)
     cap_wells, straps, array = cap_array(canvas, array_x0, snap(pmos_top + 5.0))
     risers = []  # (net, x, width, top)
     for column in range(2):
@@ -262,13 +245,13 @@ def main(out):
             for y in ys:
                 canvas.via(3, x - 1, y - 1, x + 1, y + 1)
 
-    # Bootstrap capacitors beside the array
-    mx = array[2] + 12.0
-    for k, h in enumerate("AB"):
-        my = snap(pmos_top + 8.0 + k * 48.0)
-        lift, island = cap_mim(canvas, mx, my, mx + 2 + 5 * k, mx + 40.6 + 6 * k)
-        risers.append((f"LIFT_{h}", (lift[0] + lift[2]) / 2, 2.0, lift[3]))
-        risers.append((f"BOOT_{h}", (island[0] + island[2]) / 2, 2.0, island[3]))
+    # Bootstrap capacitors, A left of the array and B right of it
+    my = snap(pmos_top + 8.0)
+    for h, mx in (("A", array[0] - 50.0), ("B", array[2] + 6.0)):
+        mx = snap(mx)
+        lift, island = cap_mim(canvas, mx, my, mx + 2, mx + 40.6)
+        risers.append((f"LIFT_{h}", (lift[0] + lift[2]) / 2, 1.0, lift[3]))
+        risers.append((f"BOOT_{h}", (island[0] + island[2]) / 2, 1.0, island[3]))
 
     # Nmos row below, its pins wired on metal4 and kept clear of the risers
     edge = None
@@ -277,12 +260,54 @@ def main(out):
         device = Mos(kind, w, l, ng)
         every = name.split("_")[0] in SWITCHES
         origin = 0.0 if edge is None else edge + 0.4 + device.left
-        while not all(abs(origin + x - middle) >= (width + PAD) / 2 + 0.21 for x in pin_offsets(device, every) for middle, width in blocked):
+        while not all(abs(origin + x - middle) >= (width + PAD) / 2 + 0.3 for x in pin_offsets(device, every) for middle, width in blocked):
             origin = snap(origin + 0.05)
         found, _ = device.draw(canvas, origin, channel[0] - 0.5 - device.top, every=every)
         for terminal, x, start in found:
             pins.append(({"g": gate, "s": source, "d": drain, "b": body}[terminal], terminal, x, start, "n"))
         edge = origin + device.right
+
+    return pins, risers, cap_wells, array
+
+
+def main(out):
+    library = gdstk.Library("power_stage", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("power_stage")
+    canvas = Canvas(cell)
+    nmos, pmos_groups = circuit()
+    pmos = [device for group in pmos_groups for device in group]
+    print(f"power_stage: {len(nmos)} nmos, {len(pmos)} pmos, {2 * len(PATTERN[0]) * BLOCK_ROWS * 6} unit capacitors")
+
+    # Channel tracks: nets whose spans do not overlap share a row, and rows of
+    # nets that are mostly on pmos pins lie nearest the pmos row
+    scratch = Canvas(gdstk.Cell("scratch"))
+    pins, risers, _, _ = place(scratch, nmos, pmos_groups, (0.0, 0.0))
+    spans, upper = {}, {}
+    for net, _, x, _, side in pins:
+        spans.setdefault(net, []).append(x)
+        upper.setdefault(net, []).append(side == "p")
+    for net, x, width, _ in risers:
+        spans.setdefault(net, []).extend([x - width / 2, x + width / 2])
+        upper.setdefault(net, []).append(True)
+    rows = []
+    for net in sorted(spans, key=lambda net: min(spans[net])):
+        left, right = min(spans[net]) - 0.5, max(spans[net]) + 0.5
+        row = next((row for row in rows if row["end"] < left), None)
+        if row is None:
+            row = {"nets": [], "end": None}
+            rows.append(row)
+        row["nets"].append(net)
+        row["end"] = right
+    rows.sort(key=lambda row: sum(sum(upper[net]) / len(upper[net]) for net in row["nets"]) / len(row["nets"]))
+    tracks, y = {}, 0.0
+    for row in rows:
+        width = max(1.0 if net in WIDE else PAD for net in row["nets"])
+        for net in row["nets"]:
+            tracks[net] = (snap(y + width / 2), 1.0 if net in WIDE else PAD)
+        y = snap(y + width + 0.3)
+    channel = (-0.5, y + 0.2)
+    print(f"power_stage: {len(tracks)} nets on {len(rows)} tracks in a channel {channel[1] - channel[0]:.1f} um high")
+    pins, risers, cap_wells, array = place(canvas, nmos, pmos_groups, channel)
 
     # Metal4 risers down to the channel
     for net, x, width, top in risers:
