@@ -16,6 +16,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
 
-# Write a small picture
-view.save_image(png, 1400, 760)
+# Write a small picture with the layout's own aspect ratio
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 1000
+view.save_image(png, width, int(width * box.height() / box.width()))
 print(f"render: wrote {png}")

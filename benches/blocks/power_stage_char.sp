@@ -65,6 +65,11 @@ xidle vin4 vdrv4 vdd4 low low low low low low low low low en sense4 topa4 topb4 
 xw4 topa4 topb4 0 power_stage_wells
 Cs4 sense4 0 5f
 
+* Start values for the plates that float at the operating point
+* Without them the operating point can fail when only the netlist's order changes.
+.ic v(topa1)={vin} v(topb1)={vin} v(topa2)={vin} v(topb2)={vin} v(topa3)={vin} v(topb3)={vin} v(topa4)={vin} v(topb4)={vin}
+.ic v(xrun.bota)=0 v(xrun.botb)=0 v(xbottom.bota)=0 v(xbottom.botb)=0 v(xgates.bota)=0 v(xgates.botb)=0 v(xidle.bota)=0 v(xidle.botb)=0
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
