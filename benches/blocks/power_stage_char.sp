@@ -67,7 +67,9 @@ Cs4 sense4 0 5f
 
 * Start values for the plates that float at the operating point
 * Without them the operating point can fail when only the netlist's order changes.
-.ic v(topa1)={vin} v(topb1)={vin} v(topa2)={vin} v(topb2)={vin} v(topa3)={vin} v(topb3)={vin} v(topa4)={vin} v(topb4)={vin}
+* Floating top plates start at ground, so that a lifted one stays below VDD and
+* the delivery switch, held off, does not leak into VDD.
+.ic v(topa1)={vin} v(topb1)={vin} v(topa2)=0 v(topb2)=0 v(topa3)=0 v(topb3)=0 v(topa4)=0 v(topb4)=0
 .ic v(xrun.bota)=0 v(xrun.botb)=0 v(xbottom.bota)=0 v(xbottom.botb)=0 v(xgates.bota)=0 v(xgates.botb)=0 v(xidle.bota)=0 v(xidle.botb)=0
 
 .options method=gear reltol=1e-4
