@@ -3,11 +3,16 @@ CONFIG := signoff/doubler.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: test steady startup sharing states blocks signoff lock clean
+.PHONY: test gds steady startup sharing states blocks signoff lock clean
 
 # Unit tests of the project's own measurements
 test:
 	python3 -m pytest -q tests
+
+# Power stage layout and its well netlist, drawn with gdstk
+# (python3 -m pip install gdstk)
+gds:
+	python3 layout/power_stage.py build/gds/power_stage.gds
 
 # Main job: regulation and efficiency at 400 uW, 100% light
 steady:
@@ -31,7 +36,8 @@ blocks:
 	signoff sim build/main/blocks.toml controller --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/signoff/main_blocks
 
 # Whole sign-off, as CI runs it
-signoff:
+signoff: gds
+	signoff run signoff/power_stage.toml
 	signoff run $(CONFIG)
 
 # Copy the locked limits after they change upstream
