@@ -2,7 +2,7 @@
 
 Drylight-Doubler is a hard macro in IHP SG13G2 that regulates a 1.20 V supply (VDD) from two stacked indoor photovoltaic cells (VIN, 0.63 to 1.06 V). It is a 2:1 switched-capacitor doubler split into two halves that work in antiphase. Between the two transfer phases a sharing phase shorts the two bottom plates, so the half that sat at VIN hands half of its parasitic charge to the half that sat at ground. A self-timed controller of four latches runs the phases. A half stops charging when its top plate reaches 0.9 VIN, and the next transfer waits until VDD/2 falls below VREF, so the switching frequency follows the load.
 
-This release is a first cut at transistor level. Every block is a hand-written SPICE subcircuit on the kit's devices, and nothing has been drawn yet.
+Every block is a hand-written SPICE subcircuit on the kit's devices. The power stage is also drawn, by a short gdstk script, and signs off on its own with DRC, LVS and an extracted characterisation bench. The macro's benches still simulate the schematic power stage (see Open items).
 
 ## Block diagram
 
@@ -106,10 +106,11 @@ The whole sign-off, as CI runs it, is `make signoff`. It takes about an hour on 
 | `signoff` | the project's sign-off command. It runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | circuit simulation, one thread a run |
 | IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | device models (PSP through OSDI, rhigh, cap_cmim) |
-| Python 3.11 or later with NumPy and pytest | the transfer-period measurements, their tests and the main-job configuration |
+| Python 3.11 or later with NumPy, pytest and gdstk | the transfer-period measurements, their tests, the main-job configuration and the layout script |
+| KLayout, Magic and Netgen | DRC, extraction and LVS of the power stage, run by `signoff` |
 | GNU make, patch | the targets and the planted faults |
 
-`.ci/run` installs the Python packages and fails when a tool or the kit is missing.
+`.ci/run` installs the Python packages, draws the power stage with `make gds`, and fails when a tool or the kit is missing.
 
 ## Ports
 
@@ -126,12 +127,12 @@ The whole sign-off, as CI runs it, is `make signoff`. It takes about an hour on 
 | Block | File | Contents |
 |---|---|---|
 | doubler | `ip/doubler.sp`, `ip/doubler_body.sp` | top level; the body holds the block instances and their estimated wire loads |
-| power_stage | `ip/power_stage.sp` | two lv PMOS flying capacitors of about 88 pF, hv NMOS charge switches with MIM bootstraps, hv PMOS delivery switches on a VH rail, VIN-powered bottom-plate drivers, lv NMOS sharing switch, SENSE switches and clamp |
+| power_stage | `ip/power_stage.sp`, `layout/power_stage.py` | two lv PMOS flying capacitors of about 88 pF, hv NMOS charge switches with MIM bootstraps, hv PMOS delivery switches on a VH rail, VIN-powered bottom-plate drivers, lv NMOS sharing switch, SENSE switches and clamp; drawn devices only, with the top-plate well junction in `ip/power_stage_wells.sp`, which the layout script writes |
 | comparator | `ip/comparator.sp` | NMOS pair, PMOS mirror, common-source second stage, output inverter, enable; one cell for regulation and phase |
 | bias | `ip/bias.sp` | weak-inversion beta multiplier on rhigh with start-up |
 | vdd_divider | `ip/vdd_divider.sp` | rhigh 1:1 divider of 2.4 MOhm, compensated with cap_cmim |
 | vin_divider | `ip/vin_divider.sp` | rhigh 9:1 divider of 1 MOhm, gated by EN |
-| controller | `ip/controller.sp`, `ip/level_shifter.sp` | four state latches, RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing), power-good and power-on delay, EN level shifter |
+| controller | `ip/controller.sp`, `ip/level_shifter.sp` | four static state latches, each set by its predecessor and a go signal and cleared by its successor; RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing); a power-good that trips at 0.6 VDD against an NMOS threshold, with hysteresis, and a power-on delay; EN level shifter |
 | startup | `ip/startup.sp` | two lv PMOS from VIN to VDD, on under EN while VDD is below VIN and the controller is in reset |
 | decap_vin | `ip/decap_vin.sp` | about 1 nF of lv PMOS on VIN behind an EN-gated switch |
 
@@ -150,6 +151,10 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | decap_gate | one decap_vin with EN high and low | gate_ua, gate_off_ua |
 | controller_states | one controller started from the latch combination `state` (0 to 15, S1 in bit 0), one run a state; `make states` runs all 16 at three corners outside CI | recovered (1 or 0), recovery_ns |
 | controller | the controller alone, with DONE following PEN by 30 ns, DONE cut to force a time-out and REG held low to hold a transfer; `make blocks` runs it at three corners and judges the order, the wait and the gaps | release_us, holdoff_ns, sharing_ns, timeout_ns, gap_ns, transitions, order_errors, wait_held, idd_ua |
+| overload | the macro at 200 uW, then 700 uW from 4 us to 14 us, then 200 uW again, to 44 us | lowest_v, and settle_us and final_v measured from the load's release |
+| enable | the macro regulating at 400 uW, EN dropped for 1 us and raised again | lowest VIN after each enable, lowest VDD after the return, final mean VDD |
+| comparator | the comparator cell as regulation and as phase comparator, with the dividers and bias | delays, power-up time, supply current |
+| power_stage_char | power_stage alone (extracted in `signoff/power_stage.toml`), four copies driven through their phase inputs | r_sc_ohm, r_sd_ohm, q_bottom_pc, c_bottom_pf, gate_energy_pj |
 | pvcheck | the PV stack at 100% and 60% light | Isc, Voc, Vmpp, Pmpp |
 
 `benches/measure.py` reads the waveforms that steady and startup write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after VDD's lowest point. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. The steady bench runs in chunks until its last 16 transfers hold VIN within half that limit, for at most 200 chunks. The wire loads of the body (about 140 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
@@ -177,13 +182,31 @@ The whole sign-off took 51 minutes of simulation in run A, so CI misses its 30-m
 
 ### Simulator settings
 
-Every run uses Gear integration with a relative tolerance of 1e-3 and a time step of at most 0.2 ns in the macro benches. With longer steps ngspice 45 stops with "timestep too small" at the controller's state changes, so the step limit stays until that is understood (see `doc/failures/`).
+Every run uses Gear integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 1e-17 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net, and a step that failed there never recovered. The macro benches print every 5 ns. `doc/failures/simulator-timestep-stall.md` gives the evidence and the runs that chose these settings.
+
+## Layout
+
+`layout/power_stage.py` draws the whole power stage with gdstk from the kit's layers, and `make gds` writes `build/gds/power_stage.gds` and `ip/power_stage_wells.sp`. The flying capacitors form a 2 by 4 array of blocks of 18 units, common-centroid in the pattern ABBA down one column and BAAB down the other. Units of one block share an n-well, and touching blocks of the same half merge, which leaves six wells and three 1.8 um gaps between wells of different halves. The array is 128.2 by 146.7 um, 2.1% taller than a plain array with one well per half, where a unit-by-unit interleave would have cost 60 to 70%. The switches, drivers and logic sit in an NMOS row and a PMOS row beside the array, with a metal3 routing channel between them, and half B mirrors half A.
+
+![Power stage layout](doc/layout/power_stage.png)
+
+`signoff run signoff/power_stage.toml` runs the kit's KLayout DRC, LVS with Magic and Netgen, a capacitance extraction, and the characterisation bench on the extracted netlist. It passed on commit 619b22c with 45,945 um² of drawn area (power_stage.area_um2):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| charge switch resistance (`r_sc_ohm`) | 41.4 Ohm | 67.5 Ohm | 31.7 Ohm |
+| delivery switch resistance (`r_sd_ohm`) | 96.0 Ohm | 118.6 Ohm | 92.8 Ohm |
+| bottom-plate parasitic with sharing off (`c_bottom_pf`) | 1.46 pF | 1.41 pF | 1.51 pF |
+| gate and bootstrap energy per transfer (`gate_energy_pj`, at most 1.9) | 1.44 pJ | 1.29 pJ | 1.73 pJ |
+
+Against the schematic at tt, the drawn wiring adds about 0.28 pJ of gate energy, 0.57 pF of bottom-plate load and 1 to 1.5 ns to each switch's turn-on.
 
 ## Planted faults
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | sharing switch gate tied low | `tests/faults/sharing_gate_low.patch` | bottom_plate_charge |
+| one unit capacitor of half A wired into half B in the layout script | `tests/faults/layout_unit_to_b.patch` | lvs of power_stage |
 
 ## Open items
 
