@@ -38,7 +38,7 @@ save v(vdd) v(vin) v(en) v(xdut.p1)
 
 * Run through the drop and the return
 echo "enable: EN up at 10 ns, down for 1 us from t_drop, run to t_stop"
-tran 5n $&t_stop
+tran 10n $&t_stop
 
 * Find the lowest VIN and VDD after each enable
 let first_end = t_return - 1.2u

@@ -31,7 +31,7 @@ xdut vin vdd vref en 0 doubler
 .control
 set num_threads=1
 save v(vdd) v(xdut.reg)
-tran 5n 24u
+tran 10n 24u
 meas tran vdd_high max v(vdd) from=6u to=24u
 meas tran vdd_low min v(vdd) from=6u to=24u
 meas tran vdd_before avg v(vdd) from=5u to=8u

@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vin) v(xdut.p1) v(xdut.p3) v(xdut.reg) v(xdut.run)
-tran 5n 44u
+tran 10n 44u
 meas tran vdd_lowest min v(vdd) from={t_over} to={t_back}
 let lowest_v = vdd_lowest
 print lowest_v

@@ -30,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vin) v(xdut.p1) v(xdut.p3) v(xdut.reg)
-tran 5n 32u
+tran 10n 32u
 let p1 = v(xdut.p1)
 let p3 = v(xdut.p3)
 let reg = v(xdut.reg)

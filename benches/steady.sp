@@ -72,7 +72,7 @@ let chunks = 0
 let settled = 0
 let drift_pct = -1
 stop when time > $&tcheck
-tran 5n 5m
+tran 10n 5m
 while chunks < max_chunks
   let transfers = -1
   meas tran transfers when v(p1)=0.6 rise=$&target

@@ -182,7 +182,7 @@ The whole sign-off took 51 minutes of simulation in run A, so CI misses its 30-m
 
 ### Simulator settings
 
-Every run uses Gear integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 1e-17 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net, and a step that failed there never recovered. The macro benches print every 5 ns. `doc/failures/simulator-timestep-stall.md` gives the evidence and the runs that chose these settings.
+Every run uses Gear integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 1e-16 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net, and a step that failed there never recovered. The macro benches print every 10 ns. Some runs still stop, and `signoff/pending` lists them. `doc/failures/simulator-timestep-stall.md` gives the evidence and the runs that chose these settings.
 
 ## Layout
 

@@ -6,7 +6,7 @@ The smallest deck that still stopped was the 30 uW, 60% light steady run at tt w
 
 Two facts explain the stop. The default charge tolerance of ngspice (chgtol, 10 fC) is larger than the whole charge on any controller net (1 to 3 fF at 1.2 V), so truncation-error control never shortened a step at a logic edge. A step that jumped a whole edge then failed Newton, and the retries at smaller steps never recovered, apparently because the PSP devices restart from the diverged iterate. This also explains why 20 fF on every node helped (24 fC is above 10 fC) while 5 fF did not.
 
-The fix sets `chgtol=1e-17` and `trtol=1` in the sign-off configuration, both tighter than the defaults, with reltol still 1e-3, and the macro benches print every 5 ns. Truncation-error control then sees every edge, and the 0.2 ns limit is dropped from every macro bench. The settings were found on the stopping decks:
+The fix sets `chgtol=1e-16` and `trtol=1` in the sign-off configuration, both tighter than the defaults, with reltol still 1e-3, and the macro benches print every 10 ns. Truncation-error control then sees every edge, and the 0.2 ns limit is dropped from every macro bench. The settings were found on the stopping decks:
 
 | Deck | Settings | Result |
 | --- | --- | --- |
@@ -17,5 +17,6 @@ The fix sets `chgtol=1e-17` and `trtol=1` in the sign-off configuration, both ti
 | same | chgtol 1e-17, trtol 1, 5 ns | runs to its end, 587 s |
 | startup, ss_cold, 200 uW | chgtol 1e-16, trtol 1, 10 ns and 5 ns | stops at 19.2 us and 15.6 us |
 | loadstep, ff_hot | chgtol 1e-16, trtol 1, 10 ns | not finished after 15 minutes |
+| steady, 200 uW, every corner (a sign-off run) | chgtol 1e-17, trtol 1, 5 ns | each past 20 minutes of CPU and still running, so that setting cannot serve CI |
 
-The deck that still stopped at chgtol 1e-16 did so with steps of 0.3 ns, so the account above is not the whole story, and the settings are judged by the sign-off runs themselves.
+The deck that still stopped at chgtol 1e-16 did so with steps of 0.3 ns, so the account above is not the whole story. chgtol 1e-17 removed the two start-up stops found, but made the steady runs too slow for CI, so the sign-off uses 1e-16 and the runs that still stop are listed in signoff/pending with their times.
