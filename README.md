@@ -22,7 +22,21 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Run B is the same sign-off on commit 9dedb9e. It gave the same start-up figures as the re-measurement and stopped in the same three runs, ended SIGNOFF OPEN, and also ran the forced-state bench that is now left to `make states`. Run C is `signoff sim` of the steady bench alone at tt, with 400 uW and with 200 uW at 100% light on commit 685d4cd, and with 30 uW at 60% light on commit d9ae2c7, which holds the same bench and measurement. Its measurement waits for VIN to settle and checks the energy balance. Run D is `make blocks` on commit a332ccb, and the forced-state bench, one run for each state, at tt on commit da34936 and at ss_cold and ff_hot on commit a332ccb. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
+The controller, the phase comparator, the VIN divider and decap, and the simulator settings changed after runs A to D below, so their figures describe earlier designs. Run E is the whole sign-off on commit 55cb0fa in a clean clone, with the static controller and no step limit. It had not finished when this page was written, and the figures below are those of its runs that had ended:
+
+| Row | Limit | Figure in run E | Where |
+|---|---|---|---|
+| vdd_mean_200u | 1.16 to 1.24 V | 1.1906 to 1.2038 V | 7 of 9 runs; ss_cold samples 2 and 3 stop in ngspice |
+| efficiency_200u | at least 50% | 55.01% (ss_cold) to 63.22% (ff_hot) | the same 7 runs |
+| phase_comparator_200u | at most 1.72 uA | 1.364 uA | ss_cold sample 1; samples 2 and 3 stop |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1955 to 1.2072 V | tt, and ss_cold sample 1; ss_cold samples 2 and 3 stop |
+| powerdown_current | at most 5 uA | 0.405 uA | ff_hot, 200 uW load |
+| startup_settle, startup_final | | no value | the tt and ss_cold start-up runs stop at about 5.5 us |
+| regulation_100u | 1.16 to 1.24 V | no value at ss_cold | the run stops at 1.11 us |
+
+In run E every steady run that finished balanced its energy within 0.1%, saw one transfer per REG request and no time-out, and ended its charges at 0.941 to 0.961 VIN. The rows that stop are listed in `signoff/pending`.
+
+Every figure below comes from the schematic power stage and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Run B is the same sign-off on commit 9dedb9e. It gave the same start-up figures as the re-measurement and stopped in the same three runs, ended SIGNOFF OPEN, and also ran the forced-state bench that is now left to `make states`. Run C is `signoff sim` of the steady bench alone at tt, with 400 uW and with 200 uW at 100% light on commit 685d4cd, and with 30 uW at 60% light on commit d9ae2c7, which holds the same bench and measurement. Its measurement waits for VIN to settle and checks the energy balance. Run D is `make blocks` on commit a332ccb, and the forced-state bench, one run for each state, at tt on commit da34936 and at ss_cold and ff_hot on commit a332ccb. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
