@@ -111,7 +111,7 @@ Run the tests:
 make test
 ```
 
-The whole sign-off, as CI runs it, is `make signoff`. It takes about an hour on 8 cores.
+The whole sign-off, as CI runs it, is `make signoff`. In run E (commit 55cb0fa) about 40% of its simulation had finished after 47 minutes on 8 cores, so it takes about 100 minutes, well over the 30-minute aim.
 
 ## Requirements
 
@@ -174,6 +174,8 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 `benches/measure.py` reads the waveforms that steady and startup write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after VDD's lowest point. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. The steady bench runs in chunks until its last 16 transfers hold VIN within half that limit, for at most 200 chunks. The wire loads of the body (about 140 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
 
 ### Run times
+
+In run E, with the static controller and no step limit, each steady run took 12 to 20 minutes of CPU time, and the 30 uW and 100 uW runs were the slowest. The table below is from run A, on the first controller with the 0.2 ns step limit.
 
 Each bench runs on one ngspice thread. The times below are wall times of run A, where eight runs shared eight cores, so they stand close to the CPU time of each run. The steady run at 400 uW and tt took 349 s of CPU time in run C, over the 4 minutes that it is allowed. The deck of commit 5d7efe6 took 239 s on the same machine and stopped at 6 us, but VIN had not settled by the 30th entry of S1, so the bench now runs one more chunk of 3 us. In run C the 200 uW run at tt took 497 s, and the 30 uW run at 60% light 679 s. The lighter loads take longer, because every run limits the time step to 0.2 ns (see Simulator settings), and they miss that budget.
 
