@@ -175,7 +175,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 ### Run times
 
-In run E, with the static controller and no step limit, each steady run took 12 to 20 minutes of CPU time, and the 30 uW and 100 uW runs were the slowest. The table below is from run A, on the first controller with the 0.2 ns step limit.
+In run E, with the static controller and no step limit, each steady run took about 15 to more than 20 minutes of CPU time, and the 30 uW runs at ff_hot were past 20 minutes when this page was written. The table below is from run A, on the first controller with the 0.2 ns step limit.
 
 Each bench runs on one ngspice thread. The times below are wall times of run A, where eight runs shared eight cores, so they stand close to the CPU time of each run. The steady run at 400 uW and tt took 349 s of CPU time in run C, over the 4 minutes that it is allowed. The deck of commit 5d7efe6 took 239 s on the same machine and stopped at 6 us, but VIN had not settled by the 30th entry of S1, so the bench now runs one more chunk of 3 us. In run C the 200 uW run at tt took 497 s, and the 30 uW run at 60% light 679 s. The lighter loads take longer, because every run limits the time step to 0.2 ns (see Simulator settings), and they miss that budget.
 
