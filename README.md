@@ -26,13 +26,17 @@ The controller, the phase comparator, the VIN divider and decap, and the simulat
 
 | Row | Limit | Figure in run E | Where |
 |---|---|---|---|
+| regulation_400u | 1.16 to 1.24 V | 1.2006 V | tt, 400 uW |
+| efficiency_400u | at least 55% | 64.87% | tt, 400 uW, schematic power stage |
+| control_power_400u | at most 60 uW | 21.46 uW | tt, 400 uW |
+| charge_end_400u | 0.9 to 0.96 | 0.952 | tt, 400 uW; the ss_cold run stops at 2.05 us |
+| regulation_100u | 1.16 to 1.24 V | 1.2055 V | tt, 100 uW, 80% light; the ss_cold run stops at 1.11 us |
 | vdd_mean_200u | 1.16 to 1.24 V | 1.1906 to 1.2038 V | 7 of 9 runs; ss_cold samples 2 and 3 stop in ngspice |
 | efficiency_200u | at least 50% | 55.01% (ss_cold) to 63.22% (ff_hot) | the same 7 runs |
 | phase_comparator_200u | at most 1.72 uA | 1.364 uA | ss_cold sample 1; samples 2 and 3 stop |
-| vdd_mean_30u | 1.16 to 1.24 V | 1.1955 to 1.2072 V | tt, and ss_cold sample 1; ss_cold samples 2 and 3 stop |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1925 to 1.2072 V | tt, ff_hot, and ss_cold sample 1; ss_cold samples 2 and 3 stop |
 | powerdown_current | at most 5 uA | 0.405 uA | ff_hot, 200 uW load |
-| startup_settle, startup_final | | no value | the tt and ss_cold start-up runs stop at about 5.5 us |
-| regulation_100u | 1.16 to 1.24 V | no value at ss_cold | the run stops at 1.11 us |
+| startup_settle, startup_final | at most 30 us; 1.16 to 1.24 V | 5.32 us, 1.2063 V at ff_hot | the tt and ss_cold runs stop at about 5.5 us, and the dim, hot start-up at 19.2 us |
 
 In run E every steady run that finished balanced its energy within 0.1%, saw one transfer per REG request and no time-out, and ended its charges at 0.941 to 0.961 VIN. The rows that stop are listed in `signoff/pending`.
 
