@@ -155,11 +155,13 @@ the design. Figures in the last column are those of the sign-off run named in th
        minutes.
      - holds three binding rows open
      - The default charge tolerance (10 fC) exceeded the whole charge on any controller net,
-       so truncation-error control never shortened a step at a logic edge, and a failed step
-       never recovered. The configuration now sets ``chgtol=1e-17`` and ``trtol=1`` (tighter
-       than the defaults, reltol still 1e-3), every controller and start-up net carries a wire
-       load from a floorplan estimate, and no bench limits its step. The evidence is in
-       ``doc/failures/simulator-timestep-stall.md``.
+       so truncation-error control never shortened a step at a logic edge. A step that holds
+       a cascade of edges fails Newton, and ngspice retries from the failed iterate, from
+       which the PSP devices (no voltage limiting) never recover. The configuration now sets
+       ``chgtol=1e-16`` and ``trtol=1`` (tighter than the defaults, reltol still 1e-3), every
+       controller and start-up net carries a wire load from a floorplan estimate, and no bench
+       limits its step. Stops remain, mostly at ss_cold, so this finding is open. The evidence
+       is in ``doc/failures/simulator-timestep-stall.md``.
      - Every macro bench of the sign-off; a run that still stops is listed in
        ``signoff/pending`` with its time.
    * - 13

@@ -198,11 +198,11 @@ Each bench runs on one ngspice thread. The times below are wall times of run A, 
 | controller_states (`make states`, outside CI) | one state | 16 to 17 s (run D), about 4.5 minutes for the 16 states of a corner |
 | controller (`make blocks`, outside CI) | three corners | 6.0 minutes in all (run D) |
 
-The whole sign-off took 51 minutes of simulation in run A, so CI misses its 30-minute aim.
+The whole sign-off took 51 minutes of simulation in run A. The landing CI of commit 0fd60c8, with the static controller and no step limit, took 6510 s (108.5 minutes) for the whole of `.ci/run` on 8 cores, close to CI's limit of 120 minutes and far from the 30-minute aim. Since that commit `.ci/run` runs the power stage's sign-off beside the macro's and prints both logs at the end.
 
 ### Simulator settings
 
-Every run uses Gear integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 1e-16 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net, and a step that failed there never recovered. The macro benches print every 10 ns. Some runs still stop, and `signoff/pending` lists them. `doc/failures/simulator-timestep-stall.md` gives the evidence and the runs that chose these settings.
+Every run uses Gear integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 1e-16 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net. The macro benches print every 10 ns. Some runs still stop, mostly at ss_cold, and `signoff/pending` lists them. A stop happens where one step holds a whole cascade of logic edges, triggered by a slow ramp such as the hold-off node, and Newton fails on it. ngspice then retries from the last failed iterate, and the PSP devices, which have no voltage limiting, never come back. `doc/failures/simulator-timestep-stall.md` gives the evidence, the runs that chose these settings and why a retry at a tighter tolerance is not yet in the benches.
 
 ## Layout
 

@@ -1,12 +1,34 @@
 # ngspice stops with "timestep too small" at controller state changes
 
-Runs of the whole macro stopped at controller state changes with "Timestep too small", the step cut to 1.25e-21 s, naming a different diode each time. A 0.2 ns step limit kept most runs alive, at two to four times the CPU time, but did not make a run safe: the steady run at tt and 400 uW stopped at 2.76 us on commit dd96279 and ran to its end on commit 685d4cd, which differ only in the length of the simulation chunks.
+Runs of the whole macro stopped at controller state changes with "Timestep too small", the step cut to 1.25e-20 s, naming a different device or node each time. A 0.2 ns step limit kept most runs alive, at two to four times the CPU time, but did not make a run safe: the steady run at tt and 400 uW stopped at 2.76 us on commit dd96279 and ran to its end on commit 685d4cd, which differ only in the length of the simulation chunks.
 
-The smallest deck that still stopped was the 30 uW, 60% light steady run at tt without the step limit, which stopped 0.83 us after the start in 10 s of CPU. In it, ngspice took full 1 ns steps straight through the controller's edges and then failed Newton at every smaller step down to 1e-20 s. Ten times more Newton iterations (itl4=100) left the stop at exactly the same instant, and `set ngdebug` showed NaN in the solution. The diode that ngspice names is only the first device in its list: removing the isolbox estimates moved the complaint to the PV diode. Plain resistors for rhigh, ideal capacitors for cap_cmim, an RC delay for the bench's delay line and devices brought inside their model ranges each moved the stop but none removed it.
+## Cause
 
-Two facts explain the stop. The default charge tolerance of ngspice (chgtol, 10 fC) is larger than the whole charge on any controller net (1 to 3 fF at 1.2 V), so truncation-error control never shortened a step at a logic edge. A step that jumped a whole edge then failed Newton, and the retries at smaller steps never recovered, apparently because the PSP devices restart from the diverged iterate. This also explains why 20 fF on every node helped (24 fC is above 10 fC) while 5 fF did not.
+Two things meet at each stop.
 
-The fix sets `chgtol=1e-16` and `trtol=1` in the sign-off configuration, both tighter than the defaults, with reltol still 1e-3, and the macro benches print every 10 ns. Truncation-error control then sees every edge, and the 0.2 ns limit is dropped from every macro bench. The settings were found on the stopping decks:
+The first is a time step that holds a whole cascade of logic edges. At ss_cold, five stopping steady decks of commit 0fd60c8 (100 uW at 80% light; 200 uW samples 2 and 3; 30 uW at 60% light, nominal and sample 2) all stop between 1.02 and 1.66 us at the same event. The hold-off node (hnode) ramps slowly through the threshold of the holdb inverter, holdb falls through about 0.8 V, and the step grows from 0.8 to 1.3 ns while it does, because no moving node carries enough charge for truncation-error control to act. The next step then has to hold hold, gob, the state latches and the phase drivers switching together, and Newton fails on it.
+
+The second is that ngspice never recovers from that failure. Its transient driver divides the step by 8 and iterates again, starting from the last iterate of the failed attempt. The built-in devices (diodes, capacitors, resistors) predict their own junction voltages from the accepted history on that first iteration, but the Verilog-A devices loaded through OSDI, which are every MOSFET (PSP 103) and every rhigh resistor, are evaluated at that last iterate. The kit's PSP 103 source has no `$limit` call, so Newton on it is unlimited, and a failed attempt can leave the node voltages far from any solution. Every retry starts from there and fails, down to the smallest step. This reading comes from the transient driver and the OSDI load routine of public copies of ngspice's source, which may differ in detail from the ngspice 45 on this machine, and from a search of the kit's PSP 103 Verilog-A. It agrees with every run below.
+
+The default charge tolerance of ngspice (chgtol, 10 fC) is larger than the whole charge on any controller net (1 to 3 fF at 1.2 V), so with the defaults the truncation-error control never shortened a step at a logic edge. That is why `chgtol=1e-16` and `trtol=1` removed most stops, and why 20 fF on every node helped (24 fC is above 10 fC) while 5 fF did not.
+
+## Evidence
+
+All runs in this section use the decks that `signoff sim` wrote for commit 0fd60c8, run by hand with one ngspice thread.
+
+| Deck (ss_cold) | Change | Result |
+| --- | --- | --- |
+| steady, 100 uW, 80% light | none | stops at 1.10886 us, again at exactly that instant when the same run is repeated in the same ngspice session |
+| same | chgtol 3e-17 for the repeat | runs past 1.5 us |
+| five stopping decks above | none | stop at 1.02 to 1.66 us |
+| same five | chgtol 3e-17, chgtol 1e-17, or reltol 5e-4 | each of the 15 runs reaches 4 us |
+| steady, 100 uW | holdb from a Schmitt-trigger inverter, on a copy | stops earlier, at 1.04 us: holdb no longer moves before it snaps, so the step grows to the 10 ns output step and the snap falls inside it |
+| steady, 100 uW, first 1 us | chgtol 3e-17 against 1e-16 | 18.9 s against 15.0 s of analysis time, 1434 against 1203 accepted points |
+| steady, 100 uW, first 1 us | `set ngdebug` | NaN warnings appear only in the gmin stepping of the operating point at t = 0, not at the stop |
+
+An earlier version of this note read those NaN warnings as NaN at the stop. They belong to the operating point.
+
+The settings were chosen on these decks (commit 55cb0fa and before):
 
 | Deck | Settings | Result |
 | --- | --- | --- |
@@ -16,7 +38,10 @@ The fix sets `chgtol=1e-16` and `trtol=1` in the sign-off configuration, both ti
 | startup, ss, 50 C, 60% light, 30 uW | chgtol 1e-16, trtol 1, 10 ns and 5 ns | stops at 13.0 us and 12.0 us |
 | same | chgtol 1e-17, trtol 1, 5 ns | runs to its end, 587 s |
 | startup, ss_cold, 200 uW | chgtol 1e-16, trtol 1, 10 ns and 5 ns | stops at 19.2 us and 15.6 us |
-| loadstep, ff_hot | chgtol 1e-16, trtol 1, 10 ns | not finished after 15 minutes |
-| steady, 200 uW, every corner (a sign-off run) | chgtol 1e-17, trtol 1, 5 ns | each past 20 minutes of CPU and still running, so that setting cannot serve CI |
+| steady, 200 uW, every corner (a sign-off run) | chgtol 1e-17, trtol 1, 5 ns | each past 20 minutes of CPU and still running |
 
-The deck that still stopped at chgtol 1e-16 did so with steps of 0.3 ns, so the account above is not the whole story. chgtol 1e-17 removed the two start-up stops found, but made the steady runs too slow for CI, so the sign-off uses 1e-16 and the runs that still stop are listed in signoff/pending with their times.
+## Fix and what is still open
+
+The sign-off configuration sets `chgtol=1e-16` and `trtol=1`, both tighter than the defaults, with reltol still 1e-3, and the macro benches print every 10 ns with no step limit. Runs still stop, mostly at ss_cold, and `signoff/pending` lists them.
+
+A tighter charge tolerance everywhere would remove the stops seen so far but costs about a quarter more CPU in every run. A run that stops could instead be run again from the start with chgtol 3e-17, then 1e-17. That retry was written for every macro bench and checked on the 100 uW deck above, where it ran on after the stop. It is not in the benches yet. In the sign-off of commit 55cb0fa, 11 runs stopped early, and letting them run to their end at about 1.25 times the CPU would take CI past its 120 minutes, since the landing CI of commit 0fd60c8 already took 108.5 minutes. The sign-off must first become faster, or the controller must stop triggering long logic cascades from slow ramps within one step.
