@@ -198,7 +198,7 @@ Each bench runs on one ngspice thread. The times below are wall times of run A, 
 | controller_states (`make states`, outside CI) | one state | 16 to 17 s (run D), about 4.5 minutes for the 16 states of a corner |
 | controller (`make blocks`, outside CI) | three corners | 6.0 minutes in all (run D) |
 
-The whole sign-off took 51 minutes of simulation in run A. The landing CI of commit 0fd60c8, with the static controller and no step limit, took 6510 s (108.5 minutes) for the whole of `.ci/run` on 8 cores, close to CI's limit of 120 minutes and far from the 30-minute aim. Since that commit `.ci/run` runs the power stage's sign-off beside the macro's and prints both logs at the end.
+The whole sign-off took 51 minutes of simulation in run A. The landing CI of commit 0fd60c8, with the static controller and no step limit, took 6510 s (108.5 minutes) for the whole of `.ci/run` on 8 cores, close to CI's limit of 120 minutes and far from the 30-minute aim. Since that commit `.ci/run` runs the power stage's sign-off beside the macro's, on one core, and prints both logs at the end.
 
 ### Simulator settings
 
