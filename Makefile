@@ -2,8 +2,9 @@
 CONFIG := signoff/doubler.toml
 CORNER ?= tt
 JOBS ?= 2
+CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_cold
 
-.PHONY: test gds steady startup sharing states blocks signoff lock clean
+.PHONY: test gds steady startup sharing states blocks crossings signoff lock clean
 
 # Unit tests of the project's own measurements
 test:
@@ -34,6 +35,12 @@ states:
 blocks:
 	python3 tools/main_config.py blocks $(CONFIG) build/main/blocks.toml
 	signoff sim build/main/blocks.toml controller --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/signoff/main_blocks
+
+# Block benches at the crossings of the corner ranges, and at ss_cold
+crossings: gds
+	python3 tools/main_config.py crossings $(CONFIG) build/main/crossings.toml
+	signoff sim build/main/crossings.toml biasstart decap_gate sharing comparator controller --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/main_crossings
+	signoff sim build/main/crossings_power_stage.toml power_stage_char --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/main_crossings_power_stage
 
 # Whole sign-off, as CI runs it
 signoff: gds

@@ -62,6 +62,19 @@ JOBS = {
     "blocks": (BLOCKS_BENCH, BLOCKS_ROWS),
 }
 
+# Block benches at the crossings of the corner ranges, outside CI
+# The power stage's bench keeps its own configuration, which simulates the drawn stage.
+CROSSING_BENCHES = ("comparator", "biasstart", "sharing", "decap_gate", "power_stage_char")
+POWER_STAGE_CONFIG = "signoff/power_stage.toml"
+
+# Each crossing is a locked corner with some keys taken from another one
+CROSSINGS = [
+    ("ff_hot_low", "ff_hot", "ss_cold", ("vdd",)),
+    ("ss_cold_bcs", "ss_cold", "ff_hot", ("res", "cap", "hbt")),
+    ("ff_hot_wcs", "ff_hot", "ss_cold", ("res", "cap", "hbt")),
+]
+KEPT_CORNERS = ("ss_cold",)
+
 
 def value(item):
     """TOML text of a string, number, boolean, list or inline table."""
@@ -82,7 +95,69 @@ def table(name, entries):
     return "\n".join(lines) + "\n"
 
 
+def crossing_corners(corners, kind):
+    by_name = {corner["name"]: corner for corner in corners}
+    result = []
+    for name, base, donor, keys in CROSSINGS:
+        corner = dict(by_name[base], name=name)
+        corner.update({key: by_name[donor][key] for key in keys})
+        result.append(corner)
+
+    # Keep tt in an analog configuration, which signoff refuses without a typical corner.
+    # The crossings target never runs it.
+    kept = ("tt", *KEPT_CORNERS) if kind == "analog" else KEPT_CORNERS
+    return result + [by_name[name] for name in kept]
+
+
+def crossing_config(source, extra_bench=None, extra_rows=()):
+    config = tomllib.loads(Path(source).read_text())
+    limits = tomllib.loads(Path(config["include"]).read_text())
+
+    # Keep the kit, cells and simulator settings
+    parts = ["# Written by tools/main_config.py from " + source + "; do not edit\n"]
+    parts.append(f'kind = "{limits["kind"]}"\nkit = "{limits["kit"]}"\n')
+    if "models" in limits:
+        parts.append(table("[models]", limits["models"]))
+    corners = crossing_corners(limits["corner"], limits["kind"])
+    parts += [table("[[corner]]", corner) for corner in corners]
+    parts.append(table("[library]", config["library"]))
+    if "spice" in config:
+        parts.append(table("[spice]", config["spice"]))
+
+    # Take the block benches and their rows at every crossing
+    # A row's own corners are dropped because they name corners this file lacks.
+    # Its reason stays, since signoff asks for it where a deck has no vdd supply.
+    benches = [bench for bench in config["bench"] if bench["name"] in CROSSING_BENCHES]
+    if extra_bench:
+        benches.append(extra_bench)
+    names = {bench["name"] for bench in benches}
+    rows = []
+    for row in limits.get("spec", []) + config.get("spec", []):
+        if row["figure"].split(".")[0] in names:
+            rows.append({key: entry for key, entry in row.items() if key != "corners"})
+    rows += extra_rows
+    parts += [table("[[bench]]", bench) for bench in benches]
+    parts += [table("[[spec]]", row) for row in rows]
+    return "\n".join(parts), [corner["name"] for corner in corners], sorted(names), len(rows)
+
+
+def write_crossings(source, target):
+    outputs = [
+        (target, crossing_config(source, BLOCKS_BENCH, BLOCKS_ROWS)),
+        (target.with_name(target.stem + "_power_stage.toml"), crossing_config(POWER_STAGE_CONFIG)),
+    ]
+    for path, (text, corners, benches, count) in outputs:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"main_config: wrote {path} with corners {', '.join(corners)}, "
+              f"benches {', '.join(benches)} and {count} rows")
+
+
 def main(job, source, target):
+    if job == "crossings":
+        write_crossings(source, Path(target))
+        return
+
     config = tomllib.loads(Path(source).read_text())
     limits = tomllib.loads(Path(config["include"]).read_text())
 
@@ -110,6 +185,6 @@ def main(job, source, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("steady", *JOBS):
-        raise SystemExit("usage: main_config.py steady|states|blocks SIGNOFF_CONFIG OUTPUT")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("steady", "crossings", *JOBS):
+        raise SystemExit("usage: main_config.py steady|states|blocks|crossings SIGNOFF_CONFIG OUTPUT")
     main(sys.argv[1], sys.argv[2], sys.argv[3])
