@@ -99,6 +99,41 @@ The power at tt in run C, over a settled window of whole A and B pairs:
 
 The gate current of the VIN decap accounts for only about 1.4 uW of its 9.54 uW at 400 uW (1.615 uA at 0.85 V, decap_gate, tt, commit 1c33580). The rest is lost while the decap carries the ripple current of the charges.
 
+## Crossing corners
+
+The specification's corners put the slow transistors with the cold end, the low supply and the wcs passives, and the fast transistors with the hot end, the high supply and the bcs passives. The ranges also allow crossings of these, and every block bench is run once at them outside CI:
+
+| Corner | MOS | Temperature | VDD | Resistors, capacitors, HBT | VIN |
+|---|---|---|---|---|---|
+| ff_hot_low | ff | 50 C | 1.16 V | bcs | 0.7 V |
+| ss_cold_bcs | ss | 0 C | 1.16 V | bcs | 1.0 V |
+| ff_hot_wcs | ff | 50 C | 1.24 V | wcs | 0.7 V |
+| ss_cold | ss | 0 C | 1.16 V | wcs | 1.0 V |
+
+The last line is the specification's own slow corner, run again so that every figure below comes from one commit. Run them with:
+
+```
+make crossings
+```
+
+The target draws the power stage, writes `build/main/crossings.toml` from the doubler's sign-off configuration and `build/main/crossings_power_stage.toml` from the power stage's, and runs `signoff sim` on each with `--samples 0` and two ngspice processes. Both files hold the existing rows of their benches with the same figures and limits. The power stage's file also holds tt, because signoff refuses an analog configuration without a typical corner, but the target never runs it. The benches of the whole macro are left out, since each of them takes many minutes. The target took 44 minutes on a shared 8-core machine, most of it in the controller bench (about 11 minutes a run) and the extracted power stage (8 to 10 minutes a run).
+
+The figures below come from `make crossings` on commit 872fa27. Every block ran at every corner, and every row was met:
+
+| Bench | Figure | Limit | ff_hot_low | ss_cold_bcs | ff_hot_wcs | ss_cold |
+|---|---|---|---|---|---|---|
+| biasstart | current_ratio | at least 0.95 | 1.000 | 1.000 | 1.000 | 1.000 |
+| comparator | top_delay_ns | at most 3 ns | 1.889 ns | 2.224 ns | 2.483 ns | 2.780 ns |
+| controller | order_errors | at most 0 | 0 | 0 | 0 | 0 |
+| controller | wait_held | at least 1 | 1 | 1 | 1 | 1 |
+| controller | gap_ns | at least 0 ns | 0.476 ns | 0.801 ns | 0.419 ns | 0.797 ns |
+| controller | transitions | at least 20 | 210 | 166 | 194 | 142 |
+| decap_gate | gate_off_ua | at most 2 uA | 0.338 uA | 0.000256 uA | 0.332 uA | 0.000245 uA |
+| sharing | charge_ratio | at most 0.65 | 0.5037 | 0.5002 | 0.5038 | 0.5002 |
+| power_stage_char (extracted) | gate_energy_pj | at most 1.9 pJ | 1.465 pJ | 1.285 pJ | 1.742 pJ | 1.292 pJ |
+
+Note that the passives move two figures that no row judges. The charge switch resistance (`r_sc_ohm`) is highest at ss_cold_bcs (72.0 Ohm, against 67.5 Ohm at ss_cold), and the controller's power-good trip (`pg_trip_v`) spreads from 0.389 V at ff_hot_wcs to 0.753 V at ss_cold_bcs (0.670 V at ss_cold). The controller's hold-off (`holdoff_ns`, 44.7 to 67.9 ns) stays longer than the regulation comparator's rising delay (`delay_rise_ns`, 20.4 to 37.6 ns) at every corner of the table.
+
 ## Getting started
 
 You need the tools listed under Requirements. Run the main job, the steady-state bench at the typical corner with a 400 uW load at 100% light, which prints the mean VDD (`vdd_mean`) and the efficiency (`efficiency_pct`) among its figures:
