@@ -134,6 +134,8 @@ The figures below come from `make crossings` on commit 872fa27. Every block ran 
 
 Note that the passives move two figures that no row judges. The charge switch resistance (`r_sc_ohm`) is highest at ss_cold_bcs (72.0 Ohm, against 67.5 Ohm at ss_cold), and the controller's power-good trip (`pg_trip_v`) spreads from 0.389 V at ff_hot_wcs to 0.753 V at ss_cold_bcs (0.670 V at ss_cold). The controller's hold-off (`holdoff_ns`, 44.7 to 67.9 ns) stays longer than the regulation comparator's rising delay (`delay_rise_ns`, 20.4 to 37.6 ns) at every corner of the table.
 
+The power-good trip at ff_hot_wcs (0.389 V) lies below the 0.48 V measured at ff_hot. The overload and brown-out runs of the whole macro run only at the specification's corners, so recovery from an overload at that crossing, where the pump may stop above the trip, has not been simulated.
+
 ## Getting started
 
 You need the tools listed under Requirements. Run the main job, the steady-state bench at the typical corner with a 400 uW load at 100% light, which prints the mean VDD (`vdd_mean`) and the efficiency (`efficiency_pct`) among its figures:
@@ -185,7 +187,7 @@ The whole sign-off, as CI runs it, is `make signoff`. In run E (commit 55cb0fa) 
 | bias | `ip/bias.sp` | weak-inversion beta multiplier on rhigh with start-up |
 | vdd_divider | `ip/vdd_divider.sp` | rhigh 1:1 divider of 2.4 MOhm, compensated with cap_cmim |
 | vin_divider | `ip/vin_divider.sp` | rhigh 9:1 divider of 1 MOhm, gated by EN |
-| controller | `ip/controller.sp`, `ip/level_shifter.sp` | four static state latches, each set by its predecessor and a go signal and cleared by its successor; RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing); a power-good that trips at 0.6 VDD against an NMOS threshold, with hysteresis, and a power-on delay; EN level shifter |
+| controller | `ip/controller.sp`, `ip/level_shifter.sp` | four static state latches, each set by its predecessor and a go signal and cleared by its successor; RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing); a power-good that compares 0.6 VDD with an NMOS threshold, with hysteresis, and a power-on delay; EN level shifter |
 | startup | `ip/startup.sp` | two lv PMOS from VIN to VDD, on under EN while VDD is below VIN and the controller is in reset |
 | decap_vin | `ip/decap_vin.sp` | about 1 nF of lv PMOS on VIN behind an EN-gated switch |
 
