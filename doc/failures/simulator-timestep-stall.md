@@ -24,7 +24,7 @@ All runs in this section use the decks that `signoff sim` wrote for commit 0fd60
 | same five | chgtol 3e-17, chgtol 1e-17, or reltol 5e-4 | each of the 15 runs reaches 4 us |
 | steady, 100 uW | holdb from a Schmitt-trigger inverter, on a copy | stops earlier, at 1.04 us: holdb no longer moves before it snaps, so the step grows to the 10 ns output step and the snap falls inside it |
 | steady, 100 uW, first 1 us | chgtol 3e-17 against 1e-16 | 18.9 s against 15.0 s of analysis time, 1434 against 1203 accepted points |
-| steady, 200 uW, tt, whole run | chgtol 3e-17 against 1e-16 | the same figures (1.2037 V, 60.605%, 14.89 uW of control power) in 18.3 against 14.6 minutes, with eight runs sharing eight cores |
+| steady, 200 uW, tt, whole run | chgtol 3e-17 against 1e-16 | the same figures (1.2037 V, 60.605%, 14.89 uW of control power) in 17.4 against 14.6 minutes, with eight runs sharing eight cores |
 | steady, 200 uW, ss_cold, nominal and samples 1 to 3 | chgtol 3e-17, bench stopped at the 16th entry of S1 | no stop in any of the four, where samples 2 and 3 stop at 1.16 and 1.02 us with 1e-16 |
 | steady, 100 uW, first 1 us | `set ngdebug` | NaN warnings appear only in the gmin stepping of the operating point at t = 0, not at the stop |
 
