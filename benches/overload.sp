@@ -4,6 +4,7 @@
 
 .param t_over = 4u
 .param t_back = 14u
+.csparam t_over = {t_over}
 .csparam t_back = {t_back}
 
 * PV stack
