@@ -181,6 +181,8 @@ the design. Figures in the last column are those of the sign-off run named in th
        0.58 and 0.69 V at ff_hot, tt and ss_cold. Reset then turns the start-up switch on.
      - ``overload`` at every corner (row ``overload_recovery``): 200 uW, then 700 uW for 10 us,
        then 200 uW, with the mean VDD over the last transfer periods within 1.16 to 1.24 V.
+       Open: in run F, VDD at ff_hot rests at 0.54 V after the overload, above the 0.48 V
+       trip (``doc/failures/controller-overload-ff_hot.md``).
    * - 15
      - Raising EN connects the 1 nF VIN decap, discharged to about 0.33 V by its own gate
        current, and pulls VIN and EN to 0.34 to 0.5 V.

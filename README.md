@@ -22,23 +22,30 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
-The controller, the phase comparator, the VIN divider and decap, and the simulator settings changed after runs A to D below, so their figures describe earlier designs. Run E is the whole sign-off on commit 55cb0fa in a clean clone, with the static controller and no step limit. It had not finished when this page was written, and the figures below are those of its runs that had ended:
+The controller, the phase comparator, the VIN divider and decap, and the simulator settings changed after runs A to D below, so their figures describe earlier designs. Run F is the whole of `.ci/run` on commit 65a11c2 in a clean clone with an empty HOME, with the static controller and no step limit. It took 91 minutes on 8 cores and ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the power stage. Its figures, all on the schematic power stage:
 
-| Row | Limit | Figure in run E | Where |
+| Row | Limit | Figure in run F | Where |
 |---|---|---|---|
 | regulation_400u | 1.16 to 1.24 V | 1.2006 V | tt, 400 uW |
-| efficiency_400u | at least 55% | 64.87% | tt, 400 uW, schematic power stage |
+| efficiency_400u | at least 55% | 64.87% | tt, 400 uW |
 | control_power_400u | at most 60 uW | 21.46 uW | tt, 400 uW |
-| charge_end_400u | 0.9 to 0.96 | 0.952 | tt, 400 uW; the ss_cold run stops at 2.05 us |
-| regulation_100u | 1.16 to 1.24 V | 1.2055 V | tt, 100 uW, 80% light; the ss_cold run stops at 1.11 us |
+| charge_end_400u | 0.9 to 0.96 | 0.952 | tt, 400 uW; ss_cold stops at 2.05 us, and ff_hot cannot hold VDD at 400 uW (1.140 V) |
+| regulation_100u | 1.16 to 1.24 V | 1.2055 V | tt; ss_cold stops at 1.11 us, and the ff_hot run (1.2027 V in its waveforms) is voided by an overflow in its operating point |
 | vdd_mean_200u | 1.16 to 1.24 V | 1.1906 to 1.2038 V | 7 of 9 runs; ss_cold samples 2 and 3 stop in ngspice |
 | efficiency_200u | at least 50% | 55.01% (ss_cold) to 63.22% (ff_hot) | the same 7 runs |
 | phase_comparator_200u | at most 1.72 uA | 1.364 uA | ss_cold sample 1; samples 2 and 3 stop |
-| vdd_mean_30u | 1.16 to 1.24 V | 1.1925 to 1.2072 V | tt, ff_hot, and ss_cold sample 1; ss_cold samples 2 and 3 stop |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1925 to 1.2072 V | 7 of 9 runs; ss_cold samples 2 and 3 stop |
+| startup_settle, startup_final | at most 30 us; 1.16 to 1.24 V | 5.32 us, 1.2063 V | ff_hot; tt and ss_cold stop at about 5.5 us, and the dim, hot start-up at 19.2 us |
+| startup_loaded | 1.16 to 1.24 V | 1.2036 V | tt, 200 uW |
+| load_step | at most 60 mV | 13.96 mV (tt), 8.03 mV (ff_hot) | ss_cold stops at 14.85 us |
+| overload_recovery | 1.16 to 1.24 V | 0.6546 V at ff_hot, unmet | tt and ss_cold stop at 7.21 and 1.15 us |
+| enable_recovery_400u | 1.16 to 1.24 V | none | tt stops at 11.2 us, ss_cold at its first point, ff_hot ended with no result |
 | powerdown_current | at most 5 uA | 0.405 uA | ff_hot, 200 uW load |
-| startup_settle, startup_final | at most 30 us; 1.16 to 1.24 V | 5.32 us, 1.2063 V at ff_hot | the tt and ss_cold runs stop at about 5.5 us, and the dim, hot start-up at 19.2 us |
+| bottom_plate_charge | at most 0.65 | 0.500 | tt |
+| phase_comparator_delay | at most 3 ns | 2.26, 2.78, 1.92 ns | tt, ss_cold, ff_hot |
+| latch_states_recovered | at least 1 | 1 in all 32 runs | 16 states at ss_cold and ff_hot |
 
-In run E every steady run that finished balanced its energy within 0.1%, saw one transfer per REG request and no time-out, and ended its charges at 0.941 to 0.961 VIN. The rows that stop are listed in `signoff/pending`.
+Every steady run of run F that finished balanced its energy within 0.1%, saw one transfer per REG request (two at 400 uW and tt, which no row judges) and no time-out, and ended its charges at 0.941 to 0.961 VIN. At ff_hot VDD does not recover from the overload (`doc/failures/controller-overload-ff_hot.md`). Every other miss is a run that ngspice stopped, and `signoff/pending` lists them all. Run E, the same sign-off on commit 55cb0fa, gave the same figures for every run that had ended when it was read.
 
 Every figure below comes from the schematic power stage and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Run B is the same sign-off on commit 9dedb9e. It gave the same start-up figures as the re-measurement and stopped in the same three runs, ended SIGNOFF OPEN, and also ran the forced-state bench that is now left to `make states`. Run C is `signoff sim` of the steady bench alone at tt, with 400 uW and with 200 uW at 100% light on commit 685d4cd, and with 30 uW at 60% light on commit d9ae2c7, which holds the same bench and measurement. Its measurement waits for VIN to settle and checks the energy balance. Run D is `make blocks` on commit a332ccb, and the forced-state bench, one run for each state, at tt on commit da34936 and at ss_cold and ff_hot on commit a332ccb. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
 
@@ -152,7 +159,7 @@ Run the tests:
 make test
 ```
 
-The whole sign-off, as CI runs it, is `make signoff`. In run E (commit 55cb0fa) about 40% of its simulation had finished after 47 minutes on 8 cores, so it takes about 100 minutes, well over the 30-minute aim.
+The whole sign-off is `make signoff`, which runs the two configurations one after the other. CI runs them side by side, and the whole of `.ci/run` took 91 minutes on 8 cores in run F, well over the 30-minute aim.
 
 ## Requirements
 
@@ -216,26 +223,25 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 ### Run times
 
-In run E, with the static controller and no step limit, each steady run took about 15 to more than 20 minutes of CPU time, and the 30 uW runs at ff_hot were past 20 minutes when this page was written. The table below is from run A, on the first controller with the 0.2 ns step limit.
-
-Each bench runs on one ngspice thread. The times below are wall times of run A, where eight runs shared eight cores, so they stand close to the CPU time of each run. The steady run at 400 uW and tt took 349 s of CPU time in run C, over the 4 minutes that it is allowed. The deck of commit 5d7efe6 took 239 s on the same machine and stopped at 6 us, but VIN had not settled by the 30th entry of S1, so the bench now runs one more chunk of 3 us. In run C the 200 uW run at tt took 497 s, and the 30 uW run at 60% light 679 s. The lighter loads take longer, because every run limits the time step to 0.2 ns (see Simulator settings), and they miss that budget.
+The whole of `.ci/run` took 91 minutes in run F, 5373 s of it in the macro's sign-off and 1373 s in the power stage's DRC on one thread, which ran beside it. Each bench runs on one ngspice thread. The times below are wall times of run F, where the macro's runs shared eight cores with the power stage's sign-off, so they stand close to the CPU time of each run. The slowest runs were:
 
 | Bench | Condition | Time |
 |---|---|---|
-| steady | tt, 400 uW | 258 s |
-| steady | tt, 200 uW | 767 s |
-| steady | tt, 100 uW, 80% light | 826 s |
-| steady | tt, 30 uW, 60% light | 1051 s |
-| startup | tt, no load | 548 s |
-| startup | tt, 200 uW | 604 s |
-| loadstep | tt | 492 s |
-| sharing | tt | 58 s |
-| powerdown | ff_hot | 19 s |
-| biasstart, decap_gate, pvcheck | tt | under 3 s |
+| overload | ff_hot | 36.1 minutes |
+| loadstep | ff_hot | 33.9 minutes |
+| enable | ff_hot, 400 uW | no result after 30 minutes |
+| startup | tt, 200 uW | 29.0 minutes |
+| steady | ff_hot, 400 uW | 27.1 minutes |
+| steady | ff_hot, 200 uW, three samples | 23.0 to 25.6 minutes |
+| steady | ff_hot, 30 uW, three samples | 20.5 to 24.6 minutes |
+| steady | tt, 400 uW | 22.9 minutes |
+| power_stage_char | ss_cold, extracted power stage | 11.9 minutes |
+| steady | ss_cold, 200 uW, sample 1 | 21.9 minutes |
+| loadstep | tt | 20.1 minutes |
 | controller_states (`make states`, outside CI) | one state | 16 to 17 s (run D), about 4.5 minutes for the 16 states of a corner |
 | controller (`make blocks`, outside CI) | three corners | 6.0 minutes in all (run D) |
 
-The whole sign-off took 51 minutes of simulation in run A. The landing CI of commit 0fd60c8, with the static controller and no step limit, took 6510 s (108.5 minutes) for the whole of `.ci/run` on 8 cores, close to CI's limit of 120 minutes and far from the 30-minute aim. Since that commit `.ci/run` runs the power stage's sign-off beside the macro's, on one core, and prints both logs at the end.
+The runs that ngspice stops end early, so a sign-off in which every run reaches its end would take longer still. The landing CI of commit 0fd60c8, which ran the two sign-offs one after the other, took 6510 s (108.5 minutes), close to CI's limit of 120 minutes. Since then `.ci/run` runs the power stage's sign-off beside the macro's, on one core, and prints both logs at the end.
 
 ### Simulator settings
 
