@@ -44,6 +44,6 @@ The settings were chosen on these decks (commit 55cb0fa and before):
 
 ## Fix and what is still open
 
-The sign-off configuration sets `chgtol=1e-16` and `trtol=1`, both tighter than the defaults, with reltol still 1e-3, and the macro benches print every 10 ns with no step limit. Runs still stop, mostly at ss_cold, and `signoff/pending` lists them.
+The sign-off configuration sets `chgtol=1e-16` and `trtol=1`, both tighter than the defaults, with reltol still 1e-3, and the macro benches print every 10 ns with no step limit. Runs still stop, mostly at ss_cold: 15 of the 41 runs of the macro benches in run F (the sign-off on commit 65a11c2), and `signoff/pending` lists them.
 
-A tighter charge tolerance everywhere would remove the stops seen so far but costs a fifth to a quarter more CPU in every run, and the landing CI of commit 0fd60c8 already took 108.5 of its 120 minutes. A run that stops could instead be run again from the start with chgtol 3e-17, then 1e-17, inside the deck. That retry was written for every macro bench and tried through `signoff sim` on the 100 uW deck above: the repeat ran to its end (VDD 1.2069 V, 54.46%, read by `benches/measure.py` from the run's own waveforms), but `signoff` voided the run, because its log holds the first attempt's ngspice error, and the sign-off voids any run with an ngspice error in it. So the retry cannot serve and is not in the benches. What is left is to make the sign-off fast enough for the tighter tolerance, or to change the controller so that no slow ramp triggers a long logic cascade within one step.
+A tighter charge tolerance everywhere removed every stop that it was tried on (the decks above), but it was not tried on the stops at tt or in the start-up, enable and overload benches. It costs a fifth to a quarter more CPU in every run. Run F took 91 minutes of CI's 120, with 15 runs ending early, so the whole sign-off at the tighter tolerance, every run to its end, would not fit. A run that stops could instead be run again from the start with chgtol 3e-17, then 1e-17, inside the deck. That retry was written for every macro bench and tried through `signoff sim` on the 100 uW deck above: the repeat ran to its end (VDD 1.2069 V, 54.46%, read by `benches/measure.py` from the run's own waveforms), but `signoff` voided the run, because its log holds the first attempt's ngspice error, and the sign-off voids any run with an ngspice error in it. So the retry cannot serve and is not in the benches. What is left is to make the sign-off fast enough for the tighter tolerance, or to change the controller so that no slow ramp triggers a long logic cascade within one step.
