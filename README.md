@@ -36,7 +36,7 @@ The controller, the phase comparator, the VIN divider and decap, and the simulat
 | phase_comparator_200u | at most 1.72 uA | 1.364 uA | ss_cold sample 1; samples 2 and 3 stop |
 | vdd_mean_30u | 1.16 to 1.24 V | 1.1925 to 1.2072 V | 7 of 9 runs; ss_cold samples 2 and 3 stop |
 | startup_settle, startup_final | at most 30 us; 1.16 to 1.24 V | 5.32 us, 1.2063 V | ff_hot; tt and ss_cold stop at about 5.5 us, and the dim, hot start-up at 19.2 us |
-| startup_loaded | 1.16 to 1.24 V | 1.2036 V | tt, 200 uW |
+| startup_loaded | 1.16 to 1.24 V | 1.2036 V | tt, 200 uW; in run G, the same sign-off on commit cec7a91, this run passed its 30-minute limit |
 | load_step | at most 60 mV | 13.96 mV (tt), 8.03 mV (ff_hot) | ss_cold stops at 14.85 us |
 | overload_recovery | 1.16 to 1.24 V | 0.6546 V at ff_hot, unmet | tt and ss_cold stop at 7.21 and 1.15 us |
 | enable_recovery_400u | 1.16 to 1.24 V | none | tt stops at 11.2 us, ss_cold at its first point, ff_hot ended with no result |
