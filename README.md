@@ -235,9 +235,9 @@ The whole of `.ci/run` took 91 minutes in run F, 5373 s of it in the macro's sig
 | steady | ff_hot, 200 uW, three samples | 23.0 to 25.6 minutes |
 | steady | ff_hot, 30 uW, three samples | 20.5 to 24.6 minutes |
 | steady | tt, 400 uW | 22.9 minutes |
-| power_stage_char | ss_cold, extracted power stage | 11.9 minutes |
 | steady | ss_cold, 200 uW, sample 1 | 21.9 minutes |
 | loadstep | tt | 20.1 minutes |
+| power_stage_char | ss_cold, extracted power stage | 11.9 minutes |
 | controller_states (`make states`, outside CI) | one state | 16 to 17 s (run D), about 4.5 minutes for the 16 states of a corner |
 | controller (`make blocks`, outside CI) | three corners | 6.0 minutes in all (run D) |
 
