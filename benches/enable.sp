@@ -3,9 +3,12 @@
 .include ../ip/doubler.sp
 
 .param load_uw = 400
-.param t_drop = 7.5u
+* The macro regulates at 400 uW within about 4.3 us of EN (run C), and the 1 us drop
+* takes about 0.17 V from VDD (333 uA into 2 nF), which the pump's margin over the
+* load refills within a few us of the power-on delay.
+.param t_drop = 5u
 .param t_return = {t_drop + 1u}
-.param t_stop = {t_return + 14u}
+.param t_stop = {t_return + 10u}
 .csparam t_drop = {t_drop}
 .csparam t_return = {t_return}
 .csparam t_stop = {t_stop}

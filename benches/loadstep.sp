@@ -2,8 +2,10 @@
 .include pv_stack.sp
 .include ../ip/doubler.sp
 
-.param t_up = 8u
-.param t_down = 16u
+* The macro regulates within about 1.5 us of EN (the overload bench at ff_hot on commit
+* 125c301, outside CI), so the error is read from 4.5 us, and each step gets 6 us.
+.param t_up = 6u
+.param t_down = 12u
 
 * PV stack
 xpv pv 0 pv_stack light={light}
@@ -31,10 +33,10 @@ xdut vin vdd vref en 0 doubler
 .control
 set num_threads=1
 save v(vdd) v(xdut.reg)
-tran 10n 24u
-meas tran vdd_high max v(vdd) from=6u to=24u
-meas tran vdd_low min v(vdd) from=6u to=24u
-meas tran vdd_before avg v(vdd) from=5u to=8u
+tran 10n 18u
+meas tran vdd_high max v(vdd) from=4.5u to=18u
+meas tran vdd_low min v(vdd) from=4.5u to=18u
+meas tran vdd_before avg v(vdd) from=4.5u to=6u
 let high_mv = 1e3 * (vdd_high - 1.2)
 let low_mv = 1e3 * (1.2 - vdd_low)
 let error_mv = high_mv

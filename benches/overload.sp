@@ -2,8 +2,18 @@
 .include pv_stack.sp
 .include ../ip/doubler.sp
 
-.param t_over = 4u
-.param t_back = 14u
+* The macro regulates within about 1.5 us of EN (this bench at ff_hot on commit
+* 125c301, outside CI). A burst of 1.5 mW for 1.5 us then takes VDD from 1.2 V to an
+* estimated 0.55 to 0.65 V (1.44 V^2 / 1.5 mW beside 2 nF is a 1.9 us time constant), into the
+* range where the pump has lost its drive while power-good still holds. The review's
+* 700 uW for 10 us does the same far more slowly, and each us of an overload costs
+* several minutes of simulation. The 10 us after the release hold the brown-out reset,
+* the power-on delay and the climb back from VDD near VIN, which takes about as long
+* as a start-up (5.32 us at ff_hot in run F), and a tail of transfers.
+.param t_over = 2u
+.param t_back = 3.5u
+.param t_stop = {t_back + 10u}
+.csparam t_stop = {t_stop}
 .csparam t_over = {t_over}
 .csparam t_back = {t_back}
 
@@ -18,10 +28,10 @@ venable enable_ramp 0 pwl(0 0 10n 0 11n 1)
 ben en_source 0 v = v(vin) * v(enable_ramp)
 ren en_source en 1k
 
-* Load: 200 uW, plus 500 uW between the steps
-* 700 uW is more than the cells give through the doubler, so VDD collapses.
+* Load: 200 uW, plus 1.3 mW during the burst
+* 1.5 mW is about twice what the cells give through the doubler, so VDD collapses.
 rl vdd 0 {1.44 / 200u}
-rover vdd over {1.44 / 500u}
+rover vdd over {1.44 / 1.3m}
 sover over 0 over_control 0 load_switch
 vover over_control 0 pwl(0 0 {t_over} 0 {t_over + 10n} 1 {t_back} 1 {t_back + 10n} 0)
 .model load_switch sw (vt=0.5 vh=0.1 ron=1 roff=1e12)
@@ -36,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vin) v(xdut.p1) v(xdut.p3) v(xdut.reg) v(xdut.run)
-tran 10n 44u
+tran 10n $&t_stop
 meas tran vdd_lowest min v(vdd) from={t_over} to={t_back}
 let lowest_v = vdd_lowest
 print lowest_v

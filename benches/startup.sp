@@ -6,6 +6,14 @@
 .param t_enable = 1u
 .csparam t_enable = {t_enable}
 
+* Length of the run
+* Without load the pump transfers only every 5 to 10 us once regulating, and at
+* 60% light and 30 uW the start-up settled only after 22.7 us (run A), so those runs
+* take 32 us. Into 200 uW the pump runs all the time and settled after 6.6 us (run A),
+* so 16 us hold the settling and a tail of continuous transfers.
+.param t_stop = {load_uw > 100 ? 16u : 32u}
+.csparam t_stop = {t_stop}
+
 * PV stack
 xpv pv 0 pv_stack light={light}
 vpv pv vin 0
@@ -30,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vin) v(xdut.p1) v(xdut.p3) v(xdut.reg)
-tran 10n 32u
+tran 10n $&t_stop
 let p1 = v(xdut.p1)
 let p3 = v(xdut.p3)
 let reg = v(xdut.reg)

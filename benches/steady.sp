@@ -5,8 +5,16 @@
 
 .param load_power = {load_uw * 1e-6}
 .param rload = {1.44 / max(load_power, 1e-9)}
-.param chunk = {25 * 40e-12 * 1.2 / max(load_power, 5e-6)}
-.param rises = {load_uw > 50 ? 30 : 14}
+* A chunk is short (1.2 us at 200 uW, 8 us at 30 uW), so a run stops soon after its
+* target entry of S1 instead of running on to the end of a long chunk.
+.param chunk = {5 * 40e-12 * 1.2 / max(load_power, 5e-6)}
+* Entries of S1 to run at least: the measurement skips 6 transfers after regulation
+* engages and needs 16 whole periods after them. At 100 and 200 uW the window began by
+* 5.3 us in the steady runs at ss_cold and ff_hot outside CI that chose this count, and 20
+* entries leave room. At 400 uW and tt it began only at 4.29 us (run C), when 20 entries
+* take about 5.6 us, so those runs take 30. At 30 uW, 14 entries were enough in every run
+* of run F that ngspice did not stop.
+.param rises = {load_uw > 300 ? 30 : (load_uw > 50 ? 20 : 14)}
 .csparam rload = {rload}
 .csparam chunk = {chunk}
 .param ref_ohm = 10k
@@ -21,11 +29,15 @@
 .param window_rises = 8
 .param settle_pct = 0.05
 .param cvin = 1n
-.param max_chunks = 200
+.param max_chunks = 400
+* A run whose VIN has not settled by this entry of S1 is given up, and its measurement
+* refuses it. At 400 uW and ss_cold VIN settled at entry 36.
+.param max_target = {rises + 24}
 .csparam window_rises = {window_rises}
 .csparam settle_pct = {settle_pct}
 .csparam cvin = {cvin}
 .csparam max_chunks = {max_chunks}
+.csparam max_target = {max_target}
 
 * Macro ground
 vground VSS 0 0
@@ -92,6 +104,10 @@ while chunks < max_chunks
       break
     end
     let target = target + 1
+    if target > max_target
+      echo "steady: VIN did not settle by S1 entry $&max_target"
+      break
+    end
   else
     delete all
     let tcheck = tcheck + chunk

@@ -47,6 +47,24 @@ XMNO7 none s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMNO8 none s4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMIL5 por none VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
+* brown-out: restart when VDD falls well below VIN while the pump runs
+* A doubler whose output has fallen below its input has lost its drive: the phase
+* comparator's VTH is then above its supply and the switches are starved, while VDD rests
+* on the start-up device's body diode above the power-good trip. XMBF is 16 times wider
+* than XMBR for half its length, so fair stays high down to VDD about 0.13 V below VIN;
+* below that, brown discharges the power-on delay while RUN is high. The reset turns the
+* start-up switch on, and the pump restarts from VDD near VIN after the power-on delay.
+XMBR bref bref VIN VIN sg13_lv_pmos w=1u l=1u ng=1 $ reference diode from VIN, as in the start-up block
+XMBF fair bref VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1 $ 32 times the W/L of XMBR
+XMBS1 bref EN brs VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ about 0.1 uA, two 10 um in series
+XMBS2 brs EN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XMBS3 fair EN bfs VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ matches XMBS1
+XMBS4 bfs EN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XMBIP brown fair VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMBIN brown fair VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMBO1 por brown bo1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ overcomes XMPFB at 0.5 V
+XMBO2 bo1 RUN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
 * reset and run
 XMRSP rst por VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMRSN rst por VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -285,4 +303,10 @@ CW_gb3 gb3 VSS 0.5f
 CW_il1 il1 VSS 0.5f
 CW_il2 il2 VSS 0.5f
 CW_td1 td1 VSS 0.5f
+CW_bref bref VSS 1.5f
+CW_fair fair VSS 1.5f
+CW_brown brown VSS 1.5f
+CW_brs brs VSS 0.5f
+CW_bfs bfs VSS 0.5f
+CW_bo1 bo1 VSS 0.5f
 .ends controller

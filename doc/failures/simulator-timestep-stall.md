@@ -30,6 +30,21 @@ All runs in this section use the decks that `signoff sim` wrote for commit 0fd60
 
 An earlier version of this note read those NaN warnings as NaN at the stop. They belong to the operating point.
 
+Every stop of these decks whose log was kept, 18 in all, names the same node, `xbias.kick`, the bias start-up node that a stack of ten 10 um PMOS pulls up with tens of nA. ngspice names the first node in its list that has not converged, and the bias block's nodes come early in that list, so the name alone does not prove that the stack starts the failure. Runs of the 100 uW ss_cold deck to 1.5 us, with chgtol 1e-16, on copies of the bias block:
+
+| Bias start-up on the copy | Result |
+| --- | --- |
+| none changed | stops at 1.10886 us, trouble with node `xbias.kick` |
+| the stack replaced by an ideal 20 nA source | runs past 1.5 us |
+| 10 fF on KICK | runs past 1.5 us |
+| one 10 um PMOS in place of the stack (about ten times the current) | runs past 1.5 us |
+| 3 fF on KICK and 0.3 fF on each node of the stack | runs past 1.5 us |
+| 3 fF on KICK alone | stops at 1.280 us, trouble with a well diode of the power stage |
+| trap integration in place of Gear | stops earlier, at 1.015 us |
+| `newtrunc` | stops at 1.10886 us, as without it |
+
+So the weak bias nodes take part, but small changes anywhere still move the stop, which fits the account above: a failed Newton step on which the unlimited PSP devices cannot recover.
+
 The settings were chosen on these decks (commit 55cb0fa and before):
 
 | Deck | Settings | Result |
