@@ -3,13 +3,12 @@
 .include ../ip/doubler.sp
 
 * The macro regulates within about 1.5 us of EN (this bench at ff_hot on commit
-* 125c301, outside CI). A burst of 1.5 mW for 1.5 us then takes VDD from 1.2 V to an
-* estimated 0.55 to 0.65 V (1.44 V^2 / 1.5 mW beside 2 nF is a 1.9 us time constant), into the
-* range where the pump has lost its drive while power-good still holds. The review's
-* 700 uW for 10 us does the same far more slowly, and each us of an overload costs
-* several minutes of simulation. The 10 us after the release hold the brown-out reset,
-* the power-on delay and the climb back from VDD near VIN, which takes about as long
-* as a start-up (5.32 us at ff_hot in run F), and a tail of transfers.
+* 125c301, outside CI). A burst of 1.5 mW for 1.5 us then pulls VDD down: to 0.737 V at
+* tt, 0.825 V at ss_cold and 0.725 V at ff_hot in run H, from where the pump brings it
+* back by itself, so this bench does not reach the brown-out detector (its runs are in
+* doc/failures/controller-overload-ff_hot.md). The review's 700 uW for 10 us goes deeper,
+* but each us of an overload costs several minutes of simulation. The 10 us after the
+* release hold the climb back and a tail of transfers.
 .param t_over = 2u
 .param t_back = 3.5u
 .param t_stop = {t_back + 10u}
@@ -29,7 +28,7 @@ ben en_source 0 v = v(vin) * v(enable_ramp)
 ren en_source en 1k
 
 * Load: 200 uW, plus 1.3 mW during the burst
-* 1.5 mW is about twice what the cells give through the doubler, so VDD collapses.
+* 1.5 mW is about twice what the cells give through the doubler, so VDD falls.
 rl vdd 0 {1.44 / 200u}
 rover vdd over {1.44 / 1.3m}
 sover over 0 over_control 0 load_switch

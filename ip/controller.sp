@@ -51,7 +51,7 @@ XMIL5 por none VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * A doubler whose output has fallen below its input has lost its drive: the phase
 * comparator's VTH is then above its supply and the switches are starved, while VDD rests
 * on the start-up device's body diode above the power-good trip. XMBF is 16 times wider
-* than XMBR for half its length, so fair stays high down to VDD about 0.13 V below VIN;
+* than XMBR for half its length, so fair stays high down to VDD 0.09 to 0.16 V below VIN;
 * below that, brown discharges the power-on delay while RUN is high. The reset turns the
 * start-up switch on, and the pump restarts from VDD near VIN after the power-on delay.
 XMBR bref bref VIN VIN sg13_lv_pmos w=1u l=1u ng=1 $ reference diode from VIN, as in the start-up block

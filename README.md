@@ -22,30 +22,46 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
-The controller, the phase comparator, the VIN divider and decap, and the simulator settings changed after runs A to D below, so their figures describe earlier designs. Run F is the whole of `.ci/run` on commit 65a11c2 in a clean clone with an empty HOME, with the static controller and no step limit. It took 91 minutes on 8 cores and ended SIGNOFF OPEN for the macro and SIGNOFF PASS for the power stage. Its figures, all on the schematic power stage:
+Run H is the whole of `.ci/run` on commit f69a531 in a clean clone with an empty HOME, with the brown-out detector, a charge tolerance of 3e-17 C and the shorter benches. It took 110 minutes on 8 cores and ended SIGNOFF OPEN for the macro, with 32 of its 34 rows met, and SIGNOFF PASS for the power stage. No run stopped in ngspice. Its figures, all on the schematic power stage:
 
-| Row | Limit | Figure in run F | Where |
+| Row | Limit | Figure in run H | Where |
 |---|---|---|---|
-| regulation_400u | 1.16 to 1.24 V | 1.2006 V | tt, 400 uW |
-| efficiency_400u | at least 55% | 64.87% | tt, 400 uW |
-| control_power_400u | at most 60 uW | 21.46 uW | tt, 400 uW |
-| charge_end_400u | 0.9 to 0.96 | 0.952 | tt, 400 uW; ss_cold stops at 2.05 us, and ff_hot cannot hold VDD at 400 uW (1.140 V) |
-| regulation_100u | 1.16 to 1.24 V | 1.2055 V | tt; ss_cold stops at 1.11 us, and the ff_hot run (1.2027 V in its waveforms) is voided by an overflow in its operating point |
-| vdd_mean_200u | 1.16 to 1.24 V | 1.1906 to 1.2038 V | 7 of 9 runs; ss_cold samples 2 and 3 stop in ngspice |
-| efficiency_200u | at least 50% | 55.01% (ss_cold) to 63.22% (ff_hot) | the same 7 runs |
-| phase_comparator_200u | at most 1.72 uA | 1.364 uA | ss_cold sample 1; samples 2 and 3 stop |
-| vdd_mean_30u | 1.16 to 1.24 V | 1.1925 to 1.2072 V | 7 of 9 runs; ss_cold samples 2 and 3 stop |
-| startup_settle, startup_final | at most 30 us; 1.16 to 1.24 V | 5.32 us, 1.2063 V | ff_hot; tt and ss_cold stop at about 5.5 us, and the dim, hot start-up at 19.2 us |
-| startup_loaded | 1.16 to 1.24 V | 1.2036 V | tt, 200 uW; in run G, the same sign-off on commit cec7a91, this run passed its 30-minute limit |
-| load_step | at most 60 mV | 13.96 mV (tt), 8.03 mV (ff_hot) | ss_cold stops at 14.85 us |
-| overload_recovery | 1.16 to 1.24 V | 0.6546 V at ff_hot, unmet | tt and ss_cold stop at 7.21 and 1.15 us |
-| enable_recovery_400u | 1.16 to 1.24 V | none | tt stops at 11.2 us, ss_cold at its first point, ff_hot ended with no result |
-| powerdown_current | at most 5 uA | 0.405 uA | ff_hot, 200 uW load |
-| bottom_plate_charge | at most 0.65 | 0.500 | tt |
+| regulation_400u | 1.16 to 1.24 V | 1.2009 V | tt, 400 uW |
+| efficiency_400u | at least 55% | 64.72% | tt, 400 uW |
+| efficiency_400u_stretch | at least 60% | 64.72% | tt, 400 uW |
+| control_power_400u | at most 60 uW | 22.58 uW | tt, 400 uW |
+| charge_end_400u | 0.9 to 0.96 | 0.952 (tt), 0.956 (ss_cold) | ff_hot not measured: the pump cannot hold VDD at 400 uW there (1.1346 V over the second half, REG never falls) |
+| timeouts_400u | at most 0 | 0 | tt, 400 uW |
+| regulation_100u | 1.16 to 1.24 V | 1.2027 to 1.2069 V | every corner, 100 uW, 80% light |
+| vdd_mean_200u | 1.16 to 1.24 V | 1.1907 to 1.2040 V | every corner, 3 samples each |
+| efficiency_200u | at least 50% | 54.45% (ss_cold) to 62.95% (ff_hot) | the same 9 runs |
+| phase_comparator_200u | at most 1.72 uA | 1.153 to 1.365 uA | ss_cold, 3 samples |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1925 to 1.2072 V | every corner, 3 samples each |
+| transfers_per_request_30u, _0u | at most 1 | 1, 1 | ss_cold |
+| startup_settle | at most 30 us | 5.14 to 5.33 us | every corner, no load |
+| startup_final | 1.16 to 1.24 V | 1.2063 to 1.2103 V | every corner, no load |
+| startup_dim_hot | 1.16 to 1.24 V | 1.2033 V, settled after 23.1 us | ss, 50 C, 60% light, 30 uW |
+| startup_loaded | 1.16 to 1.24 V | 1.2035 V, settled after 6.52 us | tt, 200 uW |
+| load_step | at most 60 mV | 13.89 (tt), 17.88 (ss_cold), 8.04 mV (ff_hot) | every corner |
+| overload_recovery | 1.16 to 1.24 V | 1.2036 (tt), 1.2046 (ss_cold), 1.2013 V (ff_hot) | every corner; the burst pulled VDD to 0.737, 0.825 and 0.725 V |
+| enable_recovery_400u | 1.16 to 1.24 V | 1.2015 (tt), 1.2022 (ss_cold), 1.1201 V (ff_hot), unmet at ff_hot | every corner, 400 uW |
+| powerdown_current, _30u | at most 5 uA | 0.405 uA | ff_hot, 200 and 30 uW loads |
+| bottom_plate_charge | at most 0.65 | 0.500 (1.000 with the planted fault) | tt |
 | phase_comparator_delay | at most 3 ns | 2.26, 2.78, 1.92 ns | tt, ss_cold, ff_hot |
+| bias_startup | at least 0.95 | 1.000 | every corner |
+| decap_gate_off | at most 2 uA | 0.338 uA | ff_hot |
 | latch_states_recovered | at least 1 | 1 in all 32 runs | 16 states at ss_cold and ff_hot |
+| pv_* (eight rows) | within 2.5% of the fit | Isc 1.679 / 1.008 mA, Voc 938.4 / 875.2 mV, Vmpp 719.2 / 634.0 mV, Pmpp 813.1 / 358.3 uW | tt, 100% / 60% light |
 
-Every steady run of run F that finished balanced its energy within 0.1%, saw one transfer per REG request (two at 400 uW and tt, which no row judges) and no time-out, and ended its charges at 0.941 to 0.961 VIN. At ff_hot VDD does not recover from the overload (`doc/failures/controller-overload-ff_hot.md`). Every other miss is a run that ngspice stopped, and `signoff/pending` lists them all. Run E, the same sign-off on commit 55cb0fa, gave the same figures for every run that had ended when it was read.
+The two misses are one limit of the cells and the converter at the hot corner. At 50 C the cells give at most 724 uW, at 0.620 V (a DC sweep of the bench's PV model, outside the project), VIN sits near 0.74 V under the pump's load, and at its highest rate, which the controller's timing sets, the pump delivers about 358 uW into the 400 uW load. The specification leaves hot operation to a later 3:2 ratio. `signoff/pending` lists both, and no attempt to raise the pump's highest rate has been made yet.
+
+The overload bench's burst does not pull VDD low enough to reach the brown-out detector: the pump brought VDD back by itself from 0.725 V and above. The detector's own evidence is outside CI, in `doc/failures/controller-overload-ff_hot.md`, and `signoff/pending` lists the gap (`brownout_reset`).
+
+Run F, the same sign-off on commit 65a11c2 with a charge tolerance of 1e-16 C, gave the same figures where its runs ended, but ngspice stopped 15 of its 41 macro runs, and at ff_hot VDD did not come back from the overload of that time (700 uW for 10 us).
+
+### Earlier runs
+
+The controller, the phase comparator, the VIN divider and decap, the simulator settings and the bench lengths changed after runs A to D below, so their figures describe earlier designs.
 
 Every figure below comes from the schematic power stage and names the run that made it. Run A is `signoff run signoff/doubler.toml` on commit 4058db5, in a clean clone on an 8-core machine. Its start-up waveforms were measured again with the measurement of commit 9dedb9e, which averages over the last two transfer periods and asks only that the last transfer falls in the final 30% of the run. Run A's own start-up measurement had refused every no-load run, because a macro with no load transfers only every 5 to 10 us. Run B is the same sign-off on commit 9dedb9e. It gave the same start-up figures as the re-measurement and stopped in the same three runs, ended SIGNOFF OPEN, and also ran the forced-state bench that is now left to `make states`. Run C is `signoff sim` of the steady bench alone at tt, with 400 uW and with 200 uW at 100% light on commit 685d4cd, and with 30 uW at 60% light on commit d9ae2c7, which holds the same bench and measurement. Its measurement waits for VIN to settle and checks the energy balance. Run D is `make blocks` on commit a332ccb, and the forced-state bench, one run for each state, at tt on commit da34936 and at ss_cold and ff_hot on commit a332ccb. Rows that are not met, or not measured, are listed in `signoff/pending` with their best figure.
 
@@ -141,7 +157,7 @@ The figures below come from `make crossings` on commit 872fa27. Every block ran 
 
 Note that the passives move two figures that no row judges. The charge switch resistance (`r_sc_ohm`) is highest at ss_cold_bcs (72.0 Ohm, against 67.5 Ohm at ss_cold), and the controller's power-good trip (`pg_trip_v`) spreads from 0.389 V at ff_hot_wcs to 0.753 V at ss_cold_bcs (0.670 V at ss_cold). The controller's hold-off (`holdoff_ns`, 44.7 to 67.9 ns) stays longer than the regulation comparator's rising delay (`delay_rise_ns`, 20.4 to 37.6 ns) at every corner of the table.
 
-The power-good trip at ff_hot_wcs (0.389 V) lies below the 0.48 V measured at ff_hot. The overload and brown-out runs of the whole macro run only at the specification's corners, so recovery from an overload at that crossing, where the pump may stop above the trip, has not been simulated.
+The power-good trip at ff_hot_wcs (0.389 V) lies below the 0.48 V measured at ff_hot. The overload and brown-out runs of the whole macro run only at the specification's corners, so recovery from an overload at that crossing has not been simulated. Since run H the controller also holds a brown-out detector that compares VDD with VIN rather than with a threshold (see Results); it was not run at the crossings.
 
 ## Getting started
 
@@ -151,7 +167,7 @@ You need the tools listed under Requirements. Run the main job, the steady-state
 make steady
 ```
 
-It takes about 6 minutes of CPU time (349 s in run C). The target first writes `build/main/steady.toml` with `tools/main_config.py`, a cut-down copy of the sign-off configuration that holds only the three rows at 400 uW, so the run judges nothing else.
+It takes about 20 minutes (20.2 minutes for the same run in run H, where it shared eight cores with eight other runs). The target first writes `build/main/steady.toml` with `tools/main_config.py`, a cut-down copy of the sign-off configuration that holds only the three rows at 400 uW, so the run judges nothing else.
 
 Run the tests:
 
@@ -159,7 +175,7 @@ Run the tests:
 make test
 ```
 
-The whole sign-off is `make signoff`, which runs the two configurations one after the other. CI runs them side by side, and the whole of `.ci/run` took 91 minutes on 8 cores in run F, well over the 30-minute aim.
+The whole sign-off is `make signoff`, which runs the two configurations one after the other. CI runs them side by side, and the whole of `.ci/run` took 110 minutes on 8 cores in run H, far over the 30-minute aim and close to CI's limit of 120 minutes.
 
 ## Requirements
 
@@ -194,7 +210,7 @@ The whole sign-off is `make signoff`, which runs the two configurations one afte
 | bias | `ip/bias.sp` | weak-inversion beta multiplier on rhigh with start-up |
 | vdd_divider | `ip/vdd_divider.sp` | rhigh 1:1 divider of 2.4 MOhm, compensated with cap_cmim |
 | vin_divider | `ip/vin_divider.sp` | rhigh 9:1 divider of 1 MOhm, gated by EN |
-| controller | `ip/controller.sp`, `ip/level_shifter.sp` | four static state latches, each set by its predecessor and a go signal and cleared by its successor; RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing); a power-good that compares 0.6 VDD with an NMOS threshold, with hysteresis, and a power-on delay; EN level shifter |
+| controller | `ip/controller.sp`, `ip/level_shifter.sp` | four static state latches, each set by its predecessor and a go signal and cleared by its successor; RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing); a power-good that compares 0.6 VDD with an NMOS threshold, with hysteresis, and a power-on delay; a brown-out detector that restarts the power-on delay when VDD falls 0.09 to 0.16 V below VIN while the pump runs; EN level shifter |
 | startup | `ip/startup.sp` | two lv PMOS from VIN to VDD, on under EN while VDD is below VIN and the controller is in reset |
 | decap_vin | `ip/decap_vin.sp` | about 1 nF of lv PMOS on VIN behind an EN-gated switch |
 
@@ -205,47 +221,47 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | Bench | What it runs | Figures |
 |---|---|---|
 | steady | the macro from the PV stack into R = 1.44 V² / P beside 2 nF, VDD started at 1.2 V, EN raised at 10 ns; the run stops once a count of transfers has passed and VIN has settled | vdd_mean, efficiency_pct, control_uw, stage_uw, decap_uw, startup_uw, inputs_uw, balance_pct, vin_decap_pct, ripple_mv, freq_khz, transfers_per_request, charge_end_ratio, timeouts, phase_cmp_ua |
-| startup | the macro from VDD at zero, EN raised at 1 us, no load unless a row sets one, 40 us | settle_us, final_v, transfers_per_request |
+| startup | the macro from VDD at zero, EN raised at 1 us, no load unless a row sets one, 32 us (16 us into 200 uW) | settle_us, final_v, transfers_per_request |
 | powerdown | EN low, load connected, VIN at open circuit | iin_ua, vdd_v |
-| loadstep | 80, 320 and 80 uW steps at 8 and 16 us | error_mv |
+| loadstep | 80, 320 and 80 uW steps at 6 and 12 us, to 18 us, the error read from 4.5 us | error_mv |
 | sharing | power_stage alone through its phase inputs, SC and SD held open, with and without the sharing switch | charge_ratio |
 | biasstart | bias alone, VDD ramped over 100 us, against a copy with start-up forced | current_ratio |
 | decap_gate | one decap_vin with EN high and low | gate_ua, gate_off_ua |
 | controller_states | one controller started from the latch combination `state` (0 to 15, S1 in bit 0), one run a state; `make states` runs all 16 at three corners outside CI | recovered (1 or 0), recovery_ns |
 | controller | the controller alone, with DONE following PEN by 30 ns, DONE cut to force a time-out and REG held low to hold a transfer; `make blocks` runs it at three corners and judges the order, the wait and the gaps | release_us, holdoff_ns, sharing_ns, timeout_ns, gap_ns, transitions, order_errors, wait_held, idd_ua |
-| overload | the macro at 200 uW, then 700 uW from 4 us to 14 us, then 200 uW again, to 44 us | lowest_v, and settle_us and final_v measured from the load's release |
-| enable | the macro regulating at 400 uW, EN dropped for 1 us and raised again | lowest VIN after each enable, lowest VDD after the return, final mean VDD |
+| overload | the macro at 200 uW, then 1.5 mW from 2 us to 3.5 us, then 200 uW again, to 13.5 us | lowest_v, and settle_us and final_v measured from the load's release |
+| enable | the macro regulating at 400 uW, EN dropped for 1 us at 5 us and raised again, to 16 us | lowest VIN after each enable, lowest VDD after the return, final mean VDD |
 | comparator | the comparator cell as regulation and as phase comparator, with the dividers and bias | delays, power-up time, supply current |
 | power_stage_char | power_stage alone (extracted in `signoff/power_stage.toml`), four copies driven through their phase inputs | r_sc_ohm, r_sd_ohm, q_bottom_pc, c_bottom_pf, gate_energy_pj |
 | pvcheck | the PV stack at 100% and 60% light | Isc, Voc, Vmpp, Pmpp |
 
-`benches/measure.py` reads the waveforms that steady and startup write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after VDD's lowest point. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. The steady bench runs in chunks until its last 16 transfers hold VIN within half that limit, for at most 200 chunks. The wire loads of the body (about 140 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
+`benches/measure.py` reads the waveforms that steady and startup write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after VDD's lowest point. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. The steady bench runs in short chunks until it has passed its count of S1 entries (20 at 100 and 200 uW, 30 at 400 uW, 14 at 30 uW) and its last 16 transfers hold VIN within half that limit, and gives up 24 entries beyond that count. The wire loads of the body (about 140 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
 
 ### Run times
 
-The whole of `.ci/run` took 91 minutes in run F, 5373 s of it in the macro's sign-off and 1373 s in the power stage's DRC on one thread, which ran beside it. Each bench runs on one ngspice thread. The times below are wall times of run F, where the macro's runs shared eight cores with the power stage's sign-off, so they stand close to the CPU time of each run. The slowest runs were:
+The whole of `.ci/run` took 110 minutes (6621 s) in run H, 6532 s of it in the macro's sign-off, and 1695 s in the power stage's DRC on one thread, which ran beside it. Each bench runs on one ngspice thread. The times below are wall times of run H, where the macro's eight runs at a time shared eight cores with the power stage's sign-off, and for its first 10 and last 6 minutes with one or two runs outside CI, so they stand somewhat above the CPU time of each run. The slowest runs were:
 
-| Bench | Condition | Time |
-|---|---|---|
-| overload | ff_hot | 36.1 minutes |
-| loadstep | ff_hot | 33.9 minutes |
-| enable | ff_hot, 400 uW | no result after 30 minutes |
-| startup | tt, 200 uW | 29.0 minutes |
-| steady | ff_hot, 400 uW | 27.1 minutes |
-| steady | ff_hot, 200 uW, three samples | 23.0 to 25.6 minutes |
-| steady | ff_hot, 30 uW, three samples | 20.5 to 24.6 minutes |
-| steady | tt, 400 uW | 22.9 minutes |
-| steady | ss_cold, 200 uW, sample 1 | 21.9 minutes |
-| loadstep | tt | 20.1 minutes |
-| power_stage_char | ss_cold, extracted power stage | 11.9 minutes |
-| controller_states (`make states`, outside CI) | one state | 16 to 17 s (run D), about 4.5 minutes for the 16 states of a corner |
-| controller (`make blocks`, outside CI) | three corners | 6.0 minutes in all (run D) |
+| Bench | Condition | Time | Started after |
+|---|---|---|---|
+| enable | ff_hot, 400 uW | 45.0 minutes | 63 minutes |
+| enable | tt, 400 uW | 39.1 minutes | 61 minutes |
+| loadstep | ff_hot | 38.0 minutes | 43 minutes |
+| enable | ss_cold, 400 uW | 33.8 minutes | 61 minutes |
+| overload | ff_hot | 30.8 minutes | 72 minutes |
+| steady | ff_hot, 400 uW | 29.3 minutes | 43 minutes |
+| steady | ss_cold, 400 uW | 24.9 minutes | 43 minutes |
+| overload | tt | 23.9 minutes | 68 minutes |
+| startup | ss, 50 C, 60% light, 30 uW | 23.1 minutes | 49 minutes |
+| startup | tt, 200 uW | 22.2 minutes | 50 minutes |
+| steady | every 200 uW run | 15 to 18.6 minutes | 0 to 15 minutes |
+| controller_states (`make states`, outside CI) | one state | 16 to 17 s (run D), about 4.5 minutes for the 16 states of a corner | |
+| controller (`make blocks`, outside CI) | three corners | 6.0 minutes in all (run D) | |
 
-The runs that ngspice stops end early, so a sign-off in which every run reaches its end would take longer still. The landing CI of commit 0fd60c8, which ran the two sign-offs one after the other, took 6510 s (108.5 minutes), close to CI's limit of 120 minutes. Since then `.ci/run` runs the power stage's sign-off beside the macro's, on one core, and prints both logs at the end.
+signoff started the runs in the order of the rows, so the enable and overload runs, whose rows came last, started only after an hour and set the end of the sign-off. Their rows now come first among the project's own rows, so they start after the rows of the specification, about 43 minutes in; that order has not been through a whole sign-off yet.
 
 ### Simulator settings
 
-Every run uses Gear integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 1e-16 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net. The macro benches print every 10 ns. Some runs still stop, mostly at ss_cold, and `signoff/pending` lists them. A stop happens where one step holds a whole cascade of logic edges, triggered by a slow ramp such as the hold-off node, and Newton fails on it. ngspice then retries from the last failed iterate, and the PSP devices, which have no voltage limiting, never come back. `doc/failures/simulator-timestep-stall.md` gives the evidence, the runs that chose these settings and why a retry at a tighter tolerance is not yet in the benches.
+Every run uses Gear integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 3e-17 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net. With a charge tolerance of 1e-16 C, 15 of the 41 macro runs of run F stopped with "timestep too small", mostly at ss_cold; with 3e-17 C no run of run H stopped. A stop happens where one step holds a whole cascade of logic edges, triggered by a slow ramp such as the hold-off node, and Newton fails on it. ngspice then retries from the last failed iterate, and the PSP devices, which have no voltage limiting, never come back. `doc/failures/simulator-timestep-stall.md` gives the evidence and the runs that chose these settings. The macro benches print every 10 ns.
 
 ## Layout
 
