@@ -57,7 +57,7 @@ The two misses are one limit of the cells and the converter at the hot corner. A
 
 The overload bench's burst does not pull VDD low enough to reach the brown-out detector: the pump brought VDD back by itself from 0.725 V and above. The detector's own evidence is outside CI, in `doc/failures/controller-overload-ff_hot.md`, and `signoff/pending` lists the gap (`brownout_reset`).
 
-Run F, the same sign-off on commit 65a11c2 with a charge tolerance of 1e-16 C, gave the same figures where its runs ended, but ngspice stopped 15 of its 41 macro runs, and at ff_hot VDD did not come back from the overload of that time (700 uW for 10 us).
+Run F, the same sign-off on commit 65a11c2 with a charge tolerance of 1e-16 C, gave close figures where its runs ended (mean VDD within 0.3 mV, efficiency within 0.6 point, control power 1.1 uW lower, over windows of other lengths), but ngspice stopped 15 of its 41 macro runs, and at ff_hot VDD did not come back from the overload of that time (700 uW for 10 us).
 
 ### Earlier runs
 
