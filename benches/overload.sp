@@ -3,14 +3,17 @@
 .include ../ip/doubler.sp
 
 * The macro regulates within about 1.5 us of EN (this bench at ff_hot on commit
-* 125c301, outside CI). A burst of 1.5 mW for 1.5 us then pulls VDD down: to 0.737 V at
-* tt, 0.825 V at ss_cold and 0.725 V at ff_hot in run H, from where the pump brings it
-* back by itself, so this bench does not reach the brown-out detector (its runs are in
-* doc/failures/controller-overload-ff_hot.md). The review's 700 uW for 10 us goes deeper,
-* but each us of an overload costs several minutes of simulation. The 10 us after the
-* release hold the climb back and a tail of transfers.
+* 125c301, outside CI). A burst of 1.5 mW for 3.5 us then pulls VDD more than the
+* brown-out detector's offset below VIN, so the controller resets and the start-up switch
+* holds VDD near VIN until the burst ends. Outside CI, on the circuits of commit f69a531,
+* VDD fell to 0.699 V at tt, 0.785 V at ss_cold and 0.608 V at ff_hot, the detector reset
+* the controller at every corner, and VDD came back to 1.2036, 1.2047 and 1.2013 V. A 1.5 us
+* burst (run H) pulled VDD only to 0.725 to 0.825 V, from where the pump came back by
+* itself. The review's 700 uW for 10 us goes deeper still, but each us of an overload
+* costs several minutes of simulation. The 10 us after the release hold the climb back
+* and a tail of transfers.
 .param t_over = 2u
-.param t_back = 3.5u
+.param t_back = 5.5u
 .param t_stop = {t_back + 10u}
 .csparam t_stop = {t_stop}
 .csparam t_over = {t_over}

@@ -185,11 +185,10 @@ the design. Figures in the last column are those of the sign-off run named in th
        power-on delay whenever VDD falls 0.09 to 0.16 V below VIN while the pump runs, and the
        reset turns the start-up switch on.
      - ``overload`` at every corner (row ``overload_recovery``): 200 uW, then a 1.5 mW burst
-       for 1.5 us, then 200 uW, with the mean VDD over the last transfer periods within 1.16
-       to 1.24 V: 1.2036, 1.2046 and 1.2013 V at tt, ss_cold and ff_hot in run H. That burst
-       pulls VDD only to 0.725 V and above, from where the pump recovers by itself, so it does
-       not reach the detector; the detector's runs are outside CI and ``signoff/pending``
-       lists the gap (``brownout_reset``).
+       for 3.5 us, then 200 uW, with the mean VDD over the last transfer periods within 1.16
+       to 1.24 V. Outside CI the burst reset the controller through the detector at every
+       corner and VDD came back to 1.2036, 1.2047 and 1.2013 V at tt, ss_cold and ff_hot. Run H
+       ran a 1.5 us burst, which did not reach the detector (1.2036, 1.2046 and 1.2013 V).
    * - 15
      - Raising EN connects the 1 nF VIN decap, discharged to about 0.33 V by its own gate
        current, and pulls VIN and EN to 0.34 to 0.5 V.

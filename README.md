@@ -43,7 +43,7 @@ Run H is the whole of `.ci/run` on commit f69a531 in a clean clone with an empty
 | startup_dim_hot | 1.16 to 1.24 V | 1.2033 V, settled after 23.1 us | ss, 50 C, 60% light, 30 uW |
 | startup_loaded | 1.16 to 1.24 V | 1.2035 V, settled after 6.52 us | tt, 200 uW |
 | load_step | at most 60 mV | 13.89 (tt), 17.88 (ss_cold), 8.04 mV (ff_hot) | every corner |
-| overload_recovery | 1.16 to 1.24 V | 1.2036 (tt), 1.2046 (ss_cold), 1.2013 V (ff_hot) | every corner; the burst pulled VDD to 0.737, 0.825 and 0.725 V |
+| overload_recovery | 1.16 to 1.24 V | 1.2036 (tt), 1.2046 (ss_cold), 1.2013 V (ff_hot) | every corner, with the 1.5 us burst of that time, which pulled VDD to 0.737, 0.825 and 0.725 V |
 | enable_recovery_400u | 1.16 to 1.24 V | 1.2015 (tt), 1.2022 (ss_cold), 1.1201 V (ff_hot), unmet at ff_hot | every corner, 400 uW |
 | powerdown_current, _30u | at most 5 uA | 0.405 uA | ff_hot, 200 and 30 uW loads |
 | bottom_plate_charge | at most 0.65 | 0.500 (1.000 with the planted fault) | tt |
@@ -55,7 +55,7 @@ Run H is the whole of `.ci/run` on commit f69a531 in a clean clone with an empty
 
 The two misses are one limit of the cells and the converter at the hot corner. At 50 C the cells give at most 724 uW, at 0.620 V (a DC sweep of the bench's PV model, outside the project), VIN sits near 0.74 V under the pump's load, and at its highest rate, which the controller's timing sets, the pump delivers about 358 uW into the 400 uW load. The specification leaves hot operation to a later 3:2 ratio. `signoff/pending` lists both, and no attempt to raise the pump's highest rate has been made yet.
 
-The overload bench's burst does not pull VDD low enough to reach the brown-out detector: the pump brought VDD back by itself from 0.725 V and above. The detector's own evidence is outside CI, in `doc/failures/controller-overload-ff_hot.md`, and `signoff/pending` lists the gap (`brownout_reset`).
+In run H the overload bench burst 1.5 mW for 1.5 us, which did not pull VDD low enough to reach the brown-out detector: the pump brought VDD back by itself from 0.725 V and above. The bench now bursts for 3.5 us. Run outside CI on the circuits of commit f69a531, with the sign-off's settings, that burst pulled VDD to 0.699 V at tt, 0.785 V at ss_cold and 0.608 V at ff_hot. At every corner the detector reset the controller while power-good still held (at VDD 0.738 V, 0.18 V below VIN, at tt; 0.856 V, 0.18 V below VIN, at ss_cold; 0.634 V, 0.18 V below VIN, at ff_hot), the start-up switch held VDD near VIN until the burst ended, and VDD came back to 1.2036, 1.2047 and 1.2013 V. The first controller, on the same deck at ff_hot, fell to 0.381 V with RUN still high, was still at 0.498 V at 8 us, and then stopped in ngspice at 8.27 us. The sign-off after run H is the first to run this burst.
 
 Run F, the same sign-off on commit 65a11c2 with a charge tolerance of 1e-16 C, gave close figures where its runs ended (mean VDD within 0.3 mV, efficiency within 0.6 point, control power 1.1 uW lower, over windows of other lengths), but ngspice stopped 15 of its 41 macro runs, and at ff_hot VDD did not come back from the overload of that time (700 uW for 10 us).
 
@@ -141,7 +141,7 @@ make crossings
 
 The target draws the power stage, writes `build/main/crossings.toml` from the doubler's sign-off configuration and `build/main/crossings_power_stage.toml` from the power stage's, and runs `signoff sim` on each with `--samples 0` and two ngspice processes. Both files hold the existing rows of their benches with the same figures and limits. The power stage's file also holds tt, because signoff refuses an analog configuration without a typical corner, but the target never runs it. The benches of the whole macro are left out, since each of them takes many minutes. The target took 44 minutes on a shared 8-core machine, most of it in the controller bench (about 11 minutes a run) and the extracted power stage (8 to 10 minutes a run).
 
-The figures below come from `make crossings` on commit 872fa27. Every block ran at every corner, and every row was met:
+The figures below come from `make crossings` on commit 872fa27. Every block ran at every corner, and every row was met. Run again on commit f69a531, with the brown-out detector and a charge tolerance of 3e-17 C (`make crossings JOBS=5`, 24 minutes), it met every row again and gave the same figures to the digits shown, except the comparator's delay at ss_cold_bcs, 2.225 ns:
 
 | Bench | Figure | Limit | ff_hot_low | ss_cold_bcs | ff_hot_wcs | ss_cold |
 |---|---|---|---|---|---|---|
@@ -229,7 +229,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | decap_gate | one decap_vin with EN high and low | gate_ua, gate_off_ua |
 | controller_states | one controller started from the latch combination `state` (0 to 15, S1 in bit 0), one run a state; `make states` runs all 16 at three corners outside CI | recovered (1 or 0), recovery_ns |
 | controller | the controller alone, with DONE following PEN by 30 ns, DONE cut to force a time-out and REG held low to hold a transfer; `make blocks` runs it at three corners and judges the order, the wait and the gaps | release_us, holdoff_ns, sharing_ns, timeout_ns, gap_ns, transitions, order_errors, wait_held, idd_ua |
-| overload | the macro at 200 uW, then 1.5 mW from 2 us to 3.5 us, then 200 uW again, to 13.5 us | lowest_v, and settle_us and final_v measured from the load's release |
+| overload | the macro at 200 uW, then 1.5 mW from 2 us to 5.5 us, then 200 uW again, to 15.5 us | lowest_v, and settle_us and final_v measured from the load's release |
 | enable | the macro regulating at 400 uW, EN dropped for 1 us at 5 us and raised again, to 16 us | lowest VIN after each enable, lowest VDD after the return, final mean VDD |
 | comparator | the comparator cell as regulation and as phase comparator, with the dividers and bias | delays, power-up time, supply current |
 | power_stage_char | power_stage alone (extracted in `signoff/power_stage.toml`), four copies driven through their phase inputs | r_sc_ohm, r_sd_ohm, q_bottom_pc, c_bottom_pf, gate_energy_pj |
