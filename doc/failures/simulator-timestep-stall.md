@@ -63,6 +63,6 @@ The sign-off configuration now sets `chgtol=3e-17` and `trtol=1`, both tighter t
 
 The tighter tolerance was first tried on the decks above, and then on the whole steady bench at ss_cold through `signoff sim`, on commit 125c301 with the tolerance and a count of 20 entries of S1 at 100 and 200 uW changed in the working copy (most of these runs started before the brown-out detector was added to the controller): the three 200 uW samples, the 30 uW nominal run and its three samples, and the 100 uW and 400 uW runs all ran to their ends, where samples 2 and 3 at 200 uW, samples 2 and 3 at 30 uW, and the 100 uW and 400 uW runs had stopped in run F. Their figures met every row of the bench at that corner.
 
-The tighter tolerance costs a fifth to a quarter more CPU in every run, so the benches were made shorter to keep the sign-off inside CI's time: the steady bench takes 20 entries of S1 instead of 30 at 100 and 200 uW and runs in short chunks, and the load-step, overload, enable and loaded start-up runs are shorter. In run H (the whole of `.ci/run` on commit f69a531, described in the README) no run stopped, and every row was measured except the one at ff_hot where the pump cannot hold 400 uW. The tighter tolerance has not been shown to remove the cause: small changes still move the points where Newton fails, and a later change to the circuit could bring a stop back. The README gives the bench lengths.
+The tighter tolerance costs a fifth to a quarter more CPU in every run, so the benches were made shorter to keep the sign-off inside CI's time: the steady bench takes 20 entries of S1 instead of 30 at 100 and 200 uW and runs in short chunks, and the load-step, overload, enable and loaded start-up runs are shorter. In run H (the whole of `.ci/run` on commit f69a531, described in the README) no run stopped, and every row was measured except the one at ff_hot where the pump cannot hold 400 uW. The tighter tolerance has not been shown to remove the cause: small changes still move the points where Newton fails, and a later change to the circuit could bring a stop back. One run outside CI already shows this: the first controller (commit 125c301) under a 1.5 mW burst of 3.5 us at ff_hot, with `chgtol=3e-17`, stopped at 8.27 us ("trouble with node pv"), while VDD rose slowly from 0.38 V with the controller running. The README gives the bench lengths.
 
 A run that stops could instead be run again from the start with a tighter tolerance, inside the deck. That retry was written for every macro bench and tried through `signoff sim` on the 100 uW deck above: the repeat ran to its end (VDD 1.2069 V, 54.46%, read by `benches/measure.py` from the run's own waveforms), but `signoff` voided the run, because its log holds the first attempt's ngspice error, and the sign-off voids any run with an ngspice error in it. So the retry is not in the benches.
