@@ -31,7 +31,7 @@ ben en_source 0 v = v(vin) * v(enable_ramp)
 ren en_source en 1k
 
 * Load: 200 uW, plus 1.3 mW during the burst
-* 1.5 mW is about twice what the cells give through the doubler, so VDD falls.
+* 1.5 mW is about twice the most that the cells give (813 uW at tt), so VDD falls.
 rl vdd 0 {1.44 / 200u}
 rover vdd over {1.44 / 1.3m}
 sover over 0 over_control 0 load_switch
