@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 2
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_cold
 
-.PHONY: test gds steady startup sharing states blocks crossings signoff lock clean
+.PHONY: test gds extracted steady startup sharing states blocks crossings signoff lock clean
 
 # Unit tests of the project's own measurements
 test:
@@ -14,6 +14,11 @@ test:
 # (python3 -m pip install gdstk)
 gds:
 	python3 layout/power_stage.py build/gds/power_stage.gds
+
+# Merged copy of Magic's extraction, which the macro's benches simulate
+extracted: gds
+	signoff extract -D merged= --to build/extracted/magic signoff/power_stage.toml power_stage
+	python3 tools/merge_extracted.py build/extracted/magic/power_stage.spice build/extracted/power_stage_merged.spice build/gds/power_stage_inner_wells.sp
 
 # Main job: regulation and efficiency at 400 uW, 100% light
 steady:
@@ -37,13 +42,13 @@ blocks:
 	signoff sim build/main/blocks.toml controller --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/signoff/main_blocks
 
 # Block benches at the crossings of the corner ranges, and at ss_cold
-crossings: gds
+crossings: extracted
 	python3 tools/main_config.py crossings $(CONFIG) build/main/crossings.toml
 	signoff sim build/main/crossings.toml biasstart decap_gate sharing comparator controller --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/main_crossings
 	signoff sim build/main/crossings_power_stage.toml power_stage_char --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/main_crossings_power_stage
 
 # Whole sign-off, as CI runs it
-signoff: gds
+signoff: extracted
 	signoff run signoff/power_stage.toml
 	signoff run $(CONFIG)
 

@@ -23,7 +23,7 @@ xdc1 vin1 en1 0 decap_vin
 Ren1 vin1 en1 1k
 Vq1 vin1 vdrv1 0
 xshare vin1 vdrv1 vdd off off off off p3 p1 p1 p3 sh en1 sense1 topa1 topb1 0 power_stage
-xwells1 topa1 topb1 0 power_stage_wells
+xwells1 topa1 topb1 vdd vdrv1 vin1 0 power_stage_wells
 Csense1 sense1 0 5f
 
 * Stage with its sharing switch held open
@@ -32,7 +32,7 @@ xdc2 vin2 en2 0 decap_vin
 Ren2 vin2 en2 1k
 Vq2 vin2 vdrv2 0
 xnoshare vin2 vdrv2 vdd off off off off p3 p1 p1 p3 off en2 sense2 topa2 topb2 0 power_stage
-xwells2 topa2 topb2 0 power_stage_wells
+xwells2 topa2 topb2 vdd vdrv2 vin2 0 power_stage_wells
 Csense2 sense2 0 5f
 
 .options method=gear reltol=1e-4

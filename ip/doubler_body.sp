@@ -18,16 +18,10 @@ xsu VIN VDD EN RUN VSS startup
 * Power stage and input decoupling
 .include power_stage_wells.sp
 xps VIN VIN VDD CHA CHB P3 P1 P3 P1 P1 P3 SH EN SENSE TOPA TOPB VSS power_stage
-xpsw TOPA TOPB VSS power_stage_wells
+xpsw TOPA TOPB VDD VIN VIN VSS power_stage_wells
 xdec VIN EN VSS decap_vin
 
 * Estimated wire loads
-cw_p1 P1 VSS 20f
-cw_p3 P3 VSS 20f
-cw_sh SH VSS 20f
-cw_cha CHA VSS 15f
-cw_chb CHB VSS 15f
-cw_sense SENSE VSS 10f
 cw_done DONE VSS 5f
 cw_reg REG VSS 5f
 cw_pen PEN VSS 5f

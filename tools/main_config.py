@@ -95,6 +95,16 @@ def table(name, entries):
     return "\n".join(lines) + "\n"
 
 
+def library_tables(config):
+    """The cells, their drawn views, the variables they use and the simulator settings."""
+    parts = [table("[vars]", config["vars"])] if "vars" in config else []
+    parts.append(table("[library]", config["library"]))
+    parts += [table("[[cell]]", cell) for cell in config.get("cell", [])]
+    if "spice" in config:
+        parts.append(table("[spice]", config["spice"]))
+    return parts
+
+
 def crossing_corners(corners, kind):
     by_name = {corner["name"]: corner for corner in corners}
     result = []
@@ -120,9 +130,7 @@ def crossing_config(source, extra_bench=None, extra_rows=()):
         parts.append(table("[models]", limits["models"]))
     corners = crossing_corners(limits["corner"], limits["kind"])
     parts += [table("[[corner]]", corner) for corner in corners]
-    parts.append(table("[library]", config["library"]))
-    if "spice" in config:
-        parts.append(table("[spice]", config["spice"]))
+    parts += library_tables(config)
 
     # Take the block benches and their rows at every crossing
     # A row's own corners are dropped because they name corners this file lacks.
@@ -166,9 +174,7 @@ def main(job, source, target):
     parts.append(f'kind = "{limits["kind"]}"\nkit = "{limits["kit"]}"\n')
     parts.append(table("[models]", limits["models"]))
     parts += [table("[[corner]]", corner) for corner in limits["corner"]]
-    parts.append(table("[library]", config["library"]))
-    if "spice" in config:
-        parts.append(table("[spice]", config["spice"]))
+    parts += library_tables(config)
     if job == "steady":
         parts += [table("[[bench]]", bench) for bench in config["bench"] if bench["name"] == "steady"]
         rows = [row for row in limits["spec"] if row["name"] in ROWS]

@@ -38,7 +38,7 @@ Vi1 vin vin1 0
 Vr1 vin vdrv1 0
 Vd1 vdd vdd1 0
 xrun vin1 vdrv1 vdd1 cha chb p3 p1 p3 p1 p1 p3 sh en sense1 topa1 topb1 0 power_stage
-xw1 topa1 topb1 0 power_stage_wells
+xw1 topa1 topb1 vdd1 vdrv1 vin1 0 power_stage_wells
 Cs1 sense1 0 5f
 
 * Stage with floating top plates and sharing held off, for the bottom-plate
@@ -47,7 +47,7 @@ Vi2 vin vin2 0
 Vr2 vin vdrv2 0
 Vd2 vdd vdd2 0
 xbottom vin2 vdrv2 vdd2 low low low low p3 p1 p1 p3 low en sense2 topa2 topb2 0 power_stage
-xw2 topa2 topb2 0 power_stage_wells
+xw2 topa2 topb2 vdd2 vdrv2 vin2 0 power_stage_wells
 Cs2 sense2 0 5f
 
 * Stage whose A half charges and B half delivers, for the charge switch's
@@ -58,7 +58,7 @@ Vi3 vin vin3 0
 Vr3 vin vdrv3 0
 Vd3 vdd vdd3 0
 xgates vin3 vdrv3 vdd3 cha low low p1 low high high low low en sense3 topa3 topb3 0 power_stage
-xw3 topa3 topb3 0 power_stage_wells
+xw3 topa3 topb3 vdd3 vdrv3 vin3 0 power_stage_wells
 Cs3 sense3 0 5f
 
 * Stage that only shares, once a cycle, for the sharing switch's gate, with
@@ -67,7 +67,7 @@ Vi4 vin vin4 0
 Vr4 vin vdrv4 0
 Vd4 vdd vdd4 0
 xshare vin4 vdrv4 vdd4 low low low low low low high high sh1 en sense4 topa4 topb4 0 power_stage
-xw4 topa4 topb4 0 power_stage_wells
+xw4 topa4 topb4 vdd4 vdrv4 vin4 0 power_stage_wells
 Cs4 sense4 0 5f
 
 * Start values for the plates that float at the operating point

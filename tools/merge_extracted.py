@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Merged copy of Magic's power-stage extraction."""
+
+import sys
+from collections import OrderedDict
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+JUNCTION = ("ad", "as", "pd", "ps")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    if text and text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def parse_mos(line):
+    fields = line.split()
+    if len(fields) < 6 or fields[5] not in MOS_MODELS:
+        return None
+    params = OrderedDict()
+    for field in fields[6:]:
+        if "=" not in field:
+            raise ValueError(f"unparsed MOS field {field!r} in: {line}")
+        key, value = field.split("=", 1)
+        params[key.lower()] = value
+    if "m" in params:
+        raise ValueError(f"instance already has m: {line}")
+    for key in JUNCTION:
+        if key not in params:
+            raise ValueError(f"instance has no {key}: {line}")
+    return {"name": fields[0], "nets": fields[1:5], "model": fields[5], "params": params}
+
+
+def merge_key(device):
+    # Drain and source are interchangeable in the symmetric MOS, so the pair
+    # is put in name order and the junctions follow it. An instance with as=0
+    # takes the kit's default areas, so it never merges with a drawn one.
+    drain, gate, source, bulk = device["nets"]
+    params = dict(device["params"])
+    if source < drain:
+        drain, source = source, drain
+        params["ad"], params["as"] = params["as"], params["ad"]
+        params["pd"], params["ps"] = params["ps"], params["pd"]
+    device["canonical"] = ([drain, gate, source, bulk], params)
+    others = tuple((k, v) for k, v in params.items() if k not in JUNCTION)
+    default_areas = number(params["as"]) <= 1e-50
+    return (device["model"], drain, gate, source, bulk, others, default_areas)
+
+
+def merge(text):
+    lines = logical_lines(text)
+    groups = OrderedDict()
+    body = []
+    for line in lines:
+        device = parse_mos(line) if line[:1] in "Xx" else None
+        if device is None:
+            body.append(line)
+            continue
+        key = merge_key(device)
+        if key not in groups:
+            groups[key] = []
+            body.append(key)
+        groups[key].append(device)
+
+    out = []
+    count_in = sum(len(group) for group in groups.values())
+    for item in body:
+        if not isinstance(item, tuple):
+            out.append(item)
+            continue
+        group = groups[item]
+        nets, params = group[0]["canonical"]
+        count = len(group)
+
+        # Keep the group's total junction area and perimeter
+        for key in JUNCTION:
+            total = sum(number(device["canonical"][1][key]) for device in group)
+            params[key] = f"{total / count:.6g}"
+        fields = [group[0]["name"], *nets, group[0]["model"]]
+        fields += [f"{k}={v}" for k, v in params.items()]
+        if count > 1:
+            fields.append(f"m={count}")
+        out.append(" ".join(fields))
+    return "\n".join(out) + "\n", count_in, len(groups)
+
+
+def add_lines(merged, path):
+    """Put the element lines of PATH before .ends, on nets that the extraction holds."""
+    with open(path) as handle:
+        extra = [line.strip() for line in handle if line.strip() and not line.startswith("*")]
+    nets = set()
+    for line in merged.splitlines():
+        if line[:1] in "XxCc":
+            nets.update(line.split()[1:5 if line[:1] in "Xx" else 3])
+    for line in extra:
+        missing = [net for net in line.split()[1:3] if net not in nets]
+        if line[:1] not in "Cc" or missing:
+            raise ValueError(f"{path}: {line!r} is no capacitor on nets of the extraction")
+    head, ends, tail = merged.rpartition("\n.ends")
+    if not ends:
+        raise ValueError("the merged netlist has no .ends")
+    return head + "\n" + "\n".join(extra) + ends + tail, len(extra)
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        print("usage: merge_extracted.py EXTRACTED MERGED [WELLS]", file=sys.stderr)
+        return 2
+    with open(argv[1]) as handle:
+        text = handle.read()
+    if ".subckt" not in text.lower() or ".ends" not in text.lower():
+        print(f"merge_extracted: {argv[1]} holds no subcircuit", file=sys.stderr)
+        return 1
+    merged, count_in, count_out = merge(text)
+    if len(argv) == 4:
+        merged, added = add_lines(merged, argv[3])
+        print(f"merge_extracted: added {added} well junctions from {argv[3]}")
+    if count_in == 0:
+        print(f"merge_extracted: {argv[1]} holds no MOS instance", file=sys.stderr)
+        return 1
+    header = (
+        f"* Generated by tools/merge_extracted.py from {argv[1]}; do not edit.\n"
+        "* Parallel MOS instances on the same four nets, model and size are merged\n"
+        "* into one instance with m, keeping their total junction area and perimeter.\n"
+        "* Every capacitor of the extraction is kept. A merged group shares one\n"
+        "* mismatch draw, which overstates its mismatch. Junctions of wells on inner\n"
+        "* nets, which Magic does not extract, come from the layout script.\n"
+    )
+    with open(argv[2], "w") as handle:
+        handle.write(header + merged)
+    print(f"merge_extracted: {count_in} MOS instances merged into {count_out}, wrote {argv[2]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
