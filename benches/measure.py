@@ -124,6 +124,16 @@ VIN_DECAP = 1e-9
 DRIFT_LIMIT_PCT = 0.1
 BALANCE_LIMIT_PCT = 1.0
 
+# Switch gates that the steady bench exports, and the levels read on them
+# Both gates are driven from VDD, so the levels are fractions of VDD. The delivery
+# switch is an hv PMOS with its source near VDD, and at 0.75 VDD its gate is about
+# 0.4 V short of its 0.7 V threshold, so it is off. The sharing switch is an lv NMOS
+# with its source at ground, and at 0.25 VDD it is just short of conducting.
+SD_GATES = {"a": "sd_gate_a", "b": "sd_gate_b"}
+SH_GATE = "sh_gate"
+SD_OFF_FRACTION = 0.75
+SH_ON_FRACTION = 0.25
+
 
 def block_power(table, name, first, last):
     key = name + ":power"
@@ -161,6 +171,76 @@ def settled_window(table, starts, least):
         least_seen = min(least_seen, share)
     raise MeasureError(f"VIN has not settled: the decap gives {least_seen:.3g}% of the input energy "
                        f"at best, limit {DRIFT_LIMIT_PCT}%")
+
+
+def charge_ends(table, first, last, logic_high):
+    """Top plate over VIN at the end of every charge inside the window, and the count of time-outs.
+
+    The charge switch opens a gate delay after CHA falls, and the top plate then floats
+    until the sharing switch lifts its bottom plate. Each end is therefore the top plate's
+    peak between CHA falling and SH rising, over VIN at that instant."""
+    time = column(table, "time")
+    vin = column(table, "vin")
+    level = 0.5 * logic_high
+    sharing = crossings(time, column(table, "sh"), level)
+    done_rises = crossings(time, column(table, "done"), level)
+    ends, timeouts = [], 0
+    for half in ("a", "b"):
+        charge = column(table, "ch" + half)
+        top = column(table, "top" + half)
+        begins = crossings(time, charge, level)
+        for end in crossings(time, charge, level, rising=False):
+            if not first < end < last:
+                continue
+
+            # Peak of the floating top plate
+            after = sharing[sharing > end]
+            if len(after) == 0:
+                raise MeasureError(f"no SH rise after the charge of half {half.upper()} that ended at {end:g} s")
+            inside = (time > end) & (time < after[0])
+            points = np.concatenate(([end], time[inside], [after[0]]))
+            levels = np.interp(points, time, top)
+            peak = int(np.argmax(levels))
+            ends.append(levels[peak] / value_at(time, vin, points[peak]))
+
+            # A charge that saw no DONE since it began was ended by the time-out
+            begin = begins[begins < end]
+            if len(begin) == 0 or not np.any((done_rises > begin[-1]) & (done_rises <= end)):
+                timeouts += 1
+    if not ends:
+        raise MeasureError("no charge ended inside the window")
+    return ends, timeouts
+
+
+def sd_sh_gaps(table, first, last, logic_high):
+    """Time from the delivery switch's gate reaching off to the sharing switch's gate reaching on, per transfer.
+
+    Each transfer ends where its phase falls (P3 for half A, P1 for half B), and both
+    gates move after that edge and before the next transfer starts. A negative gap is
+    an overlap."""
+    time = column(table, "time")
+    vdd = column(table, "vdd")
+    level = 0.5 * logic_high
+    sh_on = crossings(time, column(table, SH_GATE) - SH_ON_FRACTION * vdd, 0.0)
+    starts = transfer_starts(table, logic_high)
+    gaps = []
+    for half, phase in (("a", "p3"), ("b", "p1")):
+        sd_off = crossings(time, column(table, SD_GATES[half]) - SD_OFF_FRACTION * vdd, 0.0)
+        for fall in crossings(time, column(table, phase), level, rising=False):
+            if not first < fall < last:
+                continue
+            following = starts[starts > fall]
+            if len(following) == 0:
+                raise MeasureError(f"no transfer after the one of half {half.upper()} that ended at {fall:g} s")
+            off = sd_off[(sd_off > fall) & (sd_off < following[0])]
+            on = sh_on[(sh_on > fall) & (sh_on < following[0])]
+            if len(off) == 0 or len(on) == 0:
+                raise MeasureError(f"a switch gate did not move after the transfer of half {half.upper()} "
+                                   f"that ended at {fall:g} s")
+            gaps.append(on[0] - off[0])
+    if not gaps:
+        raise MeasureError("no transfer ended inside the window")
+    return gaps
 
 
 def steady(table, load_ohm, logic_high=1.2, skip=6, least=16):
@@ -204,29 +284,12 @@ def steady(table, load_ohm, logic_high=1.2, skip=6, least=16):
         raise MeasureError(f"energy balance misses by {balance_pct:.3g}% of the input power, "
                            f"limit {BALANCE_LIMIT_PCT}%")
 
-    # Requests and charge ends
+    # Requests, charge ends and switch gaps
     window = (time >= first) & (time <= last)
-    level = 0.5 * logic_high
-    requests = crossings(time, column(table, "reg"), level)
+    requests = crossings(time, column(table, "reg"), 0.5 * logic_high)
     requests = requests[(requests >= first) & (requests < last)]
-    ends_ratio = []
-    timeouts = 0
-    done_rises = crossings(time, column(table, "done"), level)
-    for half in ("a", "b"):
-        charge = column(table, "ch" + half)
-        begins = crossings(time, charge, level)
-        for end in crossings(time, charge, level, rising=False):
-            if not first < end < last:
-                continue
-            ratio = value_at(time, column(table, "top" + half), end) / value_at(time, vin, end)
-            ends_ratio.append(ratio)
-
-            # A charge that saw no DONE since it began was ended by the time-out
-            begin = begins[begins < end]
-            if len(begin) == 0 or not np.any((done_rises > begin[-1]) & (done_rises <= end)):
-                timeouts += 1
-    if not ends_ratio:
-        raise MeasureError("no charge ended inside the window")
+    ends, timeouts = charge_ends(table, first, last, logic_high)
+    gaps = sd_sh_gaps(table, first, last, logic_high)
 
     figures = {
         "vdd_mean": vdd_mean,
@@ -235,8 +298,10 @@ def steady(table, load_ohm, logic_high=1.2, skip=6, least=16):
         "ripple_mv": 1e3 * float(np.ptp(vdd[window])),
         "freq_khz": 1e-3 * periods / (last - first),
         "transfers_per_request": float(requests_per_transfer(starts[:-1], requests)),
-        "charge_end_ratio": float(min(ends_ratio)),
+        "charge_end_ratio": float(min(ends)),
+        "charge_end_high": float(max(ends)),
         "timeouts": float(timeouts),
+        "sd_sh_gap_ps": 1e12 * float(min(gaps)),
         "phase_cmp_ua": 1e6 * mean_over(time, column(table, "iphase"), first, last),
         "pin_uw": 1e6 * p_in,
         "pout_uw": 1e6 * p_out,

@@ -71,7 +71,15 @@ cl VDD 0 2n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vin) i(vpv) v(ref_source) v(vref) v(en_source) v(en) v(p1) v(p3) v(reg) v(cha) v(chb) v(done) v(topa) v(topb)
+
+* Switch gates inside the power stage
+* The extracted power stage is flat, where the schematic's xps.xa.sdg becomes xps.xa_sdg.
+set sd_node_a = xps.xa.sdg
+set sd_node_b = xps.xb.sdg
+set sh_node = xps.shg
+
+save v(vdd) v(vin) i(vpv) v(ref_source) v(vref) v(en_source) v(en) v(p1) v(p3) v(sh) v(reg) v(cha) v(chb) v(done) v(topa) v(topb)
+save v($sd_node_a) v($sd_node_b) v($sh_node)
 save xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power
 
 * Run in chunks until VIN has settled after enough transfers
@@ -136,6 +144,9 @@ let load_ohm = 0 * time + rload
 let settled_flag = 0 * time + settled
 let input_ref = v(vref) * (v(ref_source) - v(vref)) / ref_ohm
 let input_enable = v(en) * (v(en_source) - v(en)) / enable_ohm
-wrdata steady.dat vdd vin ipv p1 p3 reg cha chb done topa topb iphase load_ohm settled_flag input_ref input_enable xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power
+let sd_gate_a = v($sd_node_a)
+let sd_gate_b = v($sd_node_b)
+let sh_gate = v($sh_node)
+wrdata steady.dat vdd vin ipv p1 p3 sh reg cha chb done topa topb sd_gate_a sd_gate_b sh_gate iphase load_ohm settled_flag input_ref input_enable xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power
 .endc
 .end

@@ -21,6 +21,13 @@ def square(time, start, high_for, period):
     return np.where((time >= start) & (phase < high_for), 1.2, 0.0)
 
 
+def pulse(time, start, high_for, period, ramp=2e-9):
+    """Wave from 0 to 1 with linear edges of ramp, rising at start and falling high_for later, every period."""
+    phase = np.mod(time - start, period)
+    shape = np.clip(phase / ramp, 0, 1) - np.clip((phase - high_for) / ramp, 0, 1)
+    return np.where(time >= start, shape, 0.0)
+
+
 # Block powers of the synthetic macro, W
 CONTROL = {"xctl": 10e-6, "xcreg": 5e-6, "xcph": 2.4e-6, "xbias": 1e-6, "xdivd": 1.2e-6, "xdivi": 0.8e-6}
 LEAKS = {"xdec": 1.5e-6, "xsu": 0.5e-6}
@@ -29,8 +36,15 @@ STAGE_DRAW = 612e-6
 LOAD_OHM = 3600.0
 
 
+# Switch gates after a phase falls: the delivery gate starts to rise after sd_delay
+# and crosses 0.75 VDD 1.5 ns later, the sharing gate starts at SH_START and crosses
+# 0.25 VDD 0.5 ns later, so the default gap is 500 ps.
+SD_DELAY = 0.5e-9
+SH_START = 2e-9
+
+
 def steady_table(count=60, doubled_requests=False, top_a=0.8, top_b=0.8, done_high=True,
-                 vin=None, vin_slope=None, vdd_ramp=0.0, miss=0.0):
+                 vin=None, vin_slope=None, vdd_ramp=0.0, miss=0.0, sd_delay_a=SD_DELAY, sd_delay_b=SD_DELAY):
     """Balanced synthetic run: the stage draws STAGE_DRAW, from the PV stack and the VIN decap.
 
     vin(time) and vin_slope(time) give a moving VIN, whose 1 nF decap then supplies
@@ -44,6 +58,7 @@ def steady_table(count=60, doubled_requests=False, top_a=0.8, top_b=0.8, done_hi
     table["p3"] = square(time, 5e-9 + PERIOD, 40e-9, 2 * PERIOD)
     table["cha"] = square(time, 5e-9, 30e-9, 2 * PERIOD)
     table["chb"] = square(time, 5e-9 + PERIOD, 30e-9, 2 * PERIOD)
+    table["sh"] = square(time, 47e-9, 56e-9, PERIOD)
 
     # Top plates: the given value from charge start until the state ends
     table["topa"] = np.where(table["p1"] > 0.6, top_a, 0.3)
@@ -65,6 +80,13 @@ def steady_table(count=60, doubled_requests=False, top_a=0.8, top_b=0.8, done_hi
     vdd = 1.2 + 0.01 * np.sin(phase) + ramp * time
     vdd_slope = 0.01 * 2 * np.pi / PERIOD * np.cos(phase) + ramp
     table["vdd"] = vdd
+
+    # Delivery gates low through their half's transfer, and the sharing gate between transfers
+    delivery_a = pulse(time, 6e-9 + PERIOD, 39e-9 + sd_delay_a, 2 * PERIOD)
+    delivery_b = pulse(time, 6e-9, 39e-9 + sd_delay_b, 2 * PERIOD)
+    table["sd_gate_a"] = vdd * (1 - delivery_a)
+    table["sd_gate_b"] = vdd * (1 - delivery_b)
+    table["sh_gate"] = vdd * pulse(time, 45e-9 + SH_START, 54e-9, PERIOD)
 
     # VIN and the share of the draw that its decap gives
     vin_now = np.full_like(time, 0.85) if vin is None else vin(time)
@@ -264,19 +286,127 @@ def test_steady_counts_two_transfers_per_request():
     assert figures["transfers_per_request"] == 2
 
 
-def test_charge_end_read_at_falling_edge():
+def test_charge_end_read_once_switch_open():
     table = steady_table()
-    # A different value at the rising edge must not be read
-    early = np.mod(table["time"] - 5e-9, 2 * PERIOD) < 10e-9
-    table["topa"] = np.where((table["p1"] > 0.6) & ~early, 0.8, 0.1)
+    time = table["time"]
+    # The top plate still rises for 1 ns after CHA falls at 35 ns, then floats, and
+    # jumps by 0.4 V once the sharing gate has risen 2 ns after SH
+    phase = np.mod(time - 5e-9, 2 * PERIOD)
+    charging = np.clip(0.81 - 0.01 * (31e-9 - phase) / 1e-9, 0.3, 0.81)
+    table["topa"] = np.where(phase < 44e-9, charging, np.where(phase < 60e-9, 1.21, 0.3))
     figures = measure.steady(table, LOAD_OHM)
-    assert figures["charge_end_ratio"] == pytest.approx(0.8 / 0.85, rel=1e-3)
+    assert figures["charge_end_high"] == pytest.approx(0.81 / 0.85, rel=1e-4)
+    assert figures["charge_end_ratio"] == pytest.approx(0.8 / 0.85, rel=1e-4)
 
 
 @pytest.mark.parametrize("top_a, top_b", [(0.70, 0.80), (0.80, 0.70)])
-def test_charge_end_picks_worst_half(top_a, top_b):
+def test_charge_end_picks_both_halves(top_a, top_b):
     figures = measure.steady(steady_table(top_a=top_a, top_b=top_b), LOAD_OHM)
-    assert figures["charge_end_ratio"] == pytest.approx(0.70 / 0.85, rel=1e-3)
+    assert figures["charge_end_ratio"] == pytest.approx(0.70 / 0.85, rel=1e-4)
+    assert figures["charge_end_high"] == pytest.approx(0.80 / 0.85, rel=1e-4)
+
+
+def charge_window(table):
+    """Start times of the charges that end inside the measured window."""
+    figures = measure.steady(table, LOAD_OHM)
+    first = figures["window_start_us"] * 1e-6
+    return [first + k * PERIOD for k in range(int(figures["periods"]))]
+
+
+def set_charge_end(table, begin, value):
+    """Top plate of the charge that begins at begin, from then to the end of its state."""
+    half = "topa" if np.interp(begin + 1e-9, table["time"], table["p1"]) > 0.6 else "topb"
+    inside = (table["time"] >= begin) & (table["time"] < begin + 40e-9)
+    table[half] = np.where(inside, value, table[half])
+
+
+@pytest.mark.parametrize("place", [0, -1])
+def test_charge_end_extremes_first_and_last(place):
+    table = steady_table(top_a=0.80, top_b=0.80)
+    charges = charge_window(table)
+    others = charges[1:] if place == 0 else charges[:-1]
+    set_charge_end(table, charges[place], 0.82)
+    set_charge_end(table, others[len(others) // 2], 0.78)
+    figures = measure.steady(table, LOAD_OHM)
+    assert figures["charge_end_high"] == pytest.approx(0.82 / 0.85, rel=1e-4)
+    assert figures["charge_end_ratio"] == pytest.approx(0.78 / 0.85, rel=1e-4)
+
+    # The lowest end first and last as well
+    table = steady_table(top_a=0.80, top_b=0.80)
+    set_charge_end(table, charges[place], 0.78)
+    set_charge_end(table, others[len(others) // 2], 0.82)
+    figures = measure.steady(table, LOAD_OHM)
+    assert figures["charge_end_high"] == pytest.approx(0.82 / 0.85, rel=1e-4)
+    assert figures["charge_end_ratio"] == pytest.approx(0.78 / 0.85, rel=1e-4)
+
+
+def test_charge_end_outside_window_ignored():
+    table = steady_table(top_a=0.80, top_b=0.80)
+    charges = charge_window(table)
+    set_charge_end(table, charges[0] - PERIOD, 0.84)
+    set_charge_end(table, charges[-1] + PERIOD, 0.76)
+    figures = measure.steady(table, LOAD_OHM)
+    assert figures["charge_end_high"] == pytest.approx(0.80 / 0.85, rel=1e-4)
+    assert figures["charge_end_ratio"] == pytest.approx(0.80 / 0.85, rel=1e-4)
+
+
+def test_charge_end_needs_sharing_edge():
+    table = steady_table()
+    table["sh"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError, match="no SH rise"):
+        measure.steady(table, LOAD_OHM)
+    del table["sh"]
+    with pytest.raises(measure.MeasureError, match="no column sh"):
+        measure.steady(table, LOAD_OHM)
+
+
+# Break-before-make between the delivery and sharing switches
+
+def test_gap_known_answer():
+    figures = measure.steady(steady_table(), LOAD_OHM)
+    assert figures["sd_sh_gap_ps"] == pytest.approx(500.0, abs=1.0)
+
+
+@pytest.mark.parametrize("delay_a, delay_b", [(0.5e-9, 0.8e-9), (0.8e-9, 0.5e-9)])
+def test_gap_picks_later_half(delay_a, delay_b):
+    figures = measure.steady(steady_table(sd_delay_a=delay_a, sd_delay_b=delay_b), LOAD_OHM)
+    assert figures["sd_sh_gap_ps"] == pytest.approx(200.0, abs=1.0)
+
+
+def test_gap_overlap_is_negative():
+    # The delivery gate reaches off 300 ps after the sharing gate reaches on
+    figures = measure.steady(steady_table(sd_delay_b=1.3e-9), LOAD_OHM)
+    assert figures["sd_sh_gap_ps"] == pytest.approx(-300.0, abs=1.0)
+
+
+@pytest.mark.parametrize("place", [0, -1])
+def test_gap_least_transfer_first_and_last(place):
+    table = steady_table()
+    time = table["time"]
+    charges = charge_window(table)
+    # Delay the delivery gate of one transfer by 150 ps more
+    fall = charges[place] + 40e-9
+    half = "sd_gate_b" if np.interp(charges[place] + 1e-9, time, table["p1"]) > 0.6 else "sd_gate_a"
+    late = (time > fall) & (time < fall + 10e-9)
+    table[half] = np.where(late, np.interp(time - 150e-12, time, table[half]), table[half])
+    figures = measure.steady(table, LOAD_OHM)
+    assert figures["sd_sh_gap_ps"] == pytest.approx(350.0, abs=1.0)
+
+
+@pytest.mark.parametrize("name", ["sd_gate_a", "sd_gate_b", "sh_gate"])
+def test_gap_needs_every_gate(name):
+    table = steady_table()
+    del table[name]
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.steady(table, LOAD_OHM)
+
+
+@pytest.mark.parametrize("name", ["sd_gate_a", "sd_gate_b", "sh_gate"])
+def test_gap_refuses_a_gate_that_never_moves(name):
+    table = steady_table()
+    table[name] = np.full_like(table["time"], 0.6)
+    with pytest.raises(measure.MeasureError, match="did not move"):
+        measure.steady(table, LOAD_OHM)
 
 
 def test_timeouts_counted_when_done_low():
