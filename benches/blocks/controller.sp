@@ -47,14 +47,32 @@ CRUN run 0 100f
 set num_threads=1
 save v(p1) v(p3) v(sh) v(pen) v(run) v(en) v(cha) v(chb) i(vdd) v(vdd) v(xdut.pgx)
 
-* power-good trip from a DC sweep of VDD
-* The trip is where pgx crosses VDD/2 and lets the power-on delay start. The
-* sweep runs ahead of the transient and downwards from the corner's supply,
-* because at ss_cold an operating point at other supplies fails and ngspice
-* then crashes.
+* power-good trips from DC sweeps of VDD
+* A trip is where pgx crosses VDD/2. Falling, it stops the pump (pg_trip_v), and
+* rising, it lets the power-on delay start. The sweeps run ahead of the transient,
+* the falling one from the corner's supply, because at ss_cold an operating point
+* at other supplies fails and ngspice then crashes. The rising one starts at 0.1 V,
+* where every device is off and pgx follows VDD.
 dc VDD $&supply 0 -1m
 let pg_margin = v(xdut.pgx) - 0.5 * v(vdd)
+let pg_trip_v = -1
 meas dc pg_trip_v when pg_margin=0 cross=1
+set pg_fall = "$&pg_trip_v"
+
+dc VDD 0.1 $&supply 1m
+let pg_margin = v(xdut.pgx) - 0.5 * v(vdd)
+let pg_trip_rise_v = -1
+meas dc pg_trip_rise_v when pg_margin=0 cross=1
+
+* Check both trips
+* Each sweep has its own plot, so the falling trip is carried over as a variable.
+* The hysteresis can only raise the rising trip, so one below the falling trip by
+* more than a sweep step is an error too.
+let pg_fall = $pg_fall
+if pg_fall <= 0 or pg_trip_rise_v <= 0 or pg_trip_rise_v < pg_fall - 1m
+  echo "controller: error, a power-good trip was not found or lies below the falling one"
+  quit 1
+end
 
 run
 let vh = supply / 2
