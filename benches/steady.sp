@@ -73,9 +73,10 @@ set wr_singlescale
 set wr_vecnames
 
 * Switch gates inside the power stage
-* The extracted power stage is flat, where the schematic's xps.xa.sdg becomes xps.xa_sdg.
-set sd_node_a = xps.xa.sdg
-set sd_node_b = xps.xb.sdg
+* These are the flat names of the extracted power stage. The schematic's are
+* xps.xa.sdg and xps.xb.sdg, with xps.shg unchanged.
+set sd_node_a = xps.xa_sdg
+set sd_node_b = xps.xb_sdg
 set sh_node = xps.shg
 
 save v(vdd) v(vin) i(vpv) v(ref_source) v(vref) v(en_source) v(en) v(p1) v(p3) v(sh) v(reg) v(cha) v(chb) v(done) v(topa) v(topb)
