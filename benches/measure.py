@@ -102,16 +102,18 @@ def requests_per_transfer(starts, requests):
 
 
 def regulation_start(table, logic_high):
-    """First end of a REG request after VDD's lowest point in the first half of the run.
+    """First end of a REG request after the first transfer.
 
-    A run whose pump never satisfies REG is judged on its second half, so that its
-    figures still show how far it fell short."""
+    A bench that starts VDD above regulation has no clear lowest point, so the start
+    is taken from the transfers rather than from VDD. A run whose pump never satisfies
+    REG is judged on its second half, so that its figures still show how far it fell
+    short."""
     time = column(table, "time")
-    vdd = column(table, "vdd")
-    first_half = time <= 0.5 * (time[0] + time[-1])
-    lowest = time[np.argmin(np.where(first_half, vdd, np.inf))]
+    starts = transfer_starts(table, logic_high)
+    if len(starts) == 0:
+        raise MeasureError("no transfer in the run")
     ends = crossings(time, column(table, "reg"), 0.5 * logic_high, rising=False)
-    ends = ends[ends > lowest]
+    ends = ends[ends > starts[0]]
     return ends[0] if len(ends) else 0.5 * (time[0] + time[-1])
 
 

@@ -355,6 +355,24 @@ def test_window_starts_after_recovery():
     assert 2e-6 - EDGE <= start < 2e-6 + PERIOD
 
 
+def test_window_starts_at_first_request_end_after_first_transfer():
+    table = steady_table()
+    time = table["time"]
+    # VDD started above regulation: its lowest point is a late ripple dip, not the start
+    table["vdd"] = table["vdd"] - 0.005 * (np.abs(time - 2.5e-6) < 20e-9)
+    start = measure.regulation_start(table, 1.2)
+    # The request ending at 4 ns comes before the first transfer at 5 ns
+    assert start == pytest.approx(PERIOD + 4e-9, abs=EDGE)
+
+
+def test_window_start_needs_a_transfer():
+    table = steady_table()
+    table["p1"] = np.zeros_like(table["time"])
+    table["p3"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.regulation_start(table, 1.2)
+
+
 def test_window_falls_back_to_second_half_without_regulation():
     table = steady_table()
     table["reg"] = np.full_like(table["time"], 1.2)
