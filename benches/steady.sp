@@ -5,16 +5,16 @@
 
 .param load_power = {load_uw * 1e-6}
 .param rload = {1.44 / max(load_power, 1e-9)}
-* A chunk is short (1.2 us at 200 uW, 8 us at 30 uW), so a run stops soon after its
+* A chunk is short (0.48 us at 200 uW, 3.2 us at 30 uW), so a run stops soon after its
 * target entry of S1 instead of running on to the end of a long chunk.
-.param chunk = {5 * 40e-12 * 1.2 / max(load_power, 5e-6)}
-* Entries of S1 to run at least: the measurement skips 6 transfers after regulation
-* engages and needs 16 whole periods after them. At 100 and 200 uW the window began by
-* 5.3 us in the steady runs at ss_cold and ff_hot outside CI that chose this count, and 20
-* entries leave room. At 400 uW and tt it began only at 4.29 us (run C), when 20 entries
-* take about 5.6 us, so those runs take 30. At 30 uW, 14 entries were enough in every run
-* of run F that ngspice did not stop.
-.param rises = {load_uw > 300 ? 30 : (load_uw > 50 ? 20 : 14)}
+.param chunk = {2 * 40e-12 * 1.2 / max(load_power, 5e-6)}
+* Entries of S1 to run at least
+* The loop below also waits until its window starts four entries after regulation
+* engages, so the count at 100 and 200 uW is only a floor. At 400 uW the pump cannot
+* hold VDD at ff_hot, and the measurement then judges the second half of the run, which
+* needs its 30 entries. At 30 uW, 14 entries were enough in every run of run F that
+* ngspice did not stop.
+.param rises = {load_uw > 300 ? 30 : (load_uw > 50 ? 12 : 14)}
 .csparam rload = {rload}
 .csparam chunk = {chunk}
 .param ref_ohm = 10k
@@ -33,11 +33,19 @@
 * A run whose VIN has not settled by this entry of S1 is given up, and its measurement
 * refuses it. At 400 uW and ss_cold VIN settled at entry 36.
 .param max_target = {rises + 24}
+* The measurement skips six transfers after regulation engages, three entries of S1 and
+* three of S3, so the window's first entry must be at least the fourth S1 entry after it.
+* A run whose pump never satisfies REG is judged on its second half, which needs the six
+* transfers and 16 periods, so it runs at least 24 entries.
+.param skip_rises = 3
+.param unregulated_rises = 24
 .csparam window_rises = {window_rises}
 .csparam settle_pct = {settle_pct}
 .csparam cvin = {cvin}
 .csparam max_chunks = {max_chunks}
 .csparam max_target = {max_target}
+.csparam skip_rises = {skip_rises}
+.csparam unregulated_rises = {unregulated_rises}
 
 * Macro ground
 vground VSS 0 0
@@ -57,8 +65,14 @@ ren en_source EN {enable_ohm}
 rl VDD 0 {rload}
 cl VDD 0 2n
 
-* Near the operating point
-.ic v(VDD)=1.2
+* Start near the running state
+* VDD starts higher than 1.2 V by the load's charge over 0.5 us, about two thirds of the
+* controller's power-on delay (the first transfer followed EN by 0.74 to 0.79 us at tt), so
+* only the last third of the delay leaves a short catch-up, and VDD still dips below its
+* regulated ripple before the pump starts. Half A, which delivers first, starts charged to
+* 0.9 of the corner's VIN, so the first transfer is a real one.
+.param vdd_start = {1.2 + load_power / 1.2 * 0.5u / 2n}
+.ic v(VDD)={vdd_start} v(TOPA)={0.9 * vin}
 
 * Power of every block
 * The wire loads of the body, about 140 fF in all, are not probed, because
@@ -99,9 +113,36 @@ while chunks < max_chunks
     meas tran vin_last find v(vin) at=$&transfers
     let drift_pct = 100 * 0.5 * cvin * abs(vin_last^2 - vin_first^2) / e_in
     echo "steady: S1 entry $&target, VIN decap energy $&drift_pct % of the input"
+
+    * Find where regulation engages, as the measurement does
+    * These are vector operations rather than measures, because a measure that finds
+    * nothing keeps its old value. A time of 1 s or more means none was found.
+    let last = length(time) - 1
+    let later = time[1,last]
+    let phase1 = v(p1)
+    let phase3 = v(p3)
+    let request = v(reg)
+    let p1_rise = (phase1[0,last-1] lt 0.6) * (phase1[1,last] ge 0.6)
+    let p3_rise = (phase3[0,last-1] lt 0.6) * (phase3[1,last] ge 0.6)
+    let t_begin = vecmin(later + 1 - p1_rise - p3_rise)
+    let reg_end = (request[0,last-1] ge 0.6) * (request[1,last] lt 0.6) * (later gt t_begin)
+    let t_engaged = vecmin(later + 1 - reg_end)
+    let early = p1_rise * (later gt t_engaged) * (later lt t_first)
+    let early_entries = mean(early) * length(early)
+
+    * Hold the window clear of the transfers that the measurement skips
+    let clear = early_entries ge skip_rises
+    if t_engaged ge 1
+      let clear = target ge unregulated_rises
+    end
+    if clear eq 0
+      echo "steady: S1 entry $&target, window begins $&early_entries entries after regulation"
+    end
     if drift_pct < settle_pct
-      let settled = 1
-      break
+      if clear
+        let settled = 1
+        break
+      end
     end
     let target = target + 1
     if target > max_target
