@@ -1,0 +1,33 @@
+# Steady runs spent a quarter of their points catching up after EN
+
+The steady bench started VDD at 1.2 V and raised EN at 10 ns. VDD then fell under the load through the controller's power-on delay, to 1.124 V at the first transfer (0.78 us after EN at tt, 200 uW), and the pump ran 12 transfers at its highest rate before REG first fell at 1.6 us. Each transfer costs about 1,500 accepted time points whatever its rate, so the catch-up took 16,226 of the run's 69,323 points. The bench also ran a fixed 20 entries of S1, and its chunks of 1.2 us ran on past the entry that it needed.
+
+## What was tried
+
+Every run below is the steady deck at tt, 200 uW, 100% light, run to the end of its own loop with one ngspice thread and the sign-off's options, with `rusage` added to a copy of the deck that `signoff sim` wrote. The figures come from `benches/measure.py` on each run's own waveforms.
+
+| Deck | Accepted points | Rejected points | Newton iterations | Run ends | Window |
+| --- | --- | --- | --- | --- | --- |
+| commit 83d1895 | 69,323 | 29,814 | 307,173 | 8.40 us, S1 entry 20 | 26 periods from 2.95 us |
+| VDD started high, window check, 1.2 us chunks | 48,046 | 20,666 | 212,967 | 6.00 us, S1 entry 15 | 16 periods from 2.69 us |
+| as above, half A charged, 0.48 us chunks (commit 585243a) | 44,147 | 19,000 | 195,710 | 5.76 us, S1 entry 14 | 16 periods from 2.32 us |
+
+| Deck | vdd_mean | efficiency_pct | control_uw | balance_pct |
+| --- | --- | --- | --- | --- |
+| commit 83d1895 | 1.20372 V | 60.3018% | 16.2054 uW | -0.0221% |
+| VDD started high, window check, 1.2 us chunks | 1.20352 V | 60.2907% | 16.2123 uW | -0.0218% |
+| commit 585243a | 1.20348 V | 60.2809% | 16.2221 uW | -0.0219% |
+
+Every row was also run through `signoff sim` (steady, tt, light 1.0, load 200 uW, no samples), and each gave the same figures and the same count of accepted points.
+
+A higher VDD alone does not shorten a run whose length is a count of transfers: the catch-up transfers are simply replaced by regulated ones. The gain comes from stopping the run once the measurement's window exists, which is six transfers and 16 periods after regulation engages, so the deck now checks that condition itself and keeps its count of S1 entries only as a floor.
+
+With VDD alone started high, the first transfer still lifted nothing. Reset holds both flying capacitors empty, and half A, which delivers first in S3, reached VDD with its top plate below it, so VDD fell to 1.166 V before the catch-up. Half A now starts charged to 0.9 of the corner's VIN, and VDD's lowest point became 1.184 V.
+
+VDD started above regulation leaves no clear lowest point before the first transfer at a corner where the power-on delay is short, and the regulated ripple's minimum drifts slowly through the run, so a window measured from VDD's lowest point could start late in the run. The measurement now takes regulation from the first end of a REG request after the first transfer, and the deck finds it in the same way.
+
+The same start of VDD (by the 80 uW load's charge over 0.5 us) was tried on the load-step bench, on a copy of its deck at tt with the circuits of commit 83d1895. It saved almost nothing: 117,133 accepted and 50,187 rejected points and 487,389 Newton iterations, against 118,417, 50,781 and 492,793 from 1.2 V, with an error of 13.918 mV against 13.893 mV. At 80 uW the power-on delay takes only about 30 mV from VDD, and the bench's fixed times (the error read from 4.5 us, the steps at 6 and 12 us, the end at 18 us) set its cost, so the load-step deck was left as it was.
+
+## What is still open
+
+One run at another corner was made with commit 585243a: steady at ss_cold, 200 uW, 100% light, no samples, through `signoff sim`. The first transfer followed EN by 0.91 us, VDD dipped to 1.175 V, and the run stopped at S1 entry 16 and 7.68 us with 53,088 accepted points, since its window had to wait for regulation beyond the floor of 12 entries. It gave 1.2045 V, 54.817% and a balance of -0.0379% over 18 periods from 3.14 us. No run of commit 83d1895 at that corner was made to compare with, and ff_hot, 30 uW and 400 uW have not been run with the new start. The VIN decap still starts from its leakage level of about 0.33 V, as it does in a real start. VIN at the entries of S1 comes within 0.5 mV of its final value about 0.9 us after regulation engages (commit 585243a), inside the six transfers that the measurement skips, so a charged decap would not move the window at tt and 200 uW. The load-step, overload and enable benches still start from VDD at 1.2 V. Their cost is set by their fixed times, so a shorter schedule for each, checked at every corner, is the next step. The first EN rise of the enable bench is left alone, because its VIN minimum must stay that of a real start from a discharged decap.
