@@ -67,7 +67,7 @@ cl VDD 0 2n
 
 * Start near the running state
 * VDD starts higher than 1.2 V by the load's charge over 0.5 us, about two thirds of the
-* controller's power-on delay (the first transfer followed EN by 0.74 to 0.79 us at tt), so
+* controller's power-on delay (the first transfer followed EN by 0.73 to 0.78 us at tt), so
 * only the last third of the delay leaves a short catch-up, and VDD still dips below its
 * regulated ripple before the pump starts. Half A, which delivers first, starts charged to
 * 0.9 of the corner's VIN, so the first transfer is a real one.
