@@ -101,7 +101,11 @@ XB VIN VDRV VDD VH EN ENB SCB SDB UPB DNB TOPB BOTB SENSE VSS ps_half
 XENI EN ENB VIN VSS ps_inv wp=0.5u wn=0.5u
 
 * Sharing switch and SENSE clamp
-XSHI1 SH SH1 VDD VSS ps_inv wp=1u wn=0.5u
+* The sharing switch's turn-on waits one delay after SH, because the delivery
+* switch's larger driver turns off later than the controller's gap at ff_hot.
+* Its turn-off does not wait.
+XSHD SH SHDEL VDD VSS ps_delay
+XSHN SH SHDEL SH1 VDD VSS ps_nand2 wp=1u wn=1u
 XSHI2 SH1 SHG VDD VSS ps_inv wp=4u wn=2u
 XSW BOTA SHG BOTB VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XCL SENSE SHG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

@@ -94,7 +94,8 @@ def circuit():
     """
     a, b = half("A"), half("B")
     enable_p, enable_n = inverter("XENI", "EN", "ENB", "VIN", 0.5, 0.5)
-    share_p, share_n = joined(inverter("XSHI1", "SH", "SH1", "VDD", 1, 0.5), inverter("XSHI2", "SH1", "SHG", "VDD", 4, 2))
+    share_p, share_n = joined(delay("XSHD", "SH", "SHDEL"), nand("XSHN", "SH", "SHDEL", "SH1", "VDD", 1, 1),
+                              inverter("XSHI2", "SH1", "SHG", "VDD", 4, 2))
     share_n += [("XSW", "n", 10, 0.13, 2, "BOTA", "SHG", "BOTB", "VSS"),
                 ("XCL", "nh", 1, 0.45, 1, "SENSE", "SHG", "VSS", "VSS")]
     rail = [("XVH3", "ph", 1, 0.4, 1, "VH", "VDD", "VHT", "VH"), ("XVH4", "ph", 1, 0.4, 1, "VH", "VHT", "VDD", "VH")]
