@@ -3,22 +3,26 @@
 .subckt decap_vin VIN EN VSS
 
 * Switch gate drive in the VIN domain
-* With EN low the capacitor leaks down to about 0.33 V, and a hard turn-on would pull
-* VIN down to it. The gate therefore falls through a resistor, and XCM feeds the
-* capacitor's rise back to the gate, which limits the recharge to well under 1 mA for
-* about 1 us. The switch is fully on about 1.5 us after EN. The pull-up stays strong,
-* so EN low opens the switch at once.
+* With EN low the switched part leaks down to 0.2 to 0.5 V, and a hard turn-on would
+* pull VIN down to it. The gate therefore falls through a resistor, and XCM feeds the
+* capacitor's rise back to the gate, which limits the recharge rate. The switch is
+* fully on 0.5 to 1.5 us after EN. The pull-up stays strong, so EN low opens the
+* switch at once.
 XIP ENB EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
 XIN ENB EN PULL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRP PULL VSS VSS rhigh w=0.5u l=20u b=0 $ about 65 kOhm, sets the slope with XCM
+XRP PULL VSS VSS rhigh w=0.5u l=14u b=0 $ about 45 kOhm, sets the slope with XCM
 XCM ENB CAP cap_cmim w=40u l=40u $ about 2.4 pF, bottom plate on CAP
 
 * Power-down switch
-* The 1 nF of thin oxide tunnels about 4.7 uA at ff and 50 C with VIN at open
-* circuit, so it is cut off while EN is low. About 5 ohm on, small beside the
-* 24 ohm of the cells, so the charge pulses still come from the capacitor.
+* The thin oxide tunnels about 2.4 uA per nF at ff, 50 C and 0.7 V, so most of it is cut off
+* while EN is low. About 5 ohm on, small beside the 24 ohm of the cells, so the
+* charge pulses still come from the capacitor.
 XSW CAP ENB VIN VIN sg13_lv_pmos w=800u l=0.13u ng=80
 
 * Thin-oxide PMOS in inversion, about 1 nF at VIN 0.85 V
-XC CAP VSS CAP CAP sg13_lv_pmos w=10u l=10u ng=1 m=832
+* About 400 pF stays on VIN without the switch. The controller leaves reset and the
+* first transfers start before the switched part has caught up at ss_cold, and without
+* that charge on VIN their pulses pulled it below 0.5 V.
+XCF VIN VSS VIN VIN sg13_lv_pmos w=10u l=10u ng=1 m=332
+XC CAP VSS CAP CAP sg13_lv_pmos w=10u l=10u ng=1 m=500
 .ends decap_vin
