@@ -2,7 +2,6 @@
 .include pv_stack.sp
 .include ../ip/doubler.sp
 
-.param load_uw = 400
 * The macro regulates at 400 uW within about 4.3 us of EN (run C), and the 1 us drop
 * takes about 0.17 V from VDD (333 uA into 2 nF), which the pump's margin over the
 * load refills within a few us of the power-on delay.
@@ -13,6 +12,14 @@
 .csparam t_return = {t_return}
 .csparam t_stop = {t_stop}
 .csparam logic_half = 0.6
+
+* Tail window for the final mean
+* At light loads a transfer comes only every 1 to 2 us, so the mean there takes fewer
+* periods from a longer tail, which starts after the power-on delay of the return.
+.param tail_periods = {load_uw > 100 ? 5 : 3}
+.param tail_span = {load_uw > 100 ? 2u : 9u}
+.csparam tail_periods = {tail_periods}
+.csparam tail_span = {tail_span}
 
 * PV stack with its current read
 xpv pv 0 pv_stack light={light}
@@ -45,17 +52,37 @@ tran 10n $&t_stop
 
 * Find the lowest VIN and VDD after each enable
 let first_end = t_return - 1.2u
+let vin_first_min = -1
+let vin_return_min = -1
+let vdd_return_min = -1
+let vin_before = -1
 meas tran vin_first_min min v(vin) from=20n to=$&first_end
 meas tran vin_return_min min v(vin) from=$&t_return to=$&t_stop
 meas tran vdd_return_min min v(vdd) from=$&t_return to=$&t_stop
 meas tran vin_before avg v(vin) from=$&first_end to=$&t_drop
+if vin_first_min <= 0 or vin_return_min <= 0 or vdd_return_min <= 0 or vin_before <= 0
+  echo "enable: error, a VIN or VDD measure failed"
+  quit 1
+end
 
-* Average VDD over five whole P1 periods at the end of the run
-echo "enable: averaging VDD over five P1 periods in the last 2 us"
-let tail_start = t_stop - 2u
+* Average VDD over whole P1 periods at the end of the run
+echo "enable: averaging VDD over $&tail_periods P1 periods in the last $&tail_span s"
+let tail_start = t_stop - tail_span
+let last_rise = tail_periods + 1
+let period_start = -1
+let period_stop = -1
+let vdd_final = -1
 meas tran period_start when v(xdut.p1)=$&logic_half rise=1 from=$&tail_start
-meas tran period_stop when v(xdut.p1)=$&logic_half rise=6 from=$&tail_start
+meas tran period_stop when v(xdut.p1)=$&logic_half rise=$&last_rise from=$&tail_start
+if period_start < tail_start or period_stop <= period_start
+  echo "enable: error, fewer than $&last_rise P1 rises in the tail"
+  quit 1
+end
 meas tran vdd_final avg v(vdd) from=$&period_start to=$&period_stop
+if vdd_final <= 0
+  echo "enable: error, the final VDD measure failed"
+  quit 1
+end
 
 let vin_first_min_v = vin_first_min
 let vin_return_min_v = vin_return_min
