@@ -1,3 +1,7 @@
 # decap_vin: raising EN pulls VIN down onto the decap
 
 With EN low the 1 nF decap leaks through its own gate to about 0.33 V. In the steady run at 400 uW and tt on commit 5d7efe6, the 800 um switch connected it within nanoseconds of EN, and VIN, with EN behind it, fell from 0.94 V to 0.50 V. The switch gate now falls through about 65 kOhm, and a 2.4 pF capacitor from the decap back to the gate limits its rise, so the recharge stays under 1 mA and the switch is fully on about 1.5 us after EN. The same run on commit 79195be saw VIN fall no lower than 0.74 V.
+
+The collapse came back at ss_cold. In the enable testbench at 400 uW on commit 83d1895, the first EN rise pulled VIN to 0.474 V at ss_cold, 0.717 V at tt and 0.690 V at ff_hot. The soft start itself held VIN at 0.935 V at ss_cold, but the controller left reset about 1.04 us after EN, when the switch gate stood at 0.39 V and the capacitor 0.12 V below VIN. The first edges of the power stage then drew their charge from VIN alone and pulled it down by 0.45 V within 2 ns, because a half-on switch at ss and 0 C could not return the capacitor's charge in time. The row on the EN drop did not see it, since the 1 us drop leaves the capacitor charged.
+
+About 400 pF of the capacitor (332 of the 832 units) now sits on VIN without the switch, and the gate resistor is about 45 kOhm instead of 65 kOhm, so the switched 600 pF catches up sooner. In a copy of the testbench cut 3 us after EN, the lowest VIN at ss_cold rose to 0.922 V at 400 uW and from about 0.22 V to 0.771 V at 60% light and 30 uW. The unswitched part raises the gate current with EN low at ff_hot from 0.338 uA to 1.28 uA (decap_gate, with the 65 kOhm resistor), against the limit of 2 uA.
