@@ -7,17 +7,17 @@
 * load refills within a few us of the power-on delay.
 .param t_drop = 5u
 .param t_return = {t_drop + 1u}
-.param t_stop = {t_return + 10u}
+.param t_stop = {t_return + (load_uw > 100 ? 10u : 14u)}
 .csparam t_drop = {t_drop}
 .csparam t_return = {t_return}
 .csparam t_stop = {t_stop}
 .csparam logic_half = 0.6
 
 * Tail window for the final mean
-* At light loads a transfer comes only every 1 to 2 us, so the mean there takes fewer
-* periods from a longer tail, which starts after the power-on delay of the return.
+* At 30 uW a transfer comes only every 2 us or so, so a light load runs 4 us longer and
+* takes three periods from the last 12 us.
 .param tail_periods = {load_uw > 100 ? 5 : 3}
-.param tail_span = {load_uw > 100 ? 2u : 9u}
+.param tail_span = {load_uw > 100 ? 2u : 12u}
 .csparam tail_periods = {tail_periods}
 .csparam tail_span = {tail_span}
 
