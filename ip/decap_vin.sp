@@ -10,7 +10,7 @@
 * switch at once.
 XIP ENB EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
 XIN ENB EN PULL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRP PULL VSS VSS rhigh w=0.5u l=14u b=0 $ about 45 kOhm, sets the slope with XCM
+XRP PULL VSS VSS rhigh w=0.5u l=20u b=0 $ about 65 kOhm, sets the slope with XCM
 XCM ENB CAP cap_cmim w=40u l=40u $ about 2.4 pF, bottom plate on CAP
 
 * Power-down switch
