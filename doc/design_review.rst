@@ -240,3 +240,153 @@ the design. Figures in the last column are those of the sign-off run named in th
        common-centroid interleave, and the well junction written from the drawn wells.
      - ``signoff run signoff/power_stage.toml`` (DRC, LVS and the characterisation row) and
        the planted layout fault.
+
+Findings on the drawn release
+-----------------------------
+
+The netlists, benches, measurement, layout script and failure notes of the drawn release were
+read against the specification by a reviewer who had no part in the design, with a whole
+sign-off on a clean clone and runs outside the project (a count of the steady bench's time
+points, a search for the events that set its picosecond steps, and a start-up at a crossing
+corner). Figures in the last column come from run I in the README unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 21
+     - The charge-end maximum was judged on the lowest end of the window, so one charge at
+       0.952 passed a window whose other charges ended at 0.97. The end was also read at the
+       charge signal's mid-rail crossing, 0.2 to 0.8 ns before the switch opened, about 0.003
+       to 0.006 low.
+     - a row that cannot fail in the direction it exists for
+     - Each end is read at the top plate's peak between the charge signal falling and the
+       next sharing phase. The lowest end keeps its minimum (``charge_end_400u``) and the
+       highest end gets the maximum in a row of its own (``charge_end_high_400u``).
+     - Both rows at every corner at 400 uW; tests of the measurement with the highest and
+       lowest ends first and last.
+   * - 22
+     - The first EN rise pulled VIN to 0.474 V at ss_cold (0.224 V at 60% light and 30 uW),
+       below the level shifter's EN threshold of 0.636 V at ss, and no row judged it. The
+       switched decap was only partly connected when the controller left reset, and the power
+       stage's first edges drew their charge from VIN alone.
+     - a fixed fault come back, unguarded
+     - About 400 pF of the 1 nF decap stays on VIN without the switch. The power-down current
+       at ff_hot rises from 0.41 to about 2.3 uA, inside the 5 uA limit. The enable bench also
+       runs at 60% light and 30 uW, with a tail measure that fits light loads.
+     - Rows ``enable_vin_first_400u`` and ``enable_vin_first_30u`` (floor 0.70 V),
+       ``enable_vin_first_30u_hot`` (0.65 V at ff_hot, where the cells give 0.77 V at open
+       circuit) and ``enable_recovery_30u``; ``powerdown`` at ff_hot.
+   * - 23
+     - The power-good release uses the rising trip, about 10% above the falling one that the
+       controller bench printed, and bcs passives raise it.
+     - checked: no fault
+     - A start-up at ss, 50 C, bcs passives, 60% light and 30 uW released and settled at
+       1.2037 V after 27.6 us, outside the project. The controller bench prints the rising
+       trip beside the falling one and fails when either is missing.
+     - ``make blocks``: 0.5735 V both ways at tt, 0.6702 V falling and 0.6820 V rising at
+       ss_cold (runs outside CI on the helper branch's controller bench).
+   * - 24
+     - The sharing switch turned on while the delivering half's delivery switch was still on.
+       On the schematic stage the gap was about +130 ps at tt, but on the extracted stage it
+       was -212 ps at tt, -250 ps at ss_cold (400 uW) and -192 ps at ff_hot (200 uW).
+     - costs efficiency at every corner
+     - The sharing switch's driver rises through a NAND of SH and a copy delayed by one of the
+       stage's delay cells, so it turns on about 2.5 ns after SH at ff_hot and still turns off
+       at once. The gap at ff_hot became 2.35 ns.
+     - Row ``sd_sh_gap_200u`` (at least 50 ps, every corner, three mismatch samples).
+   * - 25
+     - The VH rail, the well of both delivery switches, floated with its 242 fF coupled only
+       to moving nodes, and its drawn well had no junction in the netlist.
+     - the extracted stage missed a junction
+     - The layout script writes the junction of every drawn n-well: isolboxes on the stage's
+       ports, and fixed capacitance at 1.2 V of reverse bias on the inner nets (VH 47.9 fF,
+       VHT 11.1 fF, each bootstrap well 14.0 fF), which the merged extraction carries.
+     - ``signoff run signoff/power_stage.toml`` (LVS of the merged netlist, the extracted
+       characterisation) and every macro bench.
+   * - 26
+     - A whole ``.ci/run`` took 84 to 110 minutes, and the raw extraction would have made the
+       macro 1.5 to 1.9 times slower. The power stage's characterisation ran past its limit
+       on a loaded machine.
+     - blocked the extracted efficiency row
+     - A merged extraction (325 MOS in 116 instances, every capacitor kept) at the
+       schematic's cost; the steady bench started near its running state and stopped once its
+       window exists (69,323 to 44,147 points at tt and 200 uW); every bench given three
+       times its longest time in CI; three cores for the power stage's sign-off.
+     - The README's run-time table and the time of run I.
+   * - 27
+     - At 50 C the cells give at most 724 uW, and at its highest rate the pump delivers about
+       358 uW, so the project's 400 uW rows at ff_hot cannot be met.
+     - outside the specification's rows, which hold 400 uW at tt
+     - None yet. The rows stay open with their best figures; a higher top rate is later work.
+     - ``steady`` and ``enable`` at 400 uW at ff_hot; ``signoff/pending``.
+
+Review of the change to the plan
+--------------------------------
+
+The fixes above change the plan in four places: about 400 pF of the VIN decap stays on VIN
+without its switch, the sharing switch turns on one delay cell after SH, every drawn n-well's
+junction is simulated, and the macro benches simulate a merged extraction and start near their
+running state. A reviewer who had no part in the change read only the specification, the plan
+and a description of the change, and worked cases by hand, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 28
+     - At ss_cold and 60% light the pump runs at its full rate after reset, and the cells give
+       only about 0.58 mA at the EN threshold, so VIN might sink below 0.636 V through the
+       first transfers, which the 400 pF alone cannot decide.
+     - open risk, may fail a row
+     - None, because the runs that decide it were made: the enable bench's first-enable
+       minimum covers the whole start-up after EN, and gave 0.7245 V at ss_cold, 60% light
+       and 30 uW on the extracted stage (outside CI, ``signoff sim`` on commit cd6d2d8).
+     - Row ``enable_vin_first_30u`` at tt and ss_cold; ``startup_dim_hot``.
+   * - 29
+     - The power-down current rose from 0.41 to 2.26 uA, more than the decap's 1.28 uA gate
+       current at 0.7 V explains.
+     - degrades margin
+     - The unswitched decap sits at VIN's open-circuit voltage in power-down (about 0.8 V at
+       ff_hot and 100% light), above the 0.7 V of the gate-current bench, and tunnelling
+       rises steeply with voltage. The row holds with more than 2 uA of margin.
+     - Rows ``powerdown_current`` and ``powerdown_current_30u`` at ff_hot.
+   * - 30
+     - The sharing switch's delayed turn-on might leave too little sharing time, or hold the
+       switch off at low VDD in start-up.
+     - checked: no fault
+     - About 8 ns of the 11 ns sharing phase remain at tt, far beyond the bottom plates'
+       time constant. At low VDD the plates only float briefly, with the switches still
+       apart.
+     - Rows ``bottom_plate_charge`` and ``sd_sh_gap_200u``; the start-up rows.
+   * - 31
+     - Merging parallel fingers with different drain and source areas under one instance's
+       areas would misstate junction charge.
+     - checked: no fault
+     - The merge keys on the model, the four nets and every size parameter, keeps
+       default-area instances apart, and writes each group's mean areas and perimeters, so
+       the totals are exact.
+     - ``tests/test_merge_extracted.py``; LVS of the merged netlist in
+       ``signoff/power_stage.toml``.
+   * - 32
+     - A steady run whose window never forms might never end.
+     - checked: no fault
+     - The deck gives up after a bounded count of S1 entries and of chunks, and the
+       measurement then refuses the run.
+     - ``steady`` at ff_hot and 400 uW, where the pump cannot hold VDD.
+   * - 33
+     - The delayed sharing edge adds separate edges to every transfer, about 9% more time
+       points on the plan's cost model.
+     - degrades the CPU margin
+     - Accepted. The merged extraction and the shorter steady runs more than pay for it.
+     - The README's run-time table.

@@ -2,7 +2,7 @@
 
 Drylight-Doubler is a hard macro in IHP SG13G2 that regulates a 1.20 V supply (VDD) from two stacked indoor photovoltaic cells (VIN, 0.63 to 1.06 V). It is a 2:1 switched-capacitor doubler split into two halves that work in antiphase. Between the two transfer phases a sharing phase shorts the two bottom plates, so the half that sat at VIN hands half of its parasitic charge to the half that sat at ground. A self-timed controller of four latches runs the phases. A half stops charging when its top plate reaches 0.9 VIN, and the next transfer waits until VDD/2 falls below VREF, so the switching frequency follows the load.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices. The power stage is also drawn, by a short gdstk script, and signs off on its own with DRC, LVS and an extracted characterisation bench. The macro's benches still simulate the schematic power stage (see Open items).
+Every block is a hand-written SPICE subcircuit on the kit's devices. The power stage is also drawn, by a short gdstk script, and signs off on its own with DRC, LVS and an extracted characterisation bench. Every bench of the macro simulates a merged copy of that stage's extraction, and the other blocks as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -204,15 +204,15 @@ The whole sign-off is `make signoff`, which runs the two configurations one afte
 
 | Block | File | Contents |
 |---|---|---|
-| doubler | `ip/doubler.sp`, `ip/doubler_body.sp` | top level; the body holds the block instances and their estimated wire loads |
-| power_stage | `ip/power_stage.sp`, `layout/power_stage.py` | two lv PMOS flying capacitors of about 88 pF, hv NMOS charge switches with MIM bootstraps, hv PMOS delivery switches on a VH rail, VIN-powered bottom-plate drivers, lv NMOS sharing switch, SENSE switches and clamp; drawn devices only, with the top-plate well junction in `ip/power_stage_wells.sp`, which the layout script writes |
+| doubler | `ip/doubler.sp`, `ip/doubler_body.sp` | top level; the body holds the block instances, the drawn stage's well junctions and the estimated wire loads of the nets that no drawn block holds |
+| power_stage | `ip/power_stage.sp`, `layout/power_stage.py` | two lv PMOS flying capacitors of about 88 pF, hv NMOS charge switches with MIM bootstraps, hv PMOS delivery switches on a VH rail, VIN-powered bottom-plate drivers, lv NMOS sharing switch whose turn-on waits one delay cell after SH, SENSE switches and clamp; drawn devices only, with the junctions of the wells on its ports in `ip/power_stage_wells.sp`, which the layout script writes |
 | comparator | `ip/comparator.sp` | NMOS pair, PMOS mirror, common-source second stage, output inverter, enable; one cell for regulation and phase |
 | bias | `ip/bias.sp` | weak-inversion beta multiplier on rhigh with start-up |
 | vdd_divider | `ip/vdd_divider.sp` | rhigh 1:1 divider of 2.4 MOhm, compensated with cap_cmim |
 | vin_divider | `ip/vin_divider.sp` | rhigh 9:1 divider of 1 MOhm, gated by EN |
 | controller | `ip/controller.sp`, `ip/level_shifter.sp` | four static state latches, each set by its predecessor and a go signal and cleared by its successor; RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing); a power-good that compares 0.6 VDD with an NMOS threshold, with hysteresis, and a power-on delay; a brown-out detector that restarts the power-on delay when VDD falls 0.09 to 0.16 V below VIN while the pump runs; EN level shifter |
 | startup | `ip/startup.sp` | two lv PMOS from VIN to VDD, on under EN while VDD is below VIN and the controller is in reset |
-| decap_vin | `ip/decap_vin.sp` | about 1 nF of lv PMOS on VIN behind an EN-gated switch |
+| decap_vin | `ip/decap_vin.sp` | about 1 nF of lv PMOS on VIN, 600 pF of it behind an EN-gated switch with a soft turn-on and 400 pF on VIN at all times |
 
 ## Testbenches
 
@@ -220,7 +220,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| steady | the macro from the PV stack into R = 1.44 V² / P beside 2 nF, VDD started at 1.2 V, EN raised at 10 ns; the run stops once a count of transfers has passed and VIN has settled | vdd_mean, efficiency_pct, control_uw, stage_uw, decap_uw, startup_uw, inputs_uw, balance_pct, vin_decap_pct, ripple_mv, freq_khz, transfers_per_request, charge_end_ratio, timeouts, phase_cmp_ua |
+| steady | the macro from the PV stack into R = 1.44 V² / P beside 2 nF, VDD started above 1.2 V by the load's charge over 0.5 us and half A charged to 0.9 VIN, EN raised at 10 ns; the run stops once its window exists and VIN has settled | vdd_mean, efficiency_pct, control_uw, stage_uw, decap_uw, startup_uw, inputs_uw, balance_pct, vin_decap_pct, ripple_mv, freq_khz, transfers_per_request, charge_end_ratio, charge_end_high, sd_sh_gap_ps, timeouts, phase_cmp_ua |
 | startup | the macro from VDD at zero, EN raised at 1 us, no load unless a row sets one, 32 us (16 us into 200 uW) | settle_us, final_v, transfers_per_request |
 | powerdown | EN low, load connected, VIN at open circuit | iin_ua, vdd_v |
 | loadstep | 80, 320 and 80 uW steps at 6 and 12 us, to 18 us, the error read from 4.5 us | error_mv |
@@ -228,14 +228,14 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | biasstart | bias alone, VDD ramped over 100 us, against a copy with start-up forced | current_ratio |
 | decap_gate | one decap_vin with EN high and low | gate_ua, gate_off_ua |
 | controller_states | one controller started from the latch combination `state` (0 to 15, S1 in bit 0), one run a state; `make states` runs all 16 at three corners outside CI | recovered (1 or 0), recovery_ns |
-| controller | the controller alone, with DONE following PEN by 30 ns, DONE cut to force a time-out and REG held low to hold a transfer; `make blocks` runs it at three corners and judges the order, the wait and the gaps | release_us, holdoff_ns, sharing_ns, timeout_ns, gap_ns, transitions, order_errors, wait_held, idd_ua |
+| controller | the controller alone, with DONE following PEN by 30 ns, DONE cut to force a time-out and REG held low to hold a transfer; `make blocks` runs it at three corners and judges the order, the wait and the gaps | release_us, holdoff_ns, sharing_ns, timeout_ns, gap_ns, transitions, order_errors, wait_held, idd_ua, pg_trip_v (falling), pg_trip_rise_v |
 | overload | the macro at 200 uW, then 1.5 mW from 2 us to 5.5 us, then 200 uW again, to 15.5 us | lowest_v, and settle_us and final_v measured from the load's release |
-| enable | the macro regulating at 400 uW, EN dropped for 1 us at 5 us and raised again, to 16 us | lowest VIN after each enable, lowest VDD after the return, final mean VDD |
+| enable | the macro at the row's light and load, EN first raised with the switched decap discharged, dropped for 1 us at 5 us and raised again, to 16 us (20 us at light loads); the final mean is taken over 5 P1 periods in the last 2 us above 100 uW and 3 in the last 12 us below | vin_first_min_v, vin_return_min_v, vdd_return_min_v, vdd_final_v |
 | comparator | the comparator cell as regulation and as phase comparator, with the dividers and bias | delays, power-up time, supply current |
 | power_stage_char | power_stage alone (extracted in `signoff/power_stage.toml`), four copies driven through their phase inputs | r_sc_ohm, r_sd_ohm, q_bottom_pc, c_bottom_pf, gate_energy_pj |
 | pvcheck | the PV stack at 100% and 60% light | Isc, Voc, Vmpp, Pmpp |
 
-`benches/measure.py` reads the waveforms that steady and startup write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after VDD's lowest point. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. The steady bench runs in short chunks until it has passed its count of S1 entries (20 at 100 and 200 uW, 30 at 400 uW, 14 at 30 uW) and its last 16 transfers hold VIN within half that limit, and gives up 24 entries beyond that count. The wire loads of the body (about 140 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
+`benches/measure.py` reads the waveforms that steady and startup write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after the first transfer. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. It reads each charge's end at the top plate's peak between the charge signal falling and the next sharing phase, once the charge switch has opened, and prints the lowest and the highest end. The break-before-make figure is the least time from a delivery switch's gate reaching 0.75 VDD to the sharing switch's gate reaching 0.25 VDD, so an overlap prints as a negative gap. The steady bench runs in short chunks until it has passed a floor of S1 entries (12 at 100 and 200 uW, 30 at 400 uW, 14 at 30 uW), its window starts at least four S1 entries after regulation engages, and its last 16 transfers hold VIN within half the decap limit. It gives up 24 entries beyond the floor. The wire loads of the body (about 140 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
 
 ### Run times
 
@@ -265,7 +265,7 @@ Every run uses Gear integration with a relative tolerance of 1e-3, a charge tole
 
 ## Layout
 
-`layout/power_stage.py` draws the whole power stage with gdstk from the kit's layers, and `make gds` writes `build/gds/power_stage.gds` and `ip/power_stage_wells.sp`. The flying capacitors form a 2 by 4 array of blocks of 18 units, common-centroid in the pattern ABBA down one column and BAAB down the other. Units of one block share an n-well, and touching blocks of the same half merge, which leaves six wells and three 1.8 um gaps between wells of different halves. The array is 128.2 by 146.7 um, 2.1% taller than a plain array with one well per half, where a unit-by-unit interleave would have cost 60 to 70%. The switches, drivers and logic sit in an NMOS row and a PMOS row beside the array, with a metal3 routing channel between them, and half B mirrors half A.
+`layout/power_stage.py` draws the whole power stage with gdstk from the kit's layers, and `make gds` writes `build/gds/power_stage.gds`, `ip/power_stage_wells.sp` (the isolbox junctions of the wells on the stage's ports) and `build/gds/power_stage_inner_wells.sp` (the wells on inner nets, VH, VHT and the two bootstrap wells, as capacitance at 1.2 V of reverse bias). `make extracted` then runs Magic's extraction through `signoff extract` and writes `build/extracted/power_stage_merged.spice` with `tools/merge_extracted.py`: parallel MOS instances on the same nets and of the same size become one instance with `m`, with their total junction areas, every capacitor is kept, and the inner wells are added. Both configurations simulate that netlist, and the power stage's LVS checks it against the schematic. Merged devices share one mismatch draw, which overstates their mismatch in the rows with samples. The flying capacitors form a 2 by 4 array of blocks of 18 units, common-centroid in the pattern ABBA down one column and BAAB down the other. Units of one block share an n-well, and touching blocks of the same half merge, which leaves six wells and three 1.8 um gaps between wells of different halves. The array is 128.2 by 146.7 um, 2.1% taller than a plain array with one well per half, where a unit-by-unit interleave would have cost 60 to 70%. The switches, drivers and logic sit in an NMOS row and a PMOS row beside the array, with a metal3 routing channel between them, and half B mirrors half A.
 
 ![Power stage layout](doc/layout/power_stage.png)
 
@@ -284,7 +284,7 @@ Against the schematic at tt, the drawn wiring adds about 0.28 pJ of gate energy,
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| sharing switch gate tied low | `tests/faults/sharing_gate_low.patch` | bottom_plate_charge |
+| sharing switch gate tied low, in the schematic and the layout script alike, so the extraction still matches | `tests/faults/sharing_gate_low.patch` | bottom_plate_charge |
 | one unit capacitor of half A wired into half B in the layout script | `tests/faults/layout_unit_to_b.patch` | lvs of power_stage |
 
 ## Open items

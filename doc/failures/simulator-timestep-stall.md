@@ -66,3 +66,7 @@ The tighter tolerance was first tried on the decks above, and then on the whole 
 The tighter tolerance costs a fifth to a quarter more CPU in every run, so the benches were made shorter to keep the sign-off inside CI's time: the steady bench takes 20 entries of S1 instead of 30 at 100 and 200 uW and runs in short chunks, and the load-step, overload, enable and loaded start-up runs are shorter. In run H (the whole of `.ci/run` on commit f69a531, described in the README) no run stopped, and every row was measured except the one at ff_hot where the pump cannot hold 400 uW. The tighter tolerance has not been shown to remove the cause: small changes still move the points where Newton fails, and a later change to the circuit could bring a stop back. One run outside CI already shows this: the first controller (commit 125c301) under a 1.5 mW burst of 3.5 us at ff_hot, with `chgtol=3e-17`, stopped at 8.27 us ("trouble with node pv"), while VDD rose slowly from 0.38 V with the controller running. The README gives the bench lengths.
 
 A run that stops could instead be run again from the start with a tighter tolerance, inside the deck. That retry was written for every macro bench and tried through `signoff sim` on the 100 uW deck above: the repeat ran to its end (VDD 1.2069 V, 54.46%, read by `benches/measure.py` from the run's own waveforms), but `signoff` voided the run, because its log holds the first attempt's ngspice error, and the sign-off voids any run with an ngspice error in it. So the retry is not in the benches.
+
+## A stop on the merged extraction
+
+The first steady run at ss_cold and 400 uW on the merged extraction of the drawn power stage (`signoff sim`, commit 944985f, before the steady bench started near its running state) stopped at 1.47858 us with "trouble with" the outer junction of a top-plate well's isolbox. Copies of that deck each got past the instant with one change: the schematic power stage, no isolbox wells on VDD, VIN and VDRV, no capacitance on the inner wells, chgtol 2e-17 or 1.5e-17, or reltol 7e-4. Each change moves the cascade that fails, as a 3 fF change did before, so none of them is a fix at the cause, and none was adopted. With the bench's new start (commit 585243a), which skips the catch-up after EN where every logged stop has happened, the whole run at the same corner and load went to its end (20.3 minutes).
