@@ -157,6 +157,8 @@ The figures below come from `make crossings` on commit 872fa27. Every block ran 
 
 Note that the passives move two figures that no row judges. The charge switch resistance (`r_sc_ohm`) is highest at ss_cold_bcs (72.0 Ohm, against 67.5 Ohm at ss_cold), and the controller's power-good trip (`pg_trip_v`) spreads from 0.389 V at ff_hot_wcs to 0.753 V at ss_cold_bcs (0.670 V at ss_cold). The controller's hold-off (`holdoff_ns`, 44.7 to 67.9 ns) stays longer than the regulation comparator's rising delay (`delay_rise_ns`, 20.4 to 37.6 ns) at every corner of the table.
 
+Except the characterisation bench, these figures were taken on the schematic power stage, and that bench on the raw extraction. Since then the block benches simulate the merged extraction, and the stage gained every well junction and a delayed turn-on of its sharing switch; `make crossings` has not been run again on those circuits.
+
 The power-good trip at ff_hot_wcs (0.389 V) lies below the 0.48 V measured at ff_hot. The overload and brown-out runs of the whole macro run only at the specification's corners, so recovery from an overload at that crossing has not been simulated. Since run H the controller also holds a brown-out detector that compares VDD with VIN rather than with a threshold (see Results); it was not run at the crossings.
 
 ## Getting started
