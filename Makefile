@@ -21,23 +21,23 @@ extracted: gds
 	python3 tools/merge_extracted.py build/extracted/magic/power_stage.spice build/extracted/power_stage_merged.spice build/gds/power_stage_inner_wells.sp
 
 # Main job: regulation and efficiency at 400 uW, 100% light
-steady:
+steady: extracted
 	python3 tools/main_config.py steady $(CONFIG) build/main/steady.toml
 	signoff sim build/main/steady.toml steady --corner $(CORNER) -j 1 --out build/signoff/main_steady
 
-startup:
+startup: extracted
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at light=1.0 --samples 0 -j 1 --out build/signoff/main_startup
 
-sharing:
+sharing: extracted
 	signoff sim $(CONFIG) sharing --corner $(CORNER) --at light=1.0 --out build/signoff/main_sharing
 
 # Controller from each of its 16 forced latch states, one run a state
-states:
+states: extracted
 	python3 tools/main_config.py states $(CONFIG) build/main/states.toml
 	signoff sim build/main/states.toml controller_states --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/signoff/main_states
 
 # Controller sequence and timing at the corners
-blocks:
+blocks: extracted
 	python3 tools/main_config.py blocks $(CONFIG) build/main/blocks.toml
 	signoff sim build/main/blocks.toml controller --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/signoff/main_blocks
 

@@ -22,7 +22,52 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
-Run H is the whole of `.ci/run` on commit f69a531 in a clean clone with an empty HOME, with the brown-out detector, a charge tolerance of 3e-17 C and the shorter benches. It took 110 minutes on 8 cores and ended SIGNOFF OPEN for the macro, with 32 of its 34 rows met, and SIGNOFF PASS for the power stage. No run stopped in ngspice. Its figures, all on the schematic power stage:
+Run I is the whole of `.ci/run` on commit cd6d2d8 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics. It took 102 minutes (6109 s) on 8 cores. The power stage ended SIGNOFF PASS after about 3 minutes. The macro ended SIGNOFF FAIL, because the new row enable_vin_first_400u had no figure at ss_cold, where ngspice stopped the enable run at 7.604 us, after that row's window. That row is now in `signoff/pending` with its reason, and no circuit or bench changed after run I (only `signoff/pending`, the benches' time limits and the documents), so the same runs end SIGNOFF OPEN. Every other row of the macro was met or is pending.
+
+| Row | Limit | Figure in run I | Where |
+|---|---|---|---|
+| regulation_400u | 1.16 to 1.24 V | 1.2000 V | tt, 400 uW |
+| efficiency_400u | at least 55% (extracted stage) | 64.11% | tt, 400 uW |
+| efficiency_400u_stretch | at least 60% (extracted stage) | 64.11% | tt, 400 uW |
+| control_power_400u | at most 60 uW | 22.89 uW | tt, 400 uW |
+| charge_end_400u | at least 0.9 | 0.9556 (tt), 0.9587 (ss_cold) | ff_hot refused: the pump cannot hold VDD at 400 uW there |
+| charge_end_high_400u | at most 0.96 | 0.9563 (tt), 0.9607 (ss_cold), unmet at ss_cold | ff_hot refused, as above |
+| timeouts_400u | at most 0 | 0 | tt, 400 uW |
+| regulation_100u | 1.16 to 1.24 V | 1.2026 to 1.2069 V | every corner, 100 uW, 80% light |
+| vdd_mean_200u | 1.16 to 1.24 V | 1.1903 to 1.2036 V | every corner, 3 samples each |
+| efficiency_200u | at least 50% | 54.03% (ss_cold) to 62.22% (ff_hot) | the same 9 runs |
+| sd_sh_gap_200u | at least 50 ps | 2371 to 2824 ps | the same 9 runs |
+| phase_comparator_200u | at most 1.72 uA | 1.192 to 1.404 uA | ss_cold, 3 samples |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1925 to 1.2073 V | every corner, 3 samples each |
+| transfers_per_request_30u, _0u | at most 1 | 1, 1 | ss_cold |
+| startup_settle | at most 30 us | 4.88 to 5.22 us | every corner, no load |
+| startup_final | 1.16 to 1.24 V | 1.2063 to 1.2104 V | every corner, no load |
+| startup_dim_hot | 1.16 to 1.24 V | 1.2034 V | ss, 50 C, 60% light, 30 uW |
+| startup_loaded | 1.16 to 1.24 V | 1.2035 V | tt, 200 uW |
+| load_step | at most 60 mV | 13.87 (tt), 17.84 (ss_cold), 8.56 mV (ff_hot) | every corner |
+| overload_recovery | 1.16 to 1.24 V | 1.2035 (tt), 1.2046 (ss_cold), 1.2013 V (ff_hot) | every corner; the 3.5 us burst pulled VDD to 0.699, 0.784 and 0.607 V |
+| enable_recovery_400u | 1.16 to 1.24 V | 1.2018 V (tt), 1.1146 V (ff_hot, unmet) | ss_cold stopped in ngspice at 7.604 us |
+| enable_vin_first_400u | at least 0.70 V | 0.8006 V (tt), 0.7258 V (ff_hot) | ss_cold stopped in ngspice, as above |
+| enable_recovery_30u | 1.16 to 1.24 V | 1.2033 to 1.2083 V | every corner, 60% light |
+| enable_vin_first_30u | at least 0.70 V | 0.7154 V (tt), 0.7245 V (ss_cold) | 60% light |
+| enable_vin_first_30u_hot | at least 0.65 V | 0.6706 V | ff_hot, 60% light |
+| powerdown_current, _30u | at most 5 uA | 2.263 uA | ff_hot, 200 and 30 uW loads |
+| bottom_plate_charge | at most 0.65 | 0.5005 | tt |
+| phase_comparator_delay | at most 3 ns | 1.92 to 2.78 ns | every corner |
+| bias_startup | at least 0.95 | 1.000 | every corner |
+| decap_gate_off | at most 2 uA | 0.369 to 1.277 uA | every corner, highest at ff_hot |
+| latch_states_recovered | at least 1 | 1 in all 32 runs | 16 states at ss_cold and ff_hot |
+| pv_* (eight rows) | within 2.5% of the fit | Isc 1.679 / 1.008 mA, Voc 938.4 / 875.2 mV, Vmpp 719.2 / 634.0 mV, Pmpp 813.1 / 358.3 uW | tt, 100% / 60% light |
+
+The power at tt and 400 uW in run I, over 36 periods from 2.54 us: 624.75 uW from the cells, 400.54 uW delivered, 195.99 uW in the power stage, 22.89 uW in the comparators, controller, bias and dividers, 4.54 uW in the VIN decap and 1.08 uW in the start-up block, with an energy balance error of -0.048%. The decap's share fell from 10.6 uW because its 400 pF on VIN no longer charges through the switch. At ss_cold the efficiency is 57.77% (run I).
+
+The misses at ff_hot and 400 uW are one limit of the cells and the converter at the hot corner. At 50 C the cells give at most 724 uW, at 0.620 V, and at its highest rate, which the controller's timing sets, the pump delivers about 358 uW into the 400 uW load. The specification leaves hot operation to a later 3:2 ratio. The highest charge end at ss_cold passes 0.96 by 0.0007, the top plate's overshoot past 0.9 VIN through the phase comparator's 2.78 ns and the controller's path; no attempt to shorten it has been made yet. The enable run at ss_cold and 400 uW stopped 1.6 us after EN returned, in the same way as a variant of that deck outside CI (see `doc/failures/enable-ss_cold-stall-after-return.md`).
+
+### Earlier runs
+
+#### Run H
+
+Run H was the whole of `.ci/run` on commit f69a531, before the power stage's extraction was simulated in the macro. Its figures describe the schematic power stage, the fully switched VIN decap and the sharing switch without its delayed turn-on.
 
 | Row | Limit | Figure in run H | Where |
 |---|---|---|---|
@@ -59,7 +104,9 @@ In run H the overload bench burst 1.5 mW for 1.5 us, which did not pull VDD low 
 
 Run F, the same sign-off on commit 65a11c2 with a charge tolerance of 1e-16 C, gave close figures where its runs ended (mean VDD within 0.3 mV, efficiency within 0.6 point, control power 1.1 uW lower, over windows of other lengths), but ngspice stopped 15 of its 41 macro runs, and at ff_hot VDD did not come back from the overload of that time (700 uW for 10 us).
 
-### Earlier runs
+
+#### Runs A to D
+
 
 The controller, the phase comparator, the VIN divider and decap, the simulator settings and the bench lengths changed after runs A to D below, so their figures describe earlier designs.
 
@@ -169,7 +216,7 @@ You need the tools listed under Requirements. Run the main job, the steady-state
 make steady
 ```
 
-It takes about 20 minutes (20.2 minutes for the same run in run H, where it shared eight cores with eight other runs). The target first writes `build/main/steady.toml` with `tools/main_config.py`, a cut-down copy of the sign-off configuration that holds only the three rows at 400 uW, so the run judges nothing else.
+It first draws and extracts the power stage (`make extracted`, under a minute), and the run takes about 20 minutes (19.6 minutes for the same run in run I, where it shared eight cores with other runs). The target first writes `build/main/steady.toml` with `tools/main_config.py`, a cut-down copy of the sign-off configuration that holds only the three rows at 400 uW, so the run judges nothing else.
 
 Run the tests:
 
@@ -241,25 +288,29 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 ### Run times
 
-The whole of `.ci/run` took 110 minutes (6621 s) in run H, 6532 s of it in the macro's sign-off, and 1695 s in the power stage's DRC on one thread, which ran beside it. Each bench runs on one ngspice thread. The times below are wall times of run H, where the macro's eight runs at a time shared eight cores with the power stage's sign-off, and for its first 10 and last 6 minutes with one or two runs outside CI, so they stand somewhat above the CPU time of each run. The slowest runs were:
+The whole of `.ci/run` took 102 minutes (6109 s) in run I, against 110 minutes in run H and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes: its KLayout DRC took 14 s, and the characterisation bench on the merged extraction about a minute a corner. In run H the power stage's sign-off took 1695 s on one core, and the README of that run gave that time to DRC; the review of the drawn release ran those three KLayout decks alone with the same command lines and found 4 to 6 s each, so most of it was the DRC's wait for the one core while a characterisation run on the raw extraction held it.
+
+Each bench runs on one ngspice thread. The times below are wall times of run I, where eight macro runs at a time shared eight cores, for the first minutes with the power stage's runs as well, so they stand somewhat above the CPU time of each run. Every bench's time limit is at least three times its longest run here. The slowest runs were:
 
 | Bench | Condition | Time | Started after |
 |---|---|---|---|
-| enable | ff_hot, 400 uW | 45.0 minutes | 63 minutes |
-| enable | tt, 400 uW | 39.1 minutes | 61 minutes |
-| loadstep | ff_hot | 38.0 minutes | 43 minutes |
-| enable | ss_cold, 400 uW | 33.8 minutes | 61 minutes |
-| overload | ff_hot | 30.8 minutes | 72 minutes |
-| steady | ff_hot, 400 uW | 29.3 minutes | 43 minutes |
-| steady | ss_cold, 400 uW | 24.9 minutes | 43 minutes |
-| overload | tt | 23.9 minutes | 68 minutes |
-| startup | ss, 50 C, 60% light, 30 uW | 23.1 minutes | 49 minutes |
-| startup | tt, 200 uW | 22.2 minutes | 50 minutes |
-| steady | every 200 uW run | 15 to 18.6 minutes | 0 to 15 minutes |
-| controller_states (`make states`, outside CI) | one state | 16 to 17 s (run D), about 4.5 minutes for the 16 states of a corner | |
-| controller (`make blocks`, outside CI) | three corners | 6.0 minutes in all (run D) | |
+| enable | ff_hot, 400 uW | 60.7 minutes | 33 minutes |
+| enable | tt, 400 uW | 49.0 minutes | 31 minutes |
+| overload | ff_hot | 41.0 minutes | 50 minutes |
+| loadstep | ff_hot | 40.8 minutes | 30 minutes |
+| steady | ff_hot, 400 uW | 30.6 minutes | 63 minutes |
+| overload | tt | 26.5 minutes | 48 minutes |
+| startup | ss, 50 C, 60% light, 30 uW | 23.1 minutes | 73 minutes |
+| steady | ss_cold, 400 uW | 22.3 minutes | 52 minutes |
+| startup | tt, 200 uW | 22.3 minutes | 74 minutes |
+| loadstep | tt | 22.3 minutes | 30 minutes |
+| steady | tt, 400 uW | 19.6 minutes | 21 minutes |
+| enable | ff_hot, 60% light, 30 uW | 17.6 minutes | 45 minutes |
+| enable | ss_cold, 400 uW | 13.9 minutes, stopped at 7.604 us | 31 minutes |
+| steady | every 200 uW run | about 10 to 12 minutes | 0 minutes |
+| steady | every 30 uW run | up to 10 minutes | 0 to 10 minutes |
 
-signoff started the runs in the order of the rows, so the enable and overload runs, whose rows came last, started only after an hour and set the end of the sign-off. Their rows now come first among the project's own rows, so they start after the rows of the specification, about 43 minutes in; that order has not been through a whole sign-off yet.
+The steady bench now starts near its running state and stops once its window exists. At tt and 200 uW that cut a run from 69,323 to 44,147 accepted time points with the same figures (`doc/failures/simulation-cost-start-state.md`), and the 200 uW runs took about 10 to 12 minutes against 15 to 18.6 in run H. The enable, overload and load-step benches still start from VDD at 1.2 V and run fixed schedules, and they now set the sign-off's length.
 
 ### Simulator settings
 
@@ -271,14 +322,14 @@ Every run uses Gear integration with a relative tolerance of 1e-3, a charge tole
 
 ![Power stage layout](doc/layout/power_stage.png)
 
-`signoff run signoff/power_stage.toml` runs the kit's KLayout DRC, LVS with Magic and Netgen, a capacitance extraction, and the characterisation bench on the extracted netlist. It passed on commit 619b22c with 45,945 um² of drawn area (power_stage.area_um2):
+`signoff run signoff/power_stage.toml` runs the kit's KLayout DRC, LVS with Magic and Netgen (of the drawn layout and of the merged netlist), a capacitance extraction, and the characterisation bench on the merged netlist. It passed in run I with 47,013 um² of drawn area (power_stage.area_um2), 1,068 um² more than before the sharing switch's delay cell:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| charge switch resistance (`r_sc_ohm`) | 41.4 Ohm | 67.5 Ohm | 31.7 Ohm |
-| delivery switch resistance (`r_sd_ohm`) | 96.0 Ohm | 118.6 Ohm | 92.8 Ohm |
-| bottom-plate parasitic with sharing off (`c_bottom_pf`) | 1.46 pF | 1.41 pF | 1.51 pF |
-| gate and bootstrap energy per transfer (`gate_energy_pj`, at most 1.9) | 1.44 pJ | 1.29 pJ | 1.73 pJ |
+| charge switch resistance (`r_sc_ohm`) | 41.5 Ohm | 67.8 Ohm | 31.7 Ohm |
+| delivery switch resistance (`r_sd_ohm`) | 97.1 Ohm | 116.5 Ohm | 94.5 Ohm |
+| bottom-plate parasitic with sharing off (`c_bottom_pf`) | 1.47 pF | 1.42 pF | 1.52 pF |
+| gate and bootstrap energy per transfer (`gate_energy_pj`, at most 1.9) | 1.46 pJ | 1.32 pJ | 1.76 pJ |
 
 Against the schematic at tt, the drawn wiring adds about 0.28 pJ of gate energy, 0.57 pF of bottom-plate load and 1 to 1.5 ns to each switch's turn-on.
 
