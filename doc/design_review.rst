@@ -298,7 +298,7 @@ corner). Figures in the last column come from run I in the README unless another
      - costs efficiency at every corner
      - The sharing switch's driver rises through a NAND of SH and a copy delayed by one of the
        stage's delay cells, so it turns on about 2.5 ns after SH at ff_hot and still turns off
-       at once. The gap at ff_hot became 2.35 ns.
+       at once. In run I the least gap was 2371 ps (ff_hot) to 2824 ps (ss_cold).
      - Row ``sd_sh_gap_200u`` (at least 50 ps, every corner, three mismatch samples).
    * - 25
      - The VH rail, the well of both delivery switches, floated with its 242 fF coupled only
