@@ -10,11 +10,10 @@
 .param chunk = {2 * 40e-12 * 1.2 / max(load_power, 5e-6)}
 * Entries of S1 to run at least
 * The loop below also waits until its window starts four entries after regulation
-* engages, so the count at 100 and 200 uW is only a floor. At 400 uW the pump cannot
-* hold VDD at ff_hot, and the measurement then judges the second half of the run, which
-* needs its 30 entries. At 30 uW, 14 entries were enough in every run of run F that
-* ngspice did not stop.
-.param rises = {load_uw > 300 ? 30 : (load_uw > 50 ? 12 : 14)}
+* engages, and runs a pump that never satisfies REG for unregulated_rises entries, so
+* the count above 50 uW is only a floor. At 30 uW, 14 entries were enough in every run
+* of run F that ngspice did not stop.
+.param rises = {load_uw > 50 ? 12 : 14}
 .csparam rload = {rload}
 .csparam chunk = {chunk}
 .param ref_ohm = 10k

@@ -31,3 +31,7 @@ The same start of VDD (by the 80 uW load's charge over 0.5 us) was tried on the 
 ## What is still open
 
 One run at another corner was made with commit 585243a: steady at ss_cold, 200 uW, 100% light, no samples, through `signoff sim`. The first transfer followed EN by 0.91 us, VDD dipped to 1.175 V, and the run stopped at S1 entry 16 and 7.68 us with 53,088 accepted points, since its window had to wait for regulation beyond the floor of 12 entries. It gave 1.2045 V, 54.817% and a balance of -0.0379% over 18 periods from 3.14 us. No run of commit 83d1895 at that corner was made to compare with, and ff_hot, 30 uW and 400 uW have not been run with the new start. The VIN decap still starts from its leakage level of about 0.33 V, as it does in a real start. VIN at the entries of S1 comes within 0.5 mV of its final value about 0.9 us after regulation engages (commit 585243a), inside the six transfers that the measurement skips, so a charged decap would not move the window at tt and 200 uW. The load-step, overload and enable benches still start from VDD at 1.2 V. Their cost is set by their fixed times, so a shorter schedule for each, checked at every corner, is the next step. The first EN rise of the enable bench is left alone, because its VIN minimum must stay that of a real start from a discharged decap.
+
+## The floor of 30 entries at 400 uW
+
+The deck ran at least 30 entries of S1 at 400 uW, a floor set before it checked its own window, so that a run whose pump never satisfies REG (ff_hot) would hold enough transfers for the measurement's second half. That case is now held by the unregulated count of 24 entries, so the floor at 400 uW became the 12 of 100 and 200 uW. The steady bench at tt, 400 uW and 100% light (`signoff sim`, no samples, this change) then stopped at S1 entry 21, once VIN had settled (0.0395% of the input at entry 21, 0.278% at entry 20), and took 11.5 minutes on a machine shared with three other simulations, against 19.6 minutes in run I. It gave 64.116% (64.11% in run I), 1.1998 V, 0.95553 and 0.95634 for the lowest and highest charge ends (0.9556 and 0.9563 in run I) over 18 periods from 2.47 us. Its time points were not counted.
