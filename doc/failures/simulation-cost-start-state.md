@@ -35,3 +35,5 @@ One run at another corner was made with commit 585243a: steady at ss_cold, 200 u
 ## The floor of 30 entries at 400 uW
 
 The deck ran at least 30 entries of S1 at 400 uW, a floor set before it checked its own window, so that a run whose pump never satisfies REG (ff_hot) would hold enough transfers for the measurement's second half. That case is now held by the unregulated count of 24 entries, so the floor at 400 uW became the 12 of 100 and 200 uW. The steady bench at tt, 400 uW and 100% light (`signoff sim`, no samples, this change) then stopped at S1 entry 21, once VIN had settled (0.0395% of the input at entry 21, 0.278% at entry 20), and took 11.5 minutes on a machine shared with three other simulations, against 19.6 minutes in run I. It gave 64.116% (64.11% in run I), 1.1998 V, 0.95553 and 0.95634 for the lowest and highest charge ends (0.9556 and 0.9563 in run I) over 18 periods from 2.47 us. Its time points were not counted.
+
+The limit on entries kept its old form, 24 beyond the floor, and so fell from 54 to 36 at 400 uW. At ff_hot, where the pump cannot hold VDD, VIN was still drifting at entry 36 (0.0776% of the input against the deck's 0.05%), so the deck gave up and the measurement refused the run for an unsettled VIN instead of going on until VIN settled (`signoff sim`, steady, ff_hot, 400 uW, 100% light, this change). The limit at 400 uW is 54 entries again.
