@@ -112,16 +112,6 @@ while chunks < max_chunks
   let transfers = -1
   meas tran transfers when v(p1)=0.6 rise=$&target
   if transfers > 0
-    let window_start = target - window_rises
-    let t_first = -1
-    meas tran t_first when v(p1)=0.6 rise=$&window_start
-    let pv_power = v(vin) * i(vpv)
-    let e_in = 0
-    meas tran e_in integ pv_power from=$&t_first to=$&transfers
-    meas tran vin_first find v(vin) at=$&t_first
-    meas tran vin_last find v(vin) at=$&transfers
-    let drift_pct = 100 * 0.5 * cvin * abs(vin_last^2 - vin_first^2) / e_in
-    echo "steady: S1 entry $&target, VIN decap energy $&drift_pct % of the input"
 
     * Find where regulation engages, as the measurement does
     * These are vector operations rather than measures, because a measure that finds
@@ -136,22 +126,52 @@ while chunks < max_chunks
     let t_begin = vecmin(later + 1 - p1_rise - p3_rise)
     let reg_end = (request[0,last-1] ge 0.6) * (request[1,last] lt 0.6) * (later gt t_begin)
     let t_engaged = vecmin(later + 1 - reg_end)
-    let early = p1_rise * (later gt t_engaged) * (later lt t_first)
-    let early_entries = mean(early) * length(early)
+    let pv_power = v(vin) * i(vpv)
 
-    * Hold the window clear of the transfers that the measurement skips
-    let clear = early_entries ge skip_rises
-    if t_engaged ge 1
-      let clear = target ge unregulated_rises
-    end
-    if clear eq 0
-      echo "steady: S1 entry $&target, window begins $&early_entries entries after regulation"
-    end
-    if drift_pct < settle_pct
-      if clear
+    * Try windows from window_rises entries upwards
+    * Regulation can settle into a cycle of several requests, over which VIN repeats
+    * only every few entries, so a window of a fixed count may never settle. Each
+    * longer window starts one entry earlier, as the measurement's search does.
+    let span = window_rises
+    while span < target
+      let window_start = target - span
+      let t_first = -1
+      meas tran t_first when v(p1)=0.6 rise=$&window_start
+      if t_first <= 0
+        echo "steady: error, no S1 entry $&window_start"
+        quit 1
+      end
+
+      * Hold the window clear of the transfers that the measurement skips
+      let early = p1_rise * (later gt t_engaged) * (later lt t_first)
+      let early_entries = mean(early) * length(early)
+      let clear = early_entries ge skip_rises
+      if t_engaged ge 1
+        let clear = target ge unregulated_rises
+      end
+      if clear eq 0
+        echo "steady: S1 entry $&target, a window of $&span entries begins $&early_entries entries after regulation"
+        break
+      end
+
+      let e_in = -1
+      meas tran e_in integ pv_power from=$&t_first to=$&transfers
+      if e_in <= 0
+        echo "steady: error, no input energy over the window"
+        quit 1
+      end
+      meas tran vin_first find v(vin) at=$&t_first
+      meas tran vin_last find v(vin) at=$&transfers
+      let drift_pct = 100 * 0.5 * cvin * abs(vin_last^2 - vin_first^2) / e_in
+      if drift_pct < settle_pct
         let settled = 1
         break
       end
+      let span = span + 1
+    end
+    echo "steady: S1 entry $&target, last window $&span entries, VIN decap energy $&drift_pct % of the input"
+    if settled
+      break
     end
     let target = target + 1
     if target > max_target
