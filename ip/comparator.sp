@@ -36,6 +36,8 @@ XMCM MIRROR EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small
 XMCP SECOND EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small
 
 * buffer the output
-XMOP OUT SECOND VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS for a mid-rail threshold
+* The pull-up grows with the current, so the phase comparator's output switches higher on
+* the falling SECOND and DONE comes earlier. At the default current it is twice the NMOS.
+XMOP OUT SECOND VDD VDD sg13_lv_pmos w={0.3u + 0.3u*current} l=0.13u ng=1
 XMON OUT SECOND VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives one controller gate
 .ends comparator

@@ -105,13 +105,15 @@ XMTOR2 tnode chgb tmid VDD sg13_lv_pmos w=0.15u l=7.5u ng=1
 XMTOD tnode chgb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCTO tnode VSS cap_cmim w=7u l=7u
 XMDIP doneb DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMDIN doneb DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMDIN doneb DONE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 * DONE counts only after blanking, and then holds the node high until the state is left
-XMDS1 td1 doneb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMDS2 tnode blankb td1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* The pair is wide because it charges the time-out MIM, and the charge switch opens
+* only once tnode has turned endb over.
+XMDS1 td1 doneb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMDS2 tnode blankb td1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMTOP endb tnode VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMTON endb tnode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMEIP end endb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMTON endb tnode VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMEIP end endb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMEIN end endb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * sharing delay
@@ -240,13 +242,13 @@ XMCAA caa s1b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMCAB cab end caa VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMCAC CHA s4 cab VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMCAD CHA s1b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCAE CHA end VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMCAE CHA end VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
 XMCAF CHA s4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMCBA cba s3b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMCBB cbb end cba VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMCBC CHB s2 cbb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMCBD CHB s3b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMCBE CHB end VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMCBE CHB end VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
 XMCBF CHB s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * phase comparator enable
