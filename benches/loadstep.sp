@@ -45,5 +45,8 @@ if low_mv > high_mv
 end
 let before_v = vdd_before
 print error_mv high_mv low_mv before_v
+
+* Simulator effort
+rusage all
 .endc
 .end

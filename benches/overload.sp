@@ -57,5 +57,8 @@ let p3 = v(xdut.p3)
 let reg = v(xdut.reg)
 let t_enable_col = 0 * time + t_back
 wrdata overload.dat vdd p1 p3 reg t_enable_col
+
+* Simulator effort
+rusage all
 .endc
 .end
