@@ -351,6 +351,54 @@ def settle_time(table, enable_time, logic_high=1.2, tolerance=0.02, tail=2,
     return figures
 
 
+# Overload
+
+def regulation_after(table, since, logic_high):
+    """First end of a REG request after the first transfer that follows since, or None."""
+    time = column(table, "time")
+    starts = transfer_starts(table, logic_high)
+    starts = starts[starts > since]
+    if len(starts) == 0:
+        return None
+    ends = crossings(time, column(table, "reg"), 0.5 * logic_high, rising=False)
+    ends = ends[ends > starts[0]]
+    return float(ends[0]) if len(ends) else None
+
+
+def overload(table, logic_high=1.2, tail=2):
+    """Recovery after a load burst, measured as a start-up from the burst's release.
+
+    The pump must regulate before the burst, the burst must reset the controller through
+    the brown-out detector, and the last tail periods must follow the pump's return to
+    regulation."""
+    time = column(table, "time")
+    burst = float(column(table, "t_over_col")[0])
+    release = float(column(table, "t_back_col")[0])
+    if not time[0] < burst < release < time[-1]:
+        raise MeasureError(f"burst {burst:g} to {release:g} s lies outside the run")
+
+    # Regulation before the burst
+    engaged = regulation_after(table, time[0], logic_high)
+    if engaged is None or engaged >= burst:
+        raise MeasureError("the pump did not regulate before the burst")
+
+    # Brown-out reset inside the burst
+    inside = (time >= burst) & (time <= release)
+    if not np.any(column(table, "run")[inside] < 0.5 * logic_high):
+        raise MeasureError("the burst did not reset the controller")
+
+    # Return to regulation ahead of the final periods
+    back = regulation_after(table, release, logic_high)
+    if back is None:
+        raise MeasureError("the pump did not regulate again after the burst")
+    starts = transfer_starts(table, logic_high)
+    if len(starts) < tail + 1 or starts[-tail - 1] <= back:
+        raise MeasureError(f"fewer than {tail + 1} transfers after the pump regulated again")
+    figures = settle_time(table, release, logic_high, tail=tail)
+    figures["back_us"] = 1e6 * (back - release)
+    return figures
+
+
 # Entry point
 
 def main(argv):
@@ -364,8 +412,7 @@ def main(argv):
     if kind == "steady":
         figures = steady(table, float(column(table, "load_ohm")[0]))
     else:
-        # Recovery after an overload is measured as a start-up from the load's release
-        figures = settle_time(table, float(column(table, "t_enable_col")[0]))
+        figures = overload(table)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

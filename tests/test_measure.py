@@ -531,18 +531,116 @@ def test_short_done_pulse_ends_charge():
     assert measure.steady(table, LOAD_OHM)["timeouts"] > 0
 
 
+# Overload: transfers every 250 ns, a reset through the middle of the burst, and VDD
+# climbing back from 0.75 V with a time constant tau after the release
+BURST = 2e-6
+RELEASE = 5.5e-6
+BACK = 2e-6
+
+
+def overload_table(final=1.2, tau=0.5e-6, stop=12e-6, back=BACK, reset=True):
+    time = np.arange(0, stop, 2.5e-9)
+    released = time - RELEASE
+    vdd = np.where(time < BURST, 1.2, 1.2 - 0.45 * (time - BURST) / (RELEASE - BURST))
+    vdd = np.where(time < RELEASE, vdd, final - (final - 0.75) * np.exp(-np.clip(released, 0, None) / tau))
+    table = {"time": time, "vdd": vdd}
+
+    # Transfers stop while the controller is held in reset
+    held = (time > BURST + 0.5e-6) & (time < RELEASE + 0.5e-6)
+    running = ~held if reset else np.full_like(time, True, dtype=bool)
+    table["p1"] = np.where(running, square(time, 0.5e-6, 50e-9, 0.5e-6), 0.0)
+    table["p3"] = np.where(running, square(time, 0.75e-6, 50e-9, 0.5e-6), 0.0)
+    table["run"] = np.where(running, 1.2, 0.0)
+
+    # REG held through the catch-up, the burst and the climb, and one pulse ahead of each transfer
+    held_reg = (time < 1e-6) | ((time > BURST) & (time < RELEASE + back))
+    table["reg"] = np.where(held_reg, 1.2, square(time, 0.45e-6, 20e-9, 0.25e-6))
+    table["t_over_col"] = np.full_like(time, BURST)
+    table["t_back_col"] = np.full_like(time, RELEASE)
+    return table
+
+
+def test_overload_known_answer():
+    figures = measure.overload(overload_table())
+    assert figures["final_v"] == pytest.approx(1.2, abs=1e-4)
+    assert figures["settle_us"] == pytest.approx(0.5 * math.log(0.45 / 0.024), rel=0.01)
+    assert figures["back_us"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_overload_settle_scales_with_time_constant():
+    short = measure.overload(overload_table(tau=0.4e-6))["settle_us"]
+    long = measure.overload(overload_table(tau=0.8e-6))["settle_us"]
+    assert long == pytest.approx(2 * short, rel=0.02)
+
+
+def test_overload_final_level_follows_vdd():
+    assert measure.overload(overload_table(final=1.17))["final_v"] == pytest.approx(1.17, abs=1e-4)
+    with pytest.raises(measure.MeasureError, match="final mean VDD"):
+        measure.overload(overload_table(final=1.1))
+
+
+def test_overload_refuses_pump_that_never_regulated_before_burst():
+    table = overload_table()
+    table["reg"] = np.where(table["time"] <= BURST, 1.2, table["reg"])
+    with pytest.raises(measure.MeasureError, match="before the burst"):
+        measure.overload(table)
+
+
+def test_overload_refuses_burst_without_reset():
+    with pytest.raises(measure.MeasureError, match="did not reset"):
+        measure.overload(overload_table(reset=False))
+
+
+def test_overload_refuses_reset_outside_burst():
+    table = overload_table()
+    inside = (table["time"] >= BURST) & (table["time"] <= RELEASE)
+    table["run"] = np.where(inside, 1.2, 0.0)
+    with pytest.raises(measure.MeasureError, match="did not reset"):
+        measure.overload(table)
+
+
+def test_overload_refuses_pump_that_never_came_back():
+    with pytest.raises(measure.MeasureError, match="regulate again"):
+        measure.overload(overload_table(back=20e-6))
+
+
+def test_overload_refuses_run_that_ends_at_the_return():
+    # The last transfers of a run that stops just after REG first ends come from the climb
+    table = overload_table()
+    end = RELEASE + BACK + 0.3e-6
+    short = {name: values[table["time"] < end] for name, values in table.items()}
+    with pytest.raises(measure.MeasureError, match="after the pump regulated again"):
+        measure.overload(short)
+
+
+def test_overload_refuses_burst_outside_run():
+    table = overload_table()
+    table["t_over_col"], table["t_back_col"] = table["t_back_col"], table["t_over_col"]
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.overload(table)
+
+
+@pytest.mark.parametrize("name", ["run", "reg", "t_over_col", "t_back_col"])
+def test_overload_needs_every_column(name):
+    table = overload_table()
+    del table[name]
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.overload(table)
+
+
 def test_overload_recovery_read_from_release(tmp_path, capsys):
-    table = startup_table(enable=14e-6, stop=44e-6)
-    table["t_enable_col"] = np.full_like(table["time"], 14e-6)
+    table = overload_table()
     write(table, tmp_path / "overload.dat")
     measure.main(["measure.py", "overload", str(tmp_path)])
     printed = capsys.readouterr().out
-    expected = measure.settle_time(table, 14e-6)
+    expected = measure.overload(table)
     assert f"settle_us = {expected['settle_us']:.6g}" in printed
     assert f"final_v = {expected['final_v']:.6g}" in printed
+    assert f"back_us = {expected['back_us']:.6g}" in printed
 
 
 def test_overload_needs_its_own_file(tmp_path):
     write(startup_table(), tmp_path / "startup.dat")
     with pytest.raises(measure.MeasureError, match="no waveform file"):
         measure.main(["measure.py", "overload", str(tmp_path)])
+
