@@ -2,6 +2,8 @@
 
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -11,6 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
 PERIOD = 100e-9
 EDGE = 1e-9
 
@@ -644,3 +647,52 @@ def test_overload_needs_its_own_file(tmp_path):
     with pytest.raises(measure.MeasureError, match="no waveform file"):
         measure.main(["measure.py", "overload", str(tmp_path)])
 
+
+# Load-step deck on a stand-in doubler
+# The deck measures in its own control block, so it runs here in ngspice with the
+# doubler replaced by PWL sources.
+
+def run_loadstep(tmp_path, droop=0.02, overshoot=0.012, vdd_start=1.2, engaged=1.2e-6, quiet_end=8.6e-6):
+    with open(os.path.join(BENCHES, "loadstep.sp")) as handle:
+        deck = handle.read()
+    stand_in = os.path.abspath(os.path.join(CASES, "loadstep_doubler.sp"))
+    pv_stack = os.path.abspath(os.path.join(BENCHES, "pv_stack.sp"))
+    values = (f".param vin=0.85 light=1 droop={droop} overshoot={overshoot} vdd_start={vdd_start} "
+              f"engaged={engaged} quiet_end={quiet_end}")
+    deck = deck.replace(".include pv_stack.sp", f".include {pv_stack}")
+    deck = deck.replace(".include ../ip/doubler.sp", f"{values}\n.include {stand_in}")
+    (tmp_path / "loadstep.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "loadstep.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120)
+    printed = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, flags=re.MULTILINE)}
+    return printed, result.stdout
+
+
+@pytest.mark.parametrize("droop, overshoot", [(0.02, 0.012), (0.012, 0.02)])
+def test_loadstep_error_is_larger_of_droop_and_overshoot(tmp_path, droop, overshoot):
+    printed, _ = run_loadstep(tmp_path, droop=droop, overshoot=overshoot)
+    assert printed["error_mv"] == pytest.approx(20.0, abs=0.01)
+    assert printed["low_mv"] == pytest.approx(1e3 * droop, abs=0.01)
+    assert printed["high_mv"] == pytest.approx(1e3 * overshoot, abs=0.01)
+    assert printed["low_us"] == pytest.approx(2.3, abs=0.01)
+    assert printed["high_us"] == pytest.approx(8.2, abs=0.01)
+
+
+def test_loadstep_reads_from_regulation(tmp_path):
+    # The high start lies before regulation engages, so it does not count
+    printed, _ = run_loadstep(tmp_path, vdd_start=1.25)
+    assert printed["engaged_us"] == pytest.approx(1.2, abs=0.02)
+    assert printed["error_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_loadstep_refuses_run_unregulated_before_step(tmp_path):
+    printed, output = run_loadstep(tmp_path, engaged=2.5e-6)
+    assert "did not regulate before the step up" in output
+    assert "error_mv" not in printed
+
+
+def test_loadstep_refuses_run_that_ends_before_return(tmp_path):
+    printed, output = run_loadstep(tmp_path, quiet_end=10.8e-6)
+    assert "after VDD returned to regulation" in output
+    assert "error_mv" not in printed
