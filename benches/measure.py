@@ -383,8 +383,10 @@ def overload(table, logic_high=1.2, tail=2):
         raise MeasureError("the pump did not regulate before the burst")
 
     # Brown-out reset inside the burst
+    # RUN is driven from VDD, so it is judged against half of VDD. A fixed level would
+    # take a high RUN for a reset once the burst has pulled VDD low enough.
     inside = (time >= burst) & (time <= release)
-    if not np.any(column(table, "run")[inside] < 0.5 * logic_high):
+    if not np.any(column(table, "run")[inside] < 0.5 * column(table, "vdd")[inside]):
         raise MeasureError("the burst did not reset the controller")
 
     # Return to regulation ahead of the final periods

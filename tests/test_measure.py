@@ -594,6 +594,16 @@ def test_overload_refuses_burst_without_reset():
         measure.overload(overload_table(reset=False))
 
 
+def test_overload_refuses_high_run_on_a_low_supply():
+    # VDD falls to 0.4 V with RUN still high at VDD
+    table = overload_table(reset=False)
+    inside = (table["time"] > BURST) & (table["time"] < RELEASE)
+    table["vdd"] = np.where(inside, 0.4, table["vdd"])
+    table["run"] = np.where(inside, table["vdd"], table["run"])
+    with pytest.raises(measure.MeasureError, match="did not reset"):
+        measure.overload(table)
+
+
 def test_overload_refuses_reset_outside_burst():
     table = overload_table()
     inside = (table["time"] >= BURST) & (table["time"] <= RELEASE)
