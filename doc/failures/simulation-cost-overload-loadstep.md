@@ -24,13 +24,14 @@ Every run below is `signoff sim` of one bench at light 1.0 with no samples and t
 | loadstep, tt | commit cd43c05 | 124,961 | 51,814 | 510,255 | 18 us | 13.873 mV |
 | loadstep, tt | commit 52c66c1 | 96,964 | 40,353 | 396,598 | 11 us | 13.874 mV |
 | loadstep, ss_cold | commit 52c66c1 | 84,368 | 35,298 | 344,825 | 11 us | 17.886 mV |
+| loadstep, ff_hot | commit cd43c05 | 220,537 | 93,066 | 907,269 | 18 us | 8.555 mV |
 | loadstep, ff_hot | commit 52c66c1 | 178,845 | 75,534 | 735,303 | 11 us | 7.984 mV |
 
 The burst still reset the controller at every corner and pulled VDD to 0.6963 V (tt), 0.7852 V (ss_cold) and 0.6073 V (ff_hot). Regulation engaged again 7.54, 3.20 and 7.13 us after the release. At tt the first restart after the release held VDD near 0.8 V for 3.1 us (see the note on that restart), which cost about 12,700 points.
 
 The overload figure is read sooner after the pump's return, so it is higher. The waveforms of commit cd43c05, cut six transfers after regulation engaged again, give 1.20595 V at tt and 1.20263 V at ff_hot, and the mean falls slowly to 1.20354 and 1.20125 V over the following 20 transfers. That run at ff_hot pulled VDD to 0.6069 V and engaged again 6.76 us after the release.
 
-In every load-step run the largest error is VDD's ripple peak at 80 uW after the step down (at 9.12, 9.19 and 8.95 us), and the droop after the step up (6.63, 8.25 and 5.13 mV) is smaller. At tt the peaks of the six transfers after the step down were 12.7 to 13.9 mV, and the run of commit cd43c05 gave 13.873 mV from its 4.5 us window. The same deck run on to 6 us after the step down at ff_hot (ngspice on a copy of the deck that `signoff sim` wrote) gave the same 7.984 mV at the same instant, with 193,674 accepted points. The heavy step holds 83% of the points of the tt run.
+In every load-step run of the new deck the largest error is VDD's ripple peak at 80 uW after the step down (at 9.12, 9.19 and 8.95 us), and the droop after the step up (6.63, 8.25 and 5.13 mV) is smaller. At tt the peaks of the six transfers after the step down were 12.7 to 13.9 mV, and the run of commit cd43c05 gave 13.873 mV from its 4.5 us window. The same deck run on to 6 us after the step down at ff_hot (ngspice on a copy of the deck that `signoff sim` wrote) gave the same 7.984 mV at the same instant, with 193,674 accepted points. The run of commit cd43c05 at ff_hot gave 8.555 mV, at 12.10 us, 0.10 us after its step down, where a transfer was under way as the load fell. The size of that overshoot depends on where in the transfer cycle the step falls, so the two schedules sample it at different phases, and the figure at ff_hot moved by 0.57 mV for that reason. The heavy step holds 83% of the points of the tt run.
 
 ## What is still open
 
