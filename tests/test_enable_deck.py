@@ -158,4 +158,21 @@ def test_no_restart_fails(tmp_path):
 def test_missing_p1_fails(tmp_path):
     print("enable deck: no P1 vector, which must fail")
     code, figures = run(tmp_path, REGULATED_VDD, "", request(T_BACK), with_p1=False)
+    assert code != 0
     assert "vdd_final_v" not in figures
+
+
+def test_p1_stuck_high_fails(tmp_path):
+    print("enable deck: P1 stuck high, which must fail")
+    code, figures = run(tmp_path, REGULATED_VDD, pwl([(0, 1.2), (40e-6, 1.2)]), request(T_BACK))
+    assert code != 0
+    assert "vdd_final_v" not in figures
+
+
+def test_each_enable_keeps_its_own_minimum(tmp_path):
+    print("enable deck: the deeper VIN dip after the return, not after the first rise")
+    vin = [(0, 1.0), (1e-6, 1.0), (1.2e-6, 0.9), (1.4e-6, 1.0), (6.1e-6, 1.0), (6.2e-6, 0.8), (6.3e-6, 1.0)]
+    code, figures = run(tmp_path, REGULATED_VDD, p1_source(0.2e-6, 0.1e-6, RESET), request(T_BACK), vin=vin)
+    assert code == 0
+    assert figures["vin_first_min_v"] == pytest.approx(0.9, abs=1e-4)
+    assert figures["vin_return_min_v"] == pytest.approx(0.8, abs=1e-4)
