@@ -71,7 +71,9 @@ while running
 
   * Find the restart and the end of the first request after it
   * These are vector operations, because a measure that finds nothing keeps its old
-  * value. A time of 1 s or more means none was found.
+  * value. A time of 1 s or more means none was found. Rises are counted, and later
+  * measured, from 10 ns before a P1 rise, where P1 is steady low, so that both count
+  * the same edges whatever the rounding of the times.
   let later = time[1,last]
   let phase1 = v(xdut.p1)
   let request = v(xdut.reg)
@@ -79,8 +81,11 @@ while running
   let reg_fall = (request[0,last-1] ge logic_half) * (request[1,last] lt logic_half)
   let t_restart = vecmin(later + 1 - p1_rise * (later gt t_return))
   let t_back = vecmin(later + 1 - reg_fall * (later gt t_restart))
-  let rises_back = mean(p1_rise * (later gt t_back)) * length(p1_rise)
-  let rises_restart = mean(p1_rise * (later gt t_restart)) * length(p1_rise)
+  let t_settled = vecmin(later + 1 - p1_rise * (later gt t_back))
+  let restart_floor = t_restart - 10n
+  let settled_floor = t_settled - 10n
+  let rises_back = nint(mean(p1_rise * (later gt settled_floor)) * length(p1_rise))
+  let rises_restart = nint(mean(p1_rise * (later gt restart_floor)) * length(p1_rise))
 
   * Stop once the window after regulation exists
   if rises_back ge skip_periods + tail_periods + 1
@@ -97,10 +102,10 @@ while running
       let t_group_start = -1
       let t_group_mid = -1
       let t_group_end = -1
-      meas tran t_group_start when v(xdut.p1)=$&logic_half rise=$&group_start from=$&t_restart
-      meas tran t_group_mid when v(xdut.p1)=$&logic_half rise=$&group_mid from=$&t_restart
-      meas tran t_group_end when v(xdut.p1)=$&logic_half rise=$&group_end from=$&t_restart
-      if t_group_start < t_restart or t_group_mid <= t_group_start or t_group_end <= t_group_mid
+      meas tran t_group_start when v(xdut.p1)=$&logic_half rise=$&group_start from=$&restart_floor
+      meas tran t_group_mid when v(xdut.p1)=$&logic_half rise=$&group_mid from=$&restart_floor
+      meas tran t_group_end when v(xdut.p1)=$&logic_half rise=$&group_end from=$&restart_floor
+      if t_group_start < restart_floor or t_group_mid <= t_group_start or t_group_end <= t_group_mid
         echo "enable: error, P1 rises after the restart not found"
         quit 1
       end
@@ -161,15 +166,15 @@ if window_found eq 1
   let first_rise = skip_periods + 1
   let last_rise = skip_periods + tail_periods + 1
   echo "enable: averaging VDD over $&tail_periods P1 periods from rise $&first_rise after regulation at $&t_back s"
-  meas tran period_start when v(xdut.p1)=$&logic_half rise=$&first_rise from=$&t_back
-  meas tran period_stop when v(xdut.p1)=$&logic_half rise=$&last_rise from=$&t_back
-  let window_floor = t_back
+  meas tran period_start when v(xdut.p1)=$&logic_half rise=$&first_rise from=$&settled_floor
+  meas tran period_stop when v(xdut.p1)=$&logic_half rise=$&last_rise from=$&settled_floor
+  let window_floor = settled_floor
 end
 if window_found eq 2
   echo "enable: no end of a request after the restart, averaging the last $&tail_periods settled P1 periods"
   let period_start = t_group_mid
   let period_stop = t_group_end
-  let window_floor = t_restart
+  let window_floor = restart_floor
 end
 if window_found eq 0
   echo "enable: averaging VDD over $&tail_periods P1 periods in the last $&tail_span s"
