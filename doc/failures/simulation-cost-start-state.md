@@ -31,3 +31,20 @@ The same start of VDD (by the 80 uW load's charge over 0.5 us) was tried on the 
 ## What is still open
 
 One run at another corner was made with commit 585243a: steady at ss_cold, 200 uW, 100% light, no samples, through `signoff sim`. The first transfer followed EN by 0.91 us, VDD dipped to 1.175 V, and the run stopped at S1 entry 16 and 7.68 us with 53,088 accepted points, since its window had to wait for regulation beyond the floor of 12 entries. It gave 1.2045 V, 54.817% and a balance of -0.0379% over 18 periods from 3.14 us. No run of commit 83d1895 at that corner was made to compare with, and ff_hot, 30 uW and 400 uW have not been run with the new start. The VIN decap still starts from its leakage level of about 0.33 V, as it does in a real start. VIN at the entries of S1 comes within 0.5 mV of its final value about 0.9 us after regulation engages (commit 585243a), inside the six transfers that the measurement skips, so a charged decap would not move the window at tt and 200 uW. The load-step, overload and enable benches still start from VDD at 1.2 V. Their cost is set by their fixed times, so a shorter schedule for each, checked at every corner, is the next step. The first EN rise of the enable bench is left alone, because its VIN minimum must stay that of a real start from a discharged decap.
+
+## The enable testbench
+
+The enable testbench runs a fixed schedule: EN rises at 10 ns with the macro off and VDD at 1.2 V, falls at 5 us for 1 us, and the run went on for 10 us after the return (14 us at light loads). It now stops once the window of its final mean exists, which is three P1 periods after the first end of a REG request after the restart, plus five periods to average. That gains little, because the schedule was already close to what the figures need at 400 uW.
+
+| Run (commit 92eca2b circuits, 400 uW, 100% light, by hand, one thread) | Accepted points | Rejected points | Newton iterations | Run ends | vdd_final_v |
+| --- | --- | --- | --- | --- | --- |
+| tt, fixed schedule | 256,974 | 107,696 | 1,050,052 | 16.00 us | 1.20178 V |
+| tt, stop once the window exists | 250,565 | 104,933 | 1,023,505 | 15.60 us | 1.20087 V |
+| ss_cold, fixed schedule | stops at 7.604 us with 71,645 accepted points | | | | none |
+| ss_cold, stop once the window exists | 179,364 | 74,812 | 729,542 | 14.40 us | 1.20264 V |
+
+The other figures of the tt runs agree within 1 uV (vin_first_min_v 0.800646 V, vdd_return_min_v 0.907640 V).
+
+At tt the first request after EN ends at 4.25 us, and at ss_cold VDD only reaches 1.20 V at 5 us, so the drop cannot move earlier. The drop takes VDD to 0.908 V at tt. The controller's power-on delay after the return (RUN rises 1.08 us after EN at tt and 1.37 us at ss_cold) takes about 0.13 V of that, and the pump refills the rest at about 36 mV/us, its margin over 400 uW. The first request after the return therefore ends only at 14.02 us at tt (12.15 us at ss_cold), and both parts of the run cost about 18,000 accepted points per us. The window then needs 1.5 us more at tt.
+
+A shorter enable run needs a shorter recovery, which only the circuit can give. A restart without the full power-on delay when VDD is still above the power-good trip would begin the catch-up from about 1.04 V instead of 0.91 V at tt, about 3.6 us sooner. That is a change to the controller and has not been tried.
