@@ -45,6 +45,6 @@ The enable testbench runs a fixed schedule: EN rises at 10 ns with the macro off
 
 The other figures of the tt runs agree within 1 uV (vin_first_min_v 0.800646 V, vdd_return_min_v 0.907640 V).
 
-At tt the first request after EN ends at 4.25 us, and at ss_cold VDD only reaches 1.20 V at 5 us, so the drop cannot move earlier. The drop takes VDD to 0.908 V at tt. The controller's power-on delay after the return (RUN rises 1.08 us after EN at tt and 1.37 us at ss_cold) takes about 0.13 V of that, and the pump refills the rest at about 36 mV/us, its margin over 400 uW. The first request after the return therefore ends only at 14.02 us at tt (12.15 us at ss_cold), and both parts of the run cost about 18,000 accepted points per us. The window then needs 1.5 us more at tt.
+At tt the first request after EN ends at 4.25 us, and at ss_cold VDD only reaches 1.20 V at 5 us, so the drop cannot move earlier. The drop takes VDD to 0.908 V at tt. The controller's power-on delay after the return (RUN rises 1.08 us after EN at tt and 1.37 us at ss_cold) takes about 0.13 V of that, and the pump refills VDD at about 42 mV/us, its margin over 400 uW. The first request after the return therefore ends only at 14.02 us at tt (12.15 us at ss_cold), and both parts of the run cost 13,000 to 23,000 accepted points per us. The window then needs 1.5 us more at tt.
 
-A shorter enable run needs a shorter recovery, which only the circuit can give. A restart without the full power-on delay when VDD is still above the power-good trip would begin the catch-up from about 1.04 V instead of 0.91 V at tt, about 3.6 us sooner. That is a change to the controller and has not been tried.
+A shorter enable run needs a shorter recovery, which only the circuit can give. A restart without the full power-on delay when VDD is still above the power-good trip would begin the catch-up at the return from about 1.04 V instead of 0.91 V at tt, and would end the first request about 4 us sooner. That is a change to the controller and has not been tried.
