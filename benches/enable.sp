@@ -18,9 +18,10 @@
 * Tail window for the final mean
 * The run stops once its window exists. The window is tail_periods P1 periods, after
 * skip_periods, from the first end of a REG request after the pump restarts. A pump that
-* never ends a request (400 uW at ff_hot) stops once two windows of tail_periods periods
-* agree within settle_v, and a run that reaches t_limit takes the last periods in
-* tail_span, as before. At 30 uW a transfer comes only every 2 us or so, so a light load
+* never ends a request stops once two windows of tail_periods periods agree within
+* settle_v, and a run that reaches t_limit takes the last periods in tail_span, as
+* before. At 400 uW and ff_hot no request ends and VDD still rose 4.6 mV a window at
+* 16 us, so that run reaches t_limit. At 30 uW a transfer comes only every 2 us or so, so a light load
 * takes three periods, skips none and checks in longer chunks.
 .param tail_periods = {load_uw > 100 ? 5 : 3}
 .param skip_periods = {load_uw > 100 ? 3 : 0}

@@ -29,4 +29,4 @@ The cause is the hold-off in the controller, which this change does not touch. T
 - Bias the hold-off from NBIAS, as the comparators are, instead of a linear-mode PMOS from VDD. It must stay longer than the REG path's delay, and the two would then scale alike, so the hold-off would not stretch to about 100 ns at low VDD in the cold. This also shortens the catch-up at ss_cold.
 - End the hold-off on an edge that the step control can follow, for example by letting the hold-off node trip a stage whose output is loaded so that it moves over a few hundred ps, rather than a minimum-size inverter. A Schmitt trigger made the stop earlier (see the note on "timestep too small"), because holdb then stood still until it snapped.
 
-The enable testbench now checks its tail every 0.4 us after the return at 400 uW. Each check pauses the transient, and each pause puts a time point at the check's time, so the step sequence differs from the first check at 6.4 us on. The deck of commit 92eca2b with the new testbench, run by hand at ss_cold and 400 uW, went past 7.604 us to its end at 14.40 us with no stop. That is no fix, because only the step sequence changed, as the length of the steady testbench's chunks did before. The stop can come back with any change to the circuits or the schedule.
+The enable testbench now checks its tail every 0.4 us after the return at 400 uW. Each check pauses the transient, and each pause puts a time point at the check's time, so the step sequence differs from the first check at 6.4 us on. The deck of commit 92eca2b with the new testbench, run by hand at ss_cold and 400 uW, went past 7.604 us to its end at 14.40 us with no stop. It gave vdd_final_v 1.20264 V, vin_first_min_v 0.89870 V, vin_return_min_v 0.89444 V and vdd_return_min_v 0.99453 V. That is no fix, because only the step sequence changed, as the length of the steady testbench's chunks did before. The stop can come back with any change to the circuits or the schedule.

@@ -43,7 +43,9 @@ The enable testbench runs a fixed schedule: EN rises at 10 ns with the macro off
 | ss_cold, fixed schedule | stops at 7.604 us with 71,645 accepted points | | | | none |
 | ss_cold, stop once the window exists | 179,364 | 74,812 | 729,542 | 14.40 us | 1.20264 V |
 
-The other figures of the tt runs agree within 1 uV (vin_first_min_v 0.800646 V, vdd_return_min_v 0.907640 V).
+At ff_hot and 400 uW no request ends after the return, and VDD was still rising by 4.6 mV from one window of five periods to the next at 16 us, so the run went to its limit and took the last periods, as before. It gave 310,612 accepted and 133,461 rejected points and 1,278,933 Newton iterations, with vdd_final_v 1.11457 V and vin_first_min_v 0.725756 V, the figures of run I. The fixed schedule was not run at ff_hot. At tt, 60% light and 30 uW (`signoff sim`, no counts printed) the request after the return ended at 6.91 us and the run stopped at 14.0 us instead of 20 us, with vdd_final_v 1.2063 V over three periods from 7.97 us and vin_first_min_v 0.71541 V.
+
+The other figures of the tt runs at 400 uW agree within 1 uV (vin_first_min_v 0.800646 V, vdd_return_min_v 0.907640 V).
 
 At tt the first request after EN ends at 4.25 us, and at ss_cold VDD only reaches 1.20 V at 5 us, so the drop cannot move earlier. The drop takes VDD to 0.908 V at tt. The controller's power-on delay after the return (RUN rises 1.08 us after EN at tt and 1.37 us at ss_cold) takes about 0.13 V of that, and the pump refills VDD at about 42 mV/us, its margin over 400 uW. The first request after the return therefore ends only at 14.02 us at tt (12.15 us at ss_cold), and both parts of the run cost 13,000 to 23,000 accepted points per us. The window then needs 1.5 us more at tt.
 
