@@ -37,3 +37,22 @@ One run at another corner was made with commit 585243a: steady at ss_cold, 200 u
 The deck ran at least 30 entries of S1 at 400 uW, a floor set before it checked its own window, so that a run whose pump never satisfies REG (ff_hot) would hold enough transfers for the measurement's second half. That case is now held by the unregulated count of 24 entries, so the floor at 400 uW became the 12 of 100 and 200 uW. The steady bench at tt, 400 uW and 100% light (`signoff sim`, no samples, this change) then stopped at S1 entry 21, once VIN had settled (0.0395% of the input at entry 21, 0.278% at entry 20), and took 11.5 minutes on a machine shared with three other simulations, against 19.6 minutes in run I. It gave 64.116% (64.11% in run I), 1.1998 V, 0.95553 and 0.95634 for the lowest and highest charge ends (0.9556 and 0.9563 in run I) over 18 periods from 2.47 us. Its time points were not counted.
 
 The limit on entries kept its old form, 24 beyond the floor, and so fell from 54 to 36 at 400 uW. At ff_hot, where the pump cannot hold VDD, VIN was still drifting at entry 36 (0.0776% of the input against the deck's 0.05%), so the deck gave up and the measurement refused the run for an unsettled VIN instead of going on until VIN settled (`signoff sim`, steady, ff_hot, 400 uW, 100% light, this change). The limit at 400 uW is 54 entries again.
+
+## The enable testbench
+
+The enable testbench runs a fixed schedule: EN rises at 10 ns with the macro off and VDD at 1.2 V, falls at 5 us for 1 us, and the run went on for 10 us after the return (14 us at light loads). It now stops once the window of its final mean exists, which is three P1 periods after the first end of a REG request after the restart, plus five periods to average. That gains little, because the schedule was already close to what the figures need at 400 uW.
+
+| Run (commit 92eca2b circuits, 400 uW, 100% light, by hand, one thread) | Accepted points | Rejected points | Newton iterations | Run ends | vdd_final_v |
+| --- | --- | --- | --- | --- | --- |
+| tt, fixed schedule | 256,974 | 107,696 | 1,050,052 | 16.00 us | 1.20178 V |
+| tt, stop once the window exists | 250,565 | 104,933 | 1,023,505 | 15.60 us | 1.20087 V |
+| ss_cold, fixed schedule | stops at 7.604 us with 71,645 accepted points | | | | none |
+| ss_cold, stop once the window exists | 179,364 | 74,812 | 729,542 | 14.40 us | 1.20264 V |
+
+At ff_hot and 400 uW no request ends after the return, and VDD was still rising by 4.6 mV from one window of five periods to the next at 16 us, so the run went to its limit and took the last periods, as before. It gave 310,612 accepted and 133,461 rejected points and 1,278,933 Newton iterations, with vdd_final_v 1.11457 V and vin_first_min_v 0.725756 V, the figures of run I. The fixed schedule was not run at ff_hot. At tt, 60% light and 30 uW (`signoff sim`, no counts printed) the request after the return ended at 6.91 us and the run stopped at 14.0 us instead of 20 us, with vdd_final_v 1.2063 V over three periods from 7.97 us and vin_first_min_v 0.71541 V.
+
+The other figures of the tt runs at 400 uW agree within 1 uV (vin_first_min_v 0.800646 V, vdd_return_min_v 0.907640 V).
+
+At tt the first request after EN ends at 4.25 us, and at ss_cold VDD only reaches 1.20 V at 5 us, so the drop cannot move earlier. The drop takes VDD to 0.908 V at tt. The controller's power-on delay after the return (RUN rises 1.08 us after EN at tt and 1.37 us at ss_cold) takes about 0.13 V of that, and the pump refills VDD at about 42 mV/us, its margin over 400 uW. The first request after the return therefore ends only at 14.02 us at tt (12.15 us at ss_cold), and both parts of the run cost 13,000 to 23,000 accepted points per us. The window then needs 1.5 us more at tt.
+
+A shorter enable run needs a shorter recovery, which only the circuit can give. A restart without the full power-on delay when VDD is still above the power-good trip would begin the catch-up at the return from about 1.04 V instead of 0.91 V at tt, and would end the first request about 4 us sooner. That is a change to the controller and has not been tried.
