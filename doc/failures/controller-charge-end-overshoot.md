@@ -28,3 +28,7 @@ The top plate peaks about 0.4 ns after CHA or CHB falls, when the power stage dr
 ## What is still open
 
 The sizes of commit ac30b4a are kept, since each milder cut still cycled at tt. The cycle is a regulated steady state rather than a drift. The measurement's own window search, run outside the sign-off on the waveforms of attempt 3 at tt with the deck's settled flag forced to 1, took 78 periods from 2.925 us with a decap share of 0.0107% and gave 1.20029 V, 63.77% (64.11% in run I), 24.23 uW of control power, 12.21 MHz, 3.46 uA in the phase comparator, no time-out and charge ends of 0.94112 to 0.94200. The deck's check compares VIN over a fixed 8 entries of S1, which a cycle of 3 entries never matches, so the steady bench at tt and 400 uW gives no figure until that check covers a whole cycle (12 entries would hold cycles of 1, 2, 3, 4 and 6). The phase comparator runs longer at the higher transfer rate, so phase_comparator_200u must be run again at ss_cold with its three samples.
+
+## The steady bench's check
+
+The steady bench now tries windows of 8 entries of S1 and longer, each starting one entry earlier, and stops at the first one that is settled and clear of the skipped transfers. At tt, 100% light and 400 uW (`signoff sim`, no samples, commit ad63f63 with that deck) it stopped at entry 24 on a window of 9 entries, three whole cycles, with a decap share of 0.0442%. The measurement then gave 1.2001 V, 63.745%, 24.26 uW of control power, 12.23 MHz, three transfers at most per request, no time-out and charge ends of 0.94113 to 0.94200, over 18 periods from 2.745 us.
