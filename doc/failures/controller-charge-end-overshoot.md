@@ -27,4 +27,4 @@ The top plate peaks about 0.4 ns after CHA or CHB falls, when the power stage dr
 
 ## What is still open
 
-The sizes of commit ac30b4a are kept, since each milder cut still cycled at tt. The cycle is a regulated steady state rather than a drift. The measurement's own window search, run outside the sign-off on the waveforms of attempt 3 at tt with the deck's settled flag forced to 1, took 78 periods from 2.925 us with a decap share of 0.0107% and gave 1.20029 V, 63.77% (64.11% in run I), 24.23 uW of control power, 12.21 MHz, 3.46 uA in the phase comparator, no time-out and charge ends of 0.94112 to 0.94200. The deck's check compares VIN over a fixed 8 entries of S1, which a cycle of 3 entries never matches, so the steady bench at tt and 400 uW gives no figure until that check covers a whole cycle (12 entries would hold cycles of 1, 2, 3, 4 and 6). The phase comparator runs longer at the higher transfer rate. At ss_cold, 200 uW and 100% light without mismatch, the steady testbench gave 1.2166 uA for it (limit 1.72 uA), with 1.20397 V, 54.219%, 12.026 uW of control power and charge ends of 0.94093 to 0.94100 (commit ac30b4a), so phase_comparator_200u still needs its three mismatch samples. All 16 forced states recovered at ss_cold (controller_states, commit ac30b4a).
+The sizes of commit ac30b4a are kept, since each milder cut still cycled at tt. The cycle is a regulated steady state rather than a drift. The measurement's own window search, run outside the sign-off on the waveforms of attempt 3 at tt with the deck's settled flag forced to 1, took 78 periods from 2.925 us with a decap share of 0.0107% and gave 1.20029 V, 63.77% (64.11% in run I), 24.23 uW of control power, 12.21 MHz, 3.46 uA in the phase comparator, no time-out and charge ends of 0.94112 to 0.94200. The deck's check compares VIN over a fixed 8 entries of S1, which a cycle of 3 entries never matches, so the steady bench at tt and 400 uW gives no figure until that check covers a whole cycle (12 entries would hold cycles of 1, 2, 3, 4 and 6). The phase comparator runs longer at the higher transfer rate. At ss_cold, 200 uW and 100% light without mismatch, the steady testbench gave 1.2166 uA for it (limit 1.72 uA), with 1.20397 V, 54.219%, 12.026 uW of control power and charge ends of 0.94093 to 0.94100 (commit ac30b4a), so phase_comparator_200u still needs its three mismatch samples. All 16 forced states recovered at ss_cold and at ff_hot (controller_states, commit ac30b4a).
