@@ -413,6 +413,8 @@ def main(argv):
     table = read_table(os.path.join(folder, kind + ".dat"))
     if kind == "steady":
         figures = steady(table, float(column(table, "load_ohm")[0]))
+    elif kind == "startup":
+        figures = settle_time(table, float(column(table, "t_enable_col")[0]))
     else:
         figures = overload(table)
     for name, value in figures.items():

@@ -267,7 +267,11 @@ corner). Figures in the last column come from run I in the README unless another
      - a row that cannot fail in the direction it exists for
      - Each end is read at the top plate's peak between the charge signal falling and the
        next sharing phase. The lowest end keeps its minimum (``charge_end_400u``) and the
-       highest end gets the maximum in a row of its own (``charge_end_high_400u``).
+       highest end gets the maximum in a row of its own (``charge_end_high_400u``). That row
+       then failed at ss_cold (0.96073 in run I), because the time-out node's pull-up took
+       2.3 ns to follow DONE. Wider devices on that path and a stronger phase comparator
+       output cut DONE to the charge signal from 3.7 to 1.1 ns at ss_cold, and the highest
+       end fell to 0.94398 (``doc/failures/controller-charge-end-overshoot.md``).
      - Both rows at every corner at 400 uW; tests of the measurement with the highest and
        lowest ends first and last.
    * - 22
@@ -317,7 +321,12 @@ corner). Figures in the last column come from run I in the README unless another
      - A merged extraction (325 MOS in 116 instances, every capacitor kept) at the
        schematic's cost; the steady bench started near its running state and stopped once its
        window exists (69,323 to 44,147 points at tt and 200 uW); every bench given three
-       times its longest time in CI; three cores for the power stage's sign-off.
+       times its longest time in CI; three cores for the power stage's sign-off. Later, the
+       overload and load-step benches started near their running state and stopped once
+       their figures were read (19 to 23% fewer points), the steady bench at 400 uW stopped
+       at its window (entry 21 or 24 instead of 30 at tt), and the enable bench stopped at
+       its window (2.5% fewer points at tt). The controller's edges and instances were not
+       cut, and CI stays above the 45 minutes aimed for.
      - The README's run-time table and the time of run I.
    * - 27
      - At 50 C the cells give at most 724 uW, and at its highest rate the pump delivers about

@@ -469,6 +469,25 @@ def test_settle_rejects_wrong_final_voltage():
         measure.settle_time(startup_table(final=0.9), 1e-6)
 
 
+def test_startup_entry_point_reads_settling(tmp_path, capsys):
+    # The startup file has no burst columns, so it must not go through the overload path
+    table = startup_table(enable=2e-6)
+    table["t_enable_col"] = np.full_like(table["time"], 2e-6)
+    write(table, tmp_path / "startup.dat")
+    measure.main(["measure.py", "startup", str(tmp_path)])
+    printed = capsys.readouterr().out
+    expected = measure.settle_time(table, 2e-6)
+    assert f"settle_us = {expected['settle_us']:.6g}" in printed
+    assert f"final_v = {expected['final_v']:.6g}" in printed
+    assert "back_us" not in printed
+
+
+def test_startup_entry_point_needs_enable_time(tmp_path):
+    write(startup_table(), tmp_path / "startup.dat")
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.main(["measure.py", "startup", str(tmp_path)])
+
+
 def test_settle_rejects_stopped_pump():
     table = startup_table()
     late = table["time"] > 10e-6
