@@ -22,7 +22,55 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
-Run I is the whole of `.ci/run` on commit cd6d2d8 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics. It took 102 minutes (6109 s) on 8 cores. The power stage ended SIGNOFF PASS after about 3 minutes. The macro ended SIGNOFF FAIL, because the new row enable_vin_first_400u had no figure at ss_cold, where ngspice stopped the enable run at 7.604 us, after that row's window. That row is now in `signoff/pending` with its reason, and no circuit or bench changed after run I (only `signoff/pending`, the benches' time limits and the documents), so the same runs end SIGNOFF OPEN. Every other row of the macro was met or is pending.
+Run J is the whole of `.ci/run` on commit df6355b in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics. It took 85 minutes (5101 s) on 8 cores. The power stage ended SIGNOFF PASS. The macro ended SIGNOFF FAIL, for one cause outside the circuits: the overload measurement's new checks had taken over the start-up runs too, so every start-up run was refused with "no column t_over_col" and the five start-up rows had no figure (`doc/failures/measure-startup-overload-path.md`). The measurement was mended after run J, and the start-up figures below come from the mended measurement run on run J's own start-up waveforms, not from a sign-off. The row enable_vin_first_400u was met at every corner in run J and has left `signoff/pending`. Every other row of the macro was met or is pending.
+
+| Row | Limit | Figure in run J | Where |
+|---|---|---|---|
+| regulation_400u | 1.16 to 1.24 V | 1.2001 V | tt, 400 uW |
+| efficiency_400u | at least 55% (extracted stage) | 63.75% | tt, 400 uW |
+| efficiency_400u_stretch | at least 60% (extracted stage) | 63.75% | tt, 400 uW |
+| control_power_400u | at most 60 uW | 24.26 uW | tt, 400 uW |
+| charge_end_400u | at least 0.9 | 0.9411 (tt), 0.9427 (ss_cold) | ff_hot refused: the pump cannot hold VDD at 400 uW there |
+| charge_end_high_400u | at most 0.96 | 0.9420 (tt), 0.9440 (ss_cold) | ff_hot refused, as above |
+| timeouts_400u | at most 0 | 0 | tt, 400 uW |
+| regulation_100u | 1.16 to 1.24 V | 1.2023 to 1.2065 V | every corner, 100 uW, 80% light |
+| vdd_mean_200u | 1.16 to 1.24 V | 1.1901 to 1.2032 V | every corner, 3 samples each |
+| efficiency_200u | at least 50% | 53.83% (ss_cold) to 61.69% (ff_hot) | the same 9 runs |
+| sd_sh_gap_200u | at least 50 ps | 2371 to 2823 ps | the same 9 runs |
+| phase_comparator_200u | at most 1.72 uA | 1.153 to 1.352 uA | ss_cold, 3 samples |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1922 to 1.2069 V | every corner, 3 samples each |
+| transfers_per_request_30u | at most 1 | 1 | ss_cold, 3 samples |
+| transfers_per_request_0u | at most 1 | 1 (mended measurement on run J's waveforms) | ss_cold |
+| startup_settle | at most 30 us | 4.89 to 5.28 us (mended measurement on run J's waveforms) | every corner, no load |
+| startup_final | 1.16 to 1.24 V | 1.2060 to 1.2144 V (as above) | every corner, no load |
+| startup_dim_hot | 1.16 to 1.24 V | 1.2030 V, settled after 24.3 us (as above) | ss, 50 C, 60% light, 30 uW |
+| startup_loaded | 1.16 to 1.24 V | 1.2032 V (as above) | tt, 200 uW |
+| load_step | at most 60 mV | 13.14 (tt), 17.08 (ss_cold), 7.43 mV (ff_hot) | every corner |
+| overload_recovery | 1.16 to 1.24 V | 1.2057 (tt), 1.2073 (ss_cold), 1.2041 V (ff_hot) | every corner; the 3.5 us burst pulled VDD to 0.697, 0.785 and 0.607 V |
+| enable_recovery_400u | 1.16 to 1.24 V | 1.1837 V (tt), 1.2019 V (ss_cold), 1.0969 V (ff_hot, unmet) | 100% light |
+| enable_vin_first_400u | at least 0.70 V | 0.8065 V (tt), 0.9134 V (ss_cold), 0.7293 V (ff_hot) | 100% light |
+| enable_recovery_30u | 1.16 to 1.24 V | 1.2030 to 1.2080 V | every corner, 60% light |
+| enable_vin_first_30u | at least 0.70 V | 0.7154 V (tt), 0.7293 V (ss_cold) | 60% light |
+| enable_vin_first_30u_hot | at least 0.65 V | 0.6706 V | ff_hot, 60% light |
+| powerdown_current, _30u | at most 5 uA | 2.263 uA | ff_hot, 200 and 30 uW loads |
+| bottom_plate_charge | at most 0.65 | 0.5005 | tt |
+| phase_comparator_delay | at most 3 ns | 1.81 to 2.68 ns | every corner |
+| bias_startup | at least 0.95 | 1.000 | every corner |
+| decap_gate_off | at most 2 uA | 0.369 to 1.277 uA | every corner, highest at ff_hot |
+| latch_states_recovered | at least 1 | 1 in all 32 runs | 16 states at ss_cold and ff_hot |
+| pv_* (eight rows) | within 2.5% of the fit | Isc 1.679 / 1.008 mA, Voc 938.4 / 875.2 mV, Vmpp 719.2 / 634.0 mV, Pmpp 813.1 / 358.3 uW | tt, 100% / 60% light |
+
+The power at tt and 400 uW in run J, over 18 periods from 2.75 us: 628.56 uW from the cells, 400.68 uW delivered, 197.95 uW in the power stage, 24.26 uW in the comparators, controller, bias and dividers, 4.88 uW in the VIN decap and 1.08 uW in the start-up block, with an energy balance error of -0.046%. At ss_cold the efficiency is 57.50% (run J).
+
+The charge now ends sooner after DONE. The time-out node's pull-up had taken 2.3 ns to follow DONE, so the top plate peaked 7.3 ns after crossing 0.9 VIN at ss_cold, and the highest end was 0.96073 in run I. Wider devices on that path and a stronger phase comparator output bring the peak to 4.6 ns after the crossing (`doc/failures/controller-charge-end-overshoot.md`). At tt and 400 uW the pump's regulation then settles into a repeating cycle of three requests (three, two and one transfers), over which VIN repeats, so the steady bench now accepts any settled window of at least 8 S1 entries. Efficiency at tt and 400 uW fell from 64.11% to 63.75%.
+
+The misses at ff_hot and 400 uW are one limit of the cells and the converter at the hot corner. At 50 C the cells give at most 724 uW, at 0.620 V, and at its highest rate, which the controller's timing sets, the pump delivers about 358 uW into the 400 uW load. The specification leaves hot operation to a later 3:2 ratio. The enable run at ss_cold and 400 uW went to its end in run J. Its stop in run I came from the hold-off's slow ramp at low VDD in the cold, which set off a whole cascade of logic edges in one time step (`doc/failures/enable-ss_cold-stall-after-return.md`). The controller still has that ramp, so the stop can come back with another change.
+
+### Earlier runs
+
+#### Run I
+
+Run I was the whole of `.ci/run` on commit cd6d2d8 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics. It took 102 minutes (6109 s) on 8 cores. The power stage ended SIGNOFF PASS after about 3 minutes. The macro ended SIGNOFF FAIL, because the new row enable_vin_first_400u had no figure at ss_cold, where ngspice stopped the enable run at 7.604 us, after that row's window. That row is now in `signoff/pending` with its reason, and no circuit or bench changed after run I (only `signoff/pending`, the benches' time limits and the documents), so the same runs end SIGNOFF OPEN. Every other row of the macro was met or is pending.
 
 | Row | Limit | Figure in run I | Where |
 |---|---|---|---|
@@ -62,8 +110,6 @@ Run I is the whole of `.ci/run` on commit cd6d2d8 in a clean clone with an empty
 The power at tt and 400 uW in run I, over 36 periods from 2.54 us: 624.75 uW from the cells, 400.54 uW delivered, 195.99 uW in the power stage, 22.89 uW in the comparators, controller, bias and dividers, 4.54 uW in the VIN decap and 1.08 uW in the start-up block, with an energy balance error of -0.048%. The decap's share fell from 10.6 uW because its 400 pF on VIN no longer charges through the switch. At ss_cold the efficiency is 57.77% (run I).
 
 The misses at ff_hot and 400 uW are one limit of the cells and the converter at the hot corner. At 50 C the cells give at most 724 uW, at 0.620 V, and at its highest rate, which the controller's timing sets, the pump delivers about 358 uW into the 400 uW load. The specification leaves hot operation to a later 3:2 ratio. The highest charge end at ss_cold passes 0.96 by 0.0007, the top plate's overshoot past 0.9 VIN through the phase comparator's 2.78 ns and the controller's path; no attempt to shorten it has been made yet. The enable run at ss_cold and 400 uW stopped 1.6 us after EN returned, in the same way as a variant of that deck outside CI (see `doc/failures/enable-ss_cold-stall-after-return.md`).
-
-### Earlier runs
 
 #### Run H
 
@@ -288,33 +334,33 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 ### Run times
 
-The whole of `.ci/run` took 102 minutes (6109 s) in run I, against 110 minutes in run H and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes: its KLayout DRC took 14 s, and the characterisation bench on the merged extraction about a minute a corner. In run H the power stage's sign-off took 1695 s on one core, and the README of that run gave that time to DRC; the review of the drawn release ran those three KLayout decks alone with the same command lines and found 4 to 6 s each, so most of it was the DRC's wait for the one core while a characterisation run on the raw extraction held it.
+The whole of `.ci/run` took 85 minutes (5101 s) in run J, against 102 minutes in run I, 110 minutes in run H and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes.
 
-Each bench runs on one ngspice thread. The times below are wall times of run I, where eight macro runs at a time shared eight cores, for the first minutes with the power stage's runs as well, so they stand somewhat above the CPU time of each run. Every bench's time limit is at least three times its longest run here. The slowest runs were:
+Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 86 macro runs of run J took 643 minutes in all: 269 in the 24 steady runs, 135 in the 6 enable runs, 62 in the 32 forced-state runs, 60 in the 5 start-up runs, 56 in the load-step runs and 52 in the overload runs. Every bench's time limit is at least three times its longest run in run I.
 
-| Bench | Condition | Time | Started after |
-|---|---|---|---|
-| enable | ff_hot, 400 uW | 60.7 minutes | 33 minutes |
-| enable | tt, 400 uW | 49.0 minutes | 31 minutes |
-| overload | ff_hot | 41.0 minutes | 50 minutes |
-| loadstep | ff_hot | 40.8 minutes | 30 minutes |
-| steady | ff_hot, 400 uW | 30.6 minutes | 63 minutes |
-| overload | tt | 26.5 minutes | 48 minutes |
-| startup | ss, 50 C, 60% light, 30 uW | 23.1 minutes | 73 minutes |
-| steady | ss_cold, 400 uW | 22.3 minutes | 52 minutes |
-| startup | tt, 200 uW | 22.3 minutes | 74 minutes |
-| loadstep | tt | 22.3 minutes | 30 minutes |
-| steady | tt, 400 uW | 19.6 minutes | 21 minutes |
-| enable | ff_hot, 60% light, 30 uW | 17.6 minutes | 45 minutes |
-| enable | ss_cold, 400 uW | 13.9 minutes, stopped at 7.604 us | 31 minutes |
-| steady | every 200 uW run | about 10 to 12 minutes | 0 minutes |
-| steady | every 30 uW run | up to 10 minutes | 0 to 10 minutes |
+| Bench | Condition | Run I | Run J | Started after (run J) |
+|---|---|---|---|---|
+| enable | ff_hot, 400 uW | 60.7 minutes | 46.6 minutes | 31 minutes |
+| enable | tt, 400 uW | 49.0 minutes | 40.0 minutes | 30 minutes |
+| enable | ss_cold, 400 uW | 13.9 minutes, stopped at 7.604 us | 29.9 minutes, to the end | 30 minutes |
+| loadstep | ff_hot | 40.8 minutes | 28.0 minutes | 29 minutes |
+| steady | ff_hot, 400 uW | 30.6 minutes | 27.4 minutes | 54 minutes |
+| overload | ff_hot | 41.0 minutes | 25.9 minutes | 44 minutes |
+| startup | ss, 50 C, 60% light, 30 uW | 23.1 minutes | 20.8 minutes | 59 minutes |
+| startup | tt, 200 uW | 22.3 minutes | 19.7 minutes | 59 minutes |
+| overload | tt | 26.5 minutes | 15.2 minutes | 42 minutes |
+| loadstep | tt | 22.3 minutes | 14.8 minutes | 29 minutes |
+| steady | ss_cold, 400 uW | 22.3 minutes | 14.8 minutes | 48 minutes |
+| steady | tt, 400 uW | 19.6 minutes | 13.4 minutes | 20 minutes |
+| steady | every 200 uW run | about 10 to 12 minutes | 9.2 to 13.4 minutes | 0 to 10 minutes |
+| steady | every 30 uW run | up to 10 minutes | 8.8 to 11.2 minutes | 10 to 20 minutes |
+| enable | ff_hot, 60% light, 30 uW | 17.6 minutes | 8.3 minutes | 39 minutes |
 
-The steady bench now starts near its running state and stops once its window exists. At tt and 200 uW that cut a run from 69,323 to 44,147 accepted time points with the same figures (`doc/failures/simulation-cost-start-state.md`), and the 200 uW runs took about 10 to 12 minutes against 15 to 18.6 in run H. The enable, overload and load-step benches still start from VDD at 1.2 V and run fixed schedules, and they now set the sign-off's length.
+The overload and load-step benches now start near their running state, begin the burst or the step once the pump regulates and stop once their figures can be read, which saved 19 to 23% of their time points at tt and ff_hot (`doc/failures/simulation-cost-overload-loadstep.md`). The steady bench at 400 uW stops at its window instead of a floor of 30 S1 entries, the enable bench stops once its final window exists (2.5% fewer points at tt), and the transfers after a request at 30 uW are judged on the mismatch samples that the other 30 uW rows already run, which saves one run (`doc/failures/simulation-cost-start-state.md`). A transfer still costs about 1,500 time points, and the controller's edges and instances have not been cut, so the sign-off stays well above 45 minutes. The longest runs are the 400 uW enable runs, whose recovery after the return waits out the controller's whole power-on delay with VDD falling to 0.90 V at tt.
 
 ### Simulator settings
 
-Every run uses Gear integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 3e-17 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net. With a charge tolerance of 1e-16 C, 15 of the 41 macro runs of run F stopped with "timestep too small", mostly at ss_cold; with 3e-17 C no run of run H stopped. A stop happens where one step holds a whole cascade of logic edges, triggered by a slow ramp such as the hold-off node, and Newton fails on it. ngspice then retries from the last failed iterate, and the PSP devices, which have no voltage limiting, never come back. `doc/failures/simulator-timestep-stall.md` gives the evidence and the runs that chose these settings. The macro benches print every 10 ns.
+Every run uses Gear integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 3e-17 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net. With a charge tolerance of 1e-16 C, 15 of the 41 macro runs of run F stopped with "timestep too small", mostly at ss_cold; with 3e-17 C no run of run H or run J stopped, and one of run I did (the enable run at ss_cold and 400 uW). A stop happens where one step holds a whole cascade of logic edges, triggered by a slow ramp such as the hold-off node, and Newton fails on it. ngspice then retries from the last failed iterate, and the PSP devices, which have no voltage limiting, never come back. `doc/failures/simulator-timestep-stall.md` gives the evidence and the runs that chose these settings. The macro benches print every 10 ns.
 
 ## Layout
 
