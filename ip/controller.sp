@@ -122,20 +122,16 @@ XMSHD snode shrb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCSH snode VSS cap_cmim w=7u l=7u
 XMSHP shb snode VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSHN shb snode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMSIP shok shb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMSIN shok shb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * go into a charge state
-* goa = shok and RUN and holdb. holdb interlocks the charge timers, which must have reset
-* before a charge state is entered.
-XMGA1 goab shok VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMGA2 goab RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMGA3 goab holdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMGA4 goab shok ga1 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
-XMGA5 ga1 RUN ga2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
-XMGA6 ga2 holdb VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
-XMGA7 goa goab VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMGA8 goa goab VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* goa = not (shb or rst or hold). hold interlocks the charge timers, which must have
+* reset before a charge state is entered. shb is last to fall, so it sits next to goa.
+XMGA1 ga1 rst VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ three in series, each three times an inverter's
+XMGA2 ga2 hold ga1 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1
+XMGA3 goa shb ga2 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1
+XMGA4 goa shb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMGA5 goa rst VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMGA6 goa hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * go into a sharing state
 * gob = hold and end and REG and shb. shb interlocks the sharing timer in the same way.
@@ -277,7 +273,6 @@ CW_s3b s3b VSS 3f
 CW_s4b s4b VSS 3f
 CW_goa goa VSS 3f
 CW_gob gob VSS 3f
-CW_goab goab VSS 1.5f
 CW_gobb gobb VSS 1.5f
 CW_chgb chgb VSS 3f
 CW_shrb shrb VSS 3f
@@ -292,7 +287,6 @@ CW_endb endb VSS 1.5f
 CW_end end VSS 3f
 CW_snode snode VSS 1.5f
 CW_shb shb VSS 3f
-CW_shok shok VSS 1.5f
 CW_n1 n1 VSS 0.5f
 CW_n2 n2 VSS 0.5f
 CW_n3 n3 VSS 0.5f
