@@ -30,7 +30,7 @@ The controller decoded the charge entry as goa = shok and RUN and holdb, from a 
 | commit e56c91f | 22,567 | 9,196 | 97,795 | 1,662 | 1.19908 V |
 | NOR3 charge-entry gate | 21,918 | 8,890 | 94,825 | 1,612 | 1.19921 V |
 
-The gate saves 2.9% of the points and 3.0% of the iterations, and the controller keeps it.
+The gate saves 2.9% of the points and 3.0% of the iterations, and the controller keeps it. With it, the controller bench (`make blocks`, commit f4fc3f7) met its four rows at tt, ss_cold and ff_hot, with no order error, the wait held, a break before make of 0.419 to 0.802 ns and 140 to 226 transitions. The hold-off was 51.5, 67.6 and 40.7 ns and the sharing delay 11.1, 15.2 and 8.5 ns at those corners.
 
 ## What this leaves
 
