@@ -288,8 +288,15 @@ def steady(table, load_ohm, logic_high=1.2, skip=6, least=16):
 
     # Requests, charge ends and switch gaps
     window = (time >= first) & (time <= last)
-    requests = crossings(time, column(table, "reg"), 0.5 * logic_high)
-    requests = requests[(requests >= first) & (requests < last)]
+    reg = column(table, "reg")
+    requests = crossings(time, reg, 0.5 * logic_high)
+    inside = requests[(requests >= first) & (requests < last)]
+
+    # A pump that never satisfies REG holds one request over the whole window
+    if len(inside) == 0 and np.all(reg[window] > 0.5 * logic_high):
+        earlier = requests[requests < first]
+        inside = earlier[-1:] if len(earlier) else time[:1]
+    requests = inside
     ends, timeouts = charge_ends(table, first, last, logic_high)
     gaps = sd_sh_gaps(table, first, last, logic_high)
 

@@ -31,8 +31,8 @@
 .param max_chunks = 400
 * A run whose VIN has not settled by this entry of S1 is given up, and its measurement
 * refuses it. At 400 uW VIN settled at entry 36 at ss_cold, and at ff_hot, where the pump
-* cannot hold VDD, it was still drifting by 0.078% of the input at entry 36.
-.param max_target = {load_uw > 300 ? 54 : rises + 24}
+* cannot hold VDD and VDD creeps up for the whole run, only at entry 52 (run J).
+.param max_target = {load_uw > 300 ? 64 : rises + 24}
 * The measurement skips six transfers after regulation engages, three entries of S1 and
 * three of S3, so the window's first entry must be at least the fourth S1 entry after it.
 * A run whose pump never satisfies REG is judged on its second half, which needs the six

@@ -289,6 +289,33 @@ def test_steady_counts_two_transfers_per_request():
     assert figures["transfers_per_request"] == 2
 
 
+def test_unregulated_window_is_one_request():
+    table = steady_table()
+    table["reg"] = np.full_like(table["time"], 1.2)
+    figures = measure.steady(table, LOAD_OHM)
+    assert figures["transfers_per_request"] == figures["periods"]
+    assert figures["window_start_us"] >= 0.5 * 1e6 * table["time"][-1]
+    assert figures["charge_end_ratio"] == pytest.approx(0.8 / 0.85)
+
+
+def test_unregulated_window_counts_from_last_request():
+    table = steady_table()
+    time = table["time"]
+    # REG rises once, early, and then stays high
+    table["reg"] = np.where(time > 0.3 * time[-1], 1.2, 0.0)
+    figures = measure.steady(table, LOAD_OHM)
+    assert figures["transfers_per_request"] == figures["periods"]
+
+
+def test_idle_window_refused():
+    table = steady_table()
+    time = table["time"]
+    # One request that ends early, and none after it
+    table["reg"] = np.where(time < 10e-9, 1.2, 0.0)
+    with pytest.raises(measure.MeasureError, match="no REG request"):
+        measure.steady(table, LOAD_OHM)
+
+
 def test_charge_end_read_once_switch_open():
     table = steady_table()
     time = table["time"]
