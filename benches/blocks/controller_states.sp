@@ -40,8 +40,6 @@ CPE pen 0 50f
 .ic v(xc.s4)={bit4 * vdd} v(xc.s4b)={(1 - bit4) * vdd}
 
 .options method=gear reltol=1e-4
-* cap the step at 0.2 ns to keep the models clear of "timestep too small"
-.tran 0.5n 1.4u 0 0.2n
 
 .control
 set num_threads=1
@@ -52,9 +50,66 @@ if state < 0 or state > 15 or state ne floor(state)
   echo "controller_states: state $&state is not one of 0 to 15"
   quit 1
 end
-
-run
 let vh = vdd / 2
+
+* Run in chunks until a whole cycle has followed recovery
+* The run stops once P1 and P3 have each risen twice after the last illegal instant,
+* so the state that rose last has come round once more with every latch legal. A
+* state that has not done so by t_limit runs to it and is judged as before. These
+* are vector operations, because a measure that finds nothing keeps its old value.
+let t_limit = 1.4u
+let chunk = 25n
+let tcheck = chunk
+let cycled = 0
+stop when time > $&tcheck
+tran 0.5n $&t_limit
+
+* Refuse a run without its vectors
+* found keeps its zero when any vector is missing, because the failed line assigns nothing.
+let found = 0
+let found = length(v(p1) + v(p3) + v(xc.s1) + v(xc.s2) + v(xc.s3) + v(xc.s4))
+if found < 1
+  echo "controller_states: a latch or phase vector is missing"
+  quit 1
+end
+
+while cycled < 1
+  let last = length(time) - 1
+  let t_now = time[last]
+  if t_now ge t_limit - 1p
+    break
+  end
+  if t_now < tcheck
+    echo "controller_states: the transient stopped at $&t_now s"
+    quit 1
+  end
+
+  * Find the last fall of the illegal flag and the phase rises after it
+  let count = (v(xc.s1) gt vh) + (v(xc.s2) gt vh) + (v(xc.s3) gt vh) + (v(xc.s4) gt vh)
+  let flag = ((count lt 0.5) + (count gt 2.5) + (v(xc.s1) gt vh) * (v(xc.s3) gt vh) + (v(xc.s2) gt vh) * (v(xc.s4) gt vh)) gt 0.5
+  let later = time[1,last]
+  let t_clear = vecmax(later * (flag[0,last-1] gt 0.5) * (flag[1,last] lt 0.5))
+  let phase1 = v(p1)
+  let phase3 = v(p3)
+  let p1_rises = (phase1[0,last-1] lt vh) * (phase1[1,last] ge vh) * (later gt t_clear)
+  let p3_rises = (phase3[0,last-1] lt vh) * (phase3[1,last] ge vh) * (later gt t_clear)
+  let p1_count = nint(mean(p1_rises) * length(p1_rises))
+  let p3_count = nint(mean(p3_rises) * length(p3_rises))
+  if flag[last] lt 0.5 and p1_count ge 2 and p3_count ge 2
+    let cycled = 1
+    break
+  end
+
+  * Run the next chunk
+  delete all
+  let tcheck = tcheck + chunk
+  if tcheck < t_limit
+    stop when time > $&tcheck
+  end
+  resume
+end
+let t_end = time[length(time) - 1]
+echo "controller_states: run ends at $&t_end s"
 
 * Find the last illegal instant
 * No latch set, three or more, or two opposite ones are illegal. Two
@@ -68,10 +123,13 @@ let illegal = ((count lt 0.5) + (count gt 2.5) + a * c + b * d) gt 0.5
 let recovered = 1
 let t_legal = 0
 if illegal[0] > 0.5
-  let t_last = -1
-  meas tran t_last when illegal=0.5 fall=last
-  let t_legal = t_last
-  if t_last <= 0
+  * Take the middle of the last step out of it, where a measure would interpolate.
+  * A measure finds no crossing inside the first step, so it is not used.
+  let last = length(time) - 1
+  let falls = (illegal[0,last-1] gt 0.5) * (illegal[1,last] lt 0.5)
+  if mean(falls) > 0
+    let t_legal = (vecmax(time[0,last-1] * falls) + vecmax(time[1,last] * falls)) / 2
+  else
     let recovered = 0
   end
 end
@@ -79,7 +137,7 @@ end
 * Check that it stays legal
 let t_from = t_legal + 1e-9
 let worst = 1
-meas tran worst max illegal from=$&t_from to=1.4u
+meas tran worst max illegal from=$&t_from to=$&t_end
 if worst > 0.5
   let recovered = 0
 end
@@ -105,5 +163,8 @@ echo "recovered = $&recovered"
 if recovered > 0
   echo "recovery_ns = $&recovery_ns"
 end
+
+* Simulator effort
+rusage all
 .endc
 .end
