@@ -54,9 +54,11 @@ let vh = vdd / 2
 
 * Run in chunks until a whole cycle has followed recovery
 * The run stops once P1 and P3 have each risen twice after the last illegal instant,
-* so the state that rose last has come round once more with every latch legal. A
-* state that has not done so by t_limit runs to it and is judged as before. These
-* are vector operations, because a measure that finds nothing keeps its old value.
+* so the phase that rose last has come round once more with every latch legal. A
+* state that has not done so by t_limit runs to it and is judged on the whole run.
+* These are vector operations, because a measure that finds nothing keeps its old value.
+* The output step of 0.5 ns is also the longest step. Restarting states stopped with
+* "timestep too small" in the power-on wait with an output step of 10 ns.
 let t_limit = 1.4u
 let chunk = 25n
 let tcheck = chunk
