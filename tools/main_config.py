@@ -13,7 +13,7 @@ STATES_BENCH = {
     "name": "controller_states",
     "deck": "benches/blocks/controller_states.sp",
     "minutes": 15,
-    "may_fail": ["t_last", "t_p1", "t_p3"],
+    "may_fail": ["t_p1", "t_p3"],
 }
 STATES_ROWS = [{
     "name": "latch_states_recovered",
