@@ -29,8 +29,16 @@ XMPOS por1 pgx VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMPOR1 por2 envb por1 VDD sg13_lv_pmos w=0.15u l=6u ng=1
 XMPOR2 por envb por2 VDD sg13_lv_pmos w=0.15u l=6u ng=1
 XMPOD1 por pgx VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPOD2 por envb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCPOR por VSS cap_cmim w=20u l=20u
+
+* bleed the power-on node while EN is low
+* EN low no longer clears por, so a short drop with VDD above the power-good trip
+* restarts the pump without the delay. The keeper is off while EN is low, and this
+* bleed of a few nA takes por to ground in the operating point, so the first EN rise
+* from a charged VDD still waits out the whole delay. Over a 1 us drop it takes only
+* tens of mV from por.
+XMPOL1 por envb pol VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPOL2 pol pgp VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ gate at 0.1 VDD, about 1 nA at tt and 15 nA at ff_hot
 
 * restart the power-on delay on an illegal state
 XMIL1 il1 s1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -66,9 +74,13 @@ XMBO1 por brown bo1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ overcomes XMPFB at 0.5 
 XMBO2 bo1 RUN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * reset and run
+* rst = not(por and EN), so EN low resets the latches and stops the pump at once
 XMRSP rst por VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMRSN rst por VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMRSE rst env VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMRSN rst por rsn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRSM rsn env VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * snap the release edge so the latches see one clean step
+* The keeper follows rst, so it lets go of por while EN is low and the bleed decides.
 XMPFB por rst VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMRUP RUN rst VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMRUN RUN rst VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -264,8 +276,11 @@ CW_env env VSS 3f
 CW_envb envb VSS 3f
 CW_pgx pgx VSS 1.5f
 CW_pgd pgd VSS 1.5f
+CW_pgp pgp VSS 1.5f
 CW_por por VSS 3f
 CW_rst rst VSS 3f
+CW_pol pol VSS 0.5f
+CW_rsn rsn VSS 0.5f
 CW_none none VSS 1.5f
 CW_s1 s1 VSS 3f
 CW_s2 s2 VSS 3f

@@ -7,7 +7,13 @@ VDD vdd 0 {vdd}
 VIN vin 0 {vin}
 
 * enable from the VIN domain
-VEN ensrc 0 PULSE(0 {vin} 100n 1n 1n 1 2)
+* EN drops for 1 us at 9.1 us, after the other figures' windows, so the restart from a
+* charged power-on node is timed as well.
+.param t_drop = 9.1u
+.param t_return = {t_drop + 1u}
+.csparam t_drop = {t_drop}
+.csparam t_return = {t_return}
+VEN ensrc 0 PWL(0 0 100n 0 101n {vin} {t_drop} {vin} {t_drop + 1n} 0 {t_return} 0 {t_return + 1n} {vin})
 REN ensrc en 1k
 
 * phase comparator stand-in: DONE follows PEN by 30 ns
@@ -41,11 +47,11 @@ CRUN run 0 100f
 * rshunt of 1 TOhm only helps the models past "timestep too small"
 .options method=gear reltol=1e-4 rshunt=1e12
 .csparam supply = {vdd}
-.tran 0.2n 9u
+.tran 0.2n 10.8u
 
 .control
 set num_threads=1
-save v(p1) v(p3) v(sh) v(pen) v(run) v(en) v(cha) v(chb) i(vdd) v(vdd) v(xdut.pgx)
+save v(p1) v(p3) v(sh) v(pen) v(run) v(en) v(cha) v(chb) i(vdd) v(vdd) v(xdut.pgx) v(xdut.por)
 
 * power-good trips from DC sweeps of VDD
 * A trip is where pgx crosses VDD/2. Falling, it stops the pump (pg_trip_v), and
@@ -116,8 +122,14 @@ if sh_low > vh
   let wait_held = 0
 end
 
-* break-before-make gaps and order over the whole run after release
+* break-before-make gaps and order from release to the EN drop
 * Last edges bound the loop, so every measure inside it finds its edge.
+let t_enf = -1
+meas tran t_enf when v(en)=vh fall=1
+if t_enf < t_run
+  echo "controller: error, the EN drop was not found"
+  quit 1
+end
 meas tran l_shf when v(sh)=vh fall=last
 meas tran l_shr when v(sh)=vh rise=last
 meas tran l_p1r when v(p1)=vh rise=last
@@ -162,6 +174,9 @@ while k < 150
   if next >= l_shr
     break
   end
+  if next >= t_enf
+    break
+  end
   let gap = (next - tf)*1e9
   if gap < gap_ns
     let gap_ns = gap
@@ -170,6 +185,9 @@ while k < 150
     meas tran pf when v(p1)=vh fall=1 td=$&next
   else
     meas tran pf when v(p3)=vh fall=1 td=$&next
+  end
+  if pf >= t_enf
+    break
   end
   meas tran tsr when v(sh)=vh rise=1 td=$&next
   if tsr < pf
@@ -187,6 +205,49 @@ end
 meas tran idd_avg avg i(vdd) from=7.2u to=9u
 let idd_ua = -idd_avg*1e6
 
+* stop and restart across the EN drop
+* The pump must stop with the latches in reset, sharing on, until EN returns, and
+* restart without the power-on delay, since VDD stays up.
+let t_runf = -1
+let t_enr = -1
+let t_runr = -1
+let t_resume = -1
+meas tran t_runf when v(run)=vh fall=1 td=$&t_enf
+meas tran t_enr when v(en)=vh rise=1 td=$&t_enf
+if t_runf < t_enf or t_enr < t_runf
+  echo "controller: error, RUN did not fall with EN"
+  quit 1
+end
+meas tran t_runr when v(run)=vh rise=1 td=$&t_enr
+let t_held = t_runf + 50n
+let drop_p1 = 2
+let drop_p3 = 2
+let drop_sh = -1
+let por_drop_v = -1
+meas tran drop_p1 max v(p1) from=$&t_held to=$&t_enr
+meas tran drop_p3 max v(p3) from=$&t_held to=$&t_enr
+meas tran drop_sh min v(sh) from=$&t_held to=$&t_enr
+meas tran por_drop_v find v(xdut.por) at=$&t_enr
+let drop_reset = 1
+if drop_p1 > vh or drop_p3 > vh or drop_sh < vh
+  let drop_reset = 0
+end
+let stop_ns = (t_runf - t_enf)*1e9
+let restart_ns = -1
+let t_p1_back = 1
+let t_p3_back = 1
+if t_runr > t_enr
+  meas tran t_p1_back when v(p1)=vh rise=1 td=$&t_runr
+  meas tran t_p3_back when v(p3)=vh rise=1 td=$&t_runr
+  let t_resume = t_p1_back
+  if t_p3_back < t_resume
+    let t_resume = t_p3_back
+  end
+end
+if t_resume > t_runr and t_resume < 1 and t_runr > t_enr
+  let restart_ns = (t_runr - t_enr)*1e9
+end
+
 echo "release_us = $&release_us"
 echo "holdoff_ns = $&holdoff_ns"
 echo "sharing_ns = $&sharing_ns"
@@ -196,5 +257,9 @@ echo "transitions = $&transitions"
 echo "order_errors = $&order_errors"
 echo "wait_held = $&wait_held"
 echo "idd_ua = $&idd_ua"
+echo "stop_ns = $&stop_ns"
+echo "drop_reset = $&drop_reset"
+echo "por_drop_v = $&por_drop_v"
+echo "restart_ns = $&restart_ns"
 .endc
 .end
