@@ -55,4 +55,21 @@ The other figures of the tt runs at 400 uW agree within 1 uV (vin_first_min_v 0.
 
 At tt the first request after EN ends at 4.25 us, and at ss_cold VDD only reaches 1.20 V at 5 us, so the drop cannot move earlier. The drop takes VDD to 0.908 V at tt. The controller's power-on delay after the return (RUN rises 1.08 us after EN at tt and 1.37 us at ss_cold) takes about 0.13 V of that, and the pump refills VDD at about 42 mV/us, its margin over 400 uW. The first request after the return therefore ends only at 14.02 us at tt (12.15 us at ss_cold), and both parts of the run cost 13,000 to 23,000 accepted points per us. The window then needs 1.5 us more at tt.
 
-A shorter enable run needs a shorter recovery, which only the circuit can give. A restart without the full power-on delay when VDD is still above the power-good trip would begin the catch-up at the return from about 1.04 V instead of 0.91 V at tt, and would end the first request about 4 us sooner. That is a change to the controller and has not been tried.
+A shorter enable run needs a shorter recovery, which only the circuit can give. A restart without the full power-on delay when VDD is still above the power-good trip begins the catch-up at the return from about 1.04 V instead of 0.91 V at tt. The section below gives what it gained.
+
+### Restart without the power-on delay
+
+EN low no longer discharges the power-on node. The reset that the latches, RUN and the start-up switch see is the NAND of the power-on node and EN, so EN low still stops the pump at once and resets the latches into the sharing state. The node's keeper follows that reset and lets go while EN is low, and an NMOS biased at 0.1 VDD from the power-good string bleeds a few nA from the node (about 1 nA at tt, 15 nA at ff_hot). A 1 us drop therefore leaves the node charged, and RUN rises a few ns after EN returns. The bleed still takes the node to ground in any operating point with EN low, so the first EN rise of every deck waits out the whole power-on delay, and the power-on node holds no charge at power-down. A power-good loss, an illegal state and a brown-out still discharge the node as before.
+
+Every run below is the enable deck at 400 uW and 100% light that `signoff sim` wrote for commit 99ef1ef, run by hand with one ngspice thread and `rusage all` added at the end of its control block. The figures before are those of the table above, on the circuits of commit 92eca2b, because the deck at commit df6355b was not counted.
+
+| Run | Accepted points | Rejected points | Newton iterations | First request ends | Run ends | vdd_return_min_v | vdd_final_v |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, before | 250,565 | 104,933 | 1,023,505 | 14.02 us | 15.60 us | 0.907640 V | 1.20087 V |
+| tt, restart without the delay | 222,518 | 93,180 | 908,520 | 10.67 us | 12.40 us | 1.02828 V | 1.20111 V |
+| ss_cold, before | 179,364 | 74,812 | 729,542 | 12.15 us | 14.40 us | 0.99453 V | 1.20264 V |
+| ss_cold, restart without the delay | 181,982 | 76,081 | 739,269 | 11.21 us | 13.20 us | 0.999651 V | 1.20186 V |
+
+The first part of each run is unchanged: vin_first_min_v is 0.806501 V at tt and 0.911263 V at ss_cold (0.8065 V and 0.9134 V in run J). vin_return_min_v is 0.778083 V at tt and 0.887919 V at ss_cold.
+
+The gain is smaller than the 3.4 us by which the first request ends sooner at tt. The old power-on delay was cheap to simulate, because the controller stood still, and the catch-up costs a count of transfers that the restart only shortens, since the pump's margin over 400 uW still sets the refill at about 42 mV/us. At tt the run took 11% fewer accepted points and Newton iterations. At ss_cold VDD still fell to 1.000 V after the return, 5 mV above its low point before, and the counts did not fall. The wall times were 36.8 minutes at tt and 31.0 minutes at ss_cold (40.0 and 29.9 minutes in run J), with three to five other simulations on the machine.
