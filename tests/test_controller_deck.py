@@ -6,9 +6,9 @@ import subprocess
 
 DECK = os.path.join(os.path.dirname(__file__), "..", "benches", "blocks", "controller.sp")
 FIGURES = ("stop_ns", "drop_reset", "por_drop_v", "restart_ns")
-T_DROP = 9.1e-6
-T_RETURN = 10.1e-6
-T_END = 10.8e-6
+T_DROP = 9.02e-6
+T_RETURN = 10.02e-6
+T_END = 10.32e-6
 
 
 def deck_parts():

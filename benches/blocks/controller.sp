@@ -7,9 +7,9 @@ VDD vdd 0 {vdd}
 VIN vin 0 {vin}
 
 * enable from the VIN domain
-* EN drops for 1 us at 9.1 us, after the other figures' windows, so the restart from a
+* EN drops for 1 us at 9.02 us, after the other figures' windows, so the restart from a
 * charged power-on node is timed as well.
-.param t_drop = 9.1u
+.param t_drop = 9.02u
 .param t_return = {t_drop + 1u}
 .csparam t_drop = {t_drop}
 .csparam t_return = {t_return}
@@ -47,7 +47,7 @@ CRUN run 0 100f
 * rshunt of 1 TOhm only helps the models past "timestep too small"
 .options method=gear reltol=1e-4 rshunt=1e12
 .csparam supply = {vdd}
-.tran 0.2n 10.8u
+.tran 0.2n 10.32u
 
 .control
 set num_threads=1
