@@ -61,6 +61,8 @@ A shorter enable run needs a shorter recovery, which only the circuit can give. 
 
 EN low no longer discharges the power-on node. The reset that the latches, RUN and the start-up switch see is the NAND of the power-on node and EN, so EN low still stops the pump at once and resets the latches into the sharing state. The node's keeper follows that reset and lets go while EN is low, and an NMOS biased at 0.1 VDD from the power-good string bleeds a few nA from the node (about 1 nA at tt, 15 nA at ff_hot). A 1 us drop therefore leaves the node charged, and RUN rises a few ns after EN returns. The bleed still takes the node to ground in any operating point with EN low, so the first EN rise of every deck waits out the whole power-on delay, and the power-on node holds no charge at power-down. A power-good loss, an illegal state and a brown-out still discharge the node as before.
 
+In the controller testbench, with VDD held at the corner's supply and a 1 us EN drop after the other measurements, RUN fell 1.6 to 1.8 ns after EN, the latches held the sharing state through the drop, and RUN rose 1.9 ns (tt), 2.4 ns (ss_cold) and 1.6 ns (ff_hot) after EN returned, with the power-on node at 1.2047, 1.1677 and 1.2232 V at the return. The first release, from the operating point with EN low, still took 0.765, 0.984 and 0.603 us (0.755 us at tt before). The tt and ss_cold runs are `signoff sim` of commit 99ef1ef, and the ff_hot run is the deck that `signoff sim` wrote for commit aad0028, run by hand, because it took longer than the configuration's 15 minutes on the shared machine. That commit moved the drop from 9.1 to 9.02 us and ended the run 0.3 us after the return.
+
 Every run below is the enable deck at 400 uW and 100% light that `signoff sim` wrote for commit 99ef1ef, run by hand with one ngspice thread and `rusage all` added at the end of its control block. The figures before are those of the table above, on the circuits of commit 92eca2b, because the deck at commit df6355b was not counted.
 
 | Run | Accepted points | Rejected points | Newton iterations | First request ends | Run ends | vdd_return_min_v | vdd_final_v |
