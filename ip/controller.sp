@@ -35,8 +35,8 @@ XCPOR por VSS cap_cmim w=20u l=20u
 * EN low no longer clears por, so a short drop with VDD above the power-good trip
 * restarts the pump without the delay. The keeper is off while EN is low, and this
 * bleed of a few nA takes por to ground in the operating point, so the first EN rise
-* from a charged VDD still waits out the whole delay. Over a 1 us drop it takes only
-* tens of mV from por.
+* from a charged VDD still waits out the whole delay. Over a 1 us drop it takes less
+* than 20 mV from por.
 XMPOL1 por envb pol VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMPOL2 pol pgp VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 $ gate at 0.1 VDD, about 1 nA at tt and 15 nA at ff_hot
 
