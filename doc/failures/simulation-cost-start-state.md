@@ -76,6 +76,6 @@ The first part of each run is unchanged: vin_first_min_v is 0.806501 V at tt and
 
 The first start is unchanged. The start-up testbench at tt, 100% light and no load (`signoff sim`, commit aad0028, no samples) settled after 5.00971 us at 1.20891 V, against 5.01516 us and 1.20892 V on run J's waveforms. The power-down testbench at ff_hot with the 30 uW load gave 2.2626 uA from VIN (2.263 uA in run J), but VDD stays near zero there, so it does not exercise the bleed.
 
-The controller recovered from each of its 16 forced latch states at ss_cold and at ff_hot (`signoff sim` of the controller_states bench, commit 4441231).
+The controller recovered from each of its 16 forced latch states at ss_cold and at ff_hot (`signoff sim` of the controller_states bench, with the controller of commit 99ef1ef).
 
 The gain is smaller than the 3.4 us by which the first request ends sooner at tt. The old power-on delay was cheap to simulate, because the controller stood still, and the catch-up costs a count of transfers that the restart only shortens, since the pump's margin over 400 uW still sets the refill at about 42 mV/us. At tt the run took 11% fewer accepted points and Newton iterations. At ss_cold VDD still fell to 1.000 V after the return, 5 mV above its low point before, and the counts did not fall. The wall times were 36.8 minutes at tt and 31.0 minutes at ss_cold (40.0 and 29.9 minutes in run J), with three to five other simulations on the machine.
