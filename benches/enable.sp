@@ -5,8 +5,9 @@
 * Drop and return of EN
 * The drop cannot come earlier. At 400 uW the first REG request after EN ends at 4.25 us
 * at tt, and at ss_cold VDD only reaches 1.20 V at 5 us (commit 92eca2b). The drop takes
-* VDD to about 0.91 V at tt, and the pump's small margin over the load needs 8.0 us after
-* the return to end a request there (6.15 us at ss_cold), so t_limit is only a bound.
+* VDD to about 1.03 V at tt, and the pump's small margin over the load needs 4.7 us after
+* the return to end a request there (5.2 us at ss_cold, commit 99ef1ef), so t_limit is
+* only a bound.
 .param t_drop = 5u
 .param t_return = {t_drop + 1u}
 .param t_limit = {t_return + (load_uw > 100 ? 10u : 14u)}

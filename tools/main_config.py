@@ -27,7 +27,7 @@ STATES_ROWS = [{
 BLOCKS_BENCH = {
     "name": "controller",
     "deck": "benches/blocks/controller.sp",
-    "minutes": 15,
+    "minutes": 25,
 }
 BLOCKS_ROWS = [
     {
@@ -54,6 +54,20 @@ BLOCKS_ROWS = [
         "about": "Phase and sharing edges checked for order once released (transistors)",
         "figure": "controller.transitions",
         "min": 20,
+    },
+    {
+        "name": "controller_drop_reset",
+        "about": "Latches held in the sharing state with no phase through a 1 us EN drop, 1 for held (transistors)",
+        "figure": "controller.drop_reset",
+        "min": 1,
+    },
+    {
+        "name": "controller_restart",
+        "about": "RUN after EN returns from a 1 us drop with VDD up, with a phase following (transistors)",
+        "figure": "controller.restart_ns",
+        "min": 0,
+        "max": 100,
+        "unit": "ns",
     },
 ]
 
