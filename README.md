@@ -22,7 +22,55 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
-Run J is the whole of `.ci/run` on commit df6355b in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics. It took 85 minutes (5101 s) on 8 cores. The power stage ended SIGNOFF PASS. The macro ended SIGNOFF FAIL, for one cause outside the circuits: the overload measurement's new checks had taken over the start-up runs too, so every start-up run was refused with "no column t_over_col" and the five start-up rows had no figure (`doc/failures/measure-startup-overload-path.md`). The measurement was mended after run J, and the start-up figures below come from the mended measurement run on run J's own start-up waveforms, not from a sign-off. The row enable_vin_first_400u was met at every corner in run J and has left `signoff/pending`. Every other row of the macro was met or is pending.
+Run K is the whole of `.ci/run` on commit 7994722 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics. It took 79.5 minutes (4769 s) on 8 cores and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`, and the model's goal, which waits for the model.
+
+| Row | Limit | Figure in run K | Where |
+|---|---|---|---|
+| regulation_400u | 1.16 to 1.24 V | 1.2002 V | tt, 400 uW |
+| efficiency_400u | at least 55% (extracted stage) | 63.78% | tt, 400 uW |
+| efficiency_400u_stretch | at least 60% (extracted stage) | 63.78% | tt, 400 uW |
+| control_power_400u | at most 60 uW | 24.13 uW | tt, 400 uW |
+| charge_end_400u | at least 0.9 | 0.9411 (tt), 0.9426 (ss_cold), 0.9355 (ff_hot) | 400 uW |
+| charge_end_high_400u | at most 0.96 | 0.9420 (tt), 0.9440 (ss_cold), 0.9359 (ff_hot) | 400 uW |
+| timeouts_400u | at most 0 | 0 | tt, 400 uW |
+| regulation_100u | 1.16 to 1.24 V | 1.2023 to 1.2065 V | every corner, 100 uW, 80% light |
+| vdd_mean_200u | 1.16 to 1.24 V | 1.1901 to 1.2033 V | every corner, 3 samples each |
+| efficiency_200u | at least 50% | 53.84% (ss_cold) to 61.73% (ff_hot) | the same 9 runs |
+| sd_sh_gap_200u | at least 50 ps | 2346 to 2754 ps | the same 9 runs |
+| phase_comparator_200u | at most 1.72 uA | 1.147 to 1.350 uA | ss_cold, 3 samples |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1923 to 1.2069 V | every corner, 3 samples each |
+| transfers_per_request_30u | at most 1 | 1 | ss_cold, 3 samples |
+| transfers_per_request_0u | at most 1 | 1 | ss_cold |
+| startup_settle | at most 30 us | 4.86 to 5.30 us | every corner, no load |
+| startup_final | 1.16 to 1.24 V | 1.2060 to 1.2142 V | every corner, no load |
+| startup_dim_hot | 1.16 to 1.24 V | 1.2030 V | ss, 50 C, 60% light, 30 uW |
+| startup_loaded | 1.16 to 1.24 V | 1.2031 V | tt, 200 uW |
+| load_step | at most 60 mV | 13.15 (tt), 17.09 (ss_cold), 7.43 mV (ff_hot) | every corner |
+| overload_recovery | 1.16 to 1.24 V | 1.2053 (tt), 1.2070 (ss_cold), 1.2041 V (ff_hot) | every corner |
+| enable_recovery_400u | 1.16 to 1.24 V | 1.2013 V (tt), 1.2019 V (ss_cold), 1.1200 V (ff_hot, unmet) | 100% light |
+| enable_vin_first_400u | at least 0.70 V | 0.8062 V (tt), 0.9102 V (ss_cold), 0.7288 V (ff_hot) | 100% light |
+| enable_recovery_30u | 1.16 to 1.24 V | 1.2029 to 1.2079 V | every corner, 60% light |
+| enable_vin_first_30u | at least 0.70 V | 0.7185 V (tt), 0.7277 V (ss_cold) | 60% light |
+| enable_vin_first_30u_hot | at least 0.65 V | 0.6707 V | ff_hot, 60% light |
+| powerdown_current, _30u | at most 5 uA | 2.263 uA | ff_hot, 200 and 30 uW loads |
+| bottom_plate_charge | at most 0.65 | 0.5005 | tt |
+| phase_comparator_delay | at most 3 ns | 1.81 to 2.68 ns | every corner |
+| bias_startup | at least 0.95 | 1.000 | every corner |
+| decap_gate_off | at most 2 uA | 0.369 to 1.277 uA | every corner, highest at ff_hot |
+| latch_states_recovered | at least 1 | 1 in all 32 runs | 16 states at ss_cold and ff_hot |
+| pv_* (eight rows) | within 2.5% of the fit | Isc 1.679 / 1.008 mA, Voc 938.4 / 875.2 mV, Vmpp 719.2 / 634.0 mV, Pmpp 813.1 / 358.3 uW | tt, 100% / 60% light |
+
+The power at tt and 400 uW in run K, over 18 periods from 2.99 us: 628.06 uW from the cells, 400.56 uW delivered, 197.84 uW in the power stage, 24.13 uW in the comparators, controller, bias and dividers, 4.75 uW in the VIN decap and 1.08 uW in the start-up block, with an energy balance error of -0.047%. At ss_cold the efficiency is 57.51% (run K).
+
+The controller now restarts a few ns after a short EN drop instead of waiting out its power-on delay, so long as VDD stays above the power-good trip (`doc/failures/enable-reenable-droop.md`). The enable recovery at tt and 400 uW rose from 1.1837 V in run J to 1.2013 V. The charge-entry gate is one NOR3, which takes two stages out of every transfer (`doc/failures/simulation-cost-per-transfer.md`). The steady measurement now reads a window in which REG never falls as one request, so the unregulated run at ff_hot and 400 uW gives its charge ends instead of a refusal, and both charge-end rows are met at every corner (`doc/failures/measure-unregulated-window.md`).
+
+The one miss is at ff_hot and 400 uW. At 50 C the cells give at most 724 uW, at 0.620 V, and at its highest rate, which the controller's timing sets, the pump delivers about 350 uW into the 400 uW load (1.1388 V in the steady run). The specification leaves hot operation to a later 3:2 ratio.
+
+### Earlier runs
+
+#### Run J
+
+Run J was the whole of `.ci/run` on commit df6355b in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics. It took 85 minutes (5101 s) on 8 cores. The power stage ended SIGNOFF PASS. The macro ended SIGNOFF FAIL, for one cause outside the circuits: the overload measurement's new checks had taken over the start-up runs too, so every start-up run was refused with "no column t_over_col" and the five start-up rows had no figure (`doc/failures/measure-startup-overload-path.md`). The measurement was mended after run J, and the start-up figures below come from the mended measurement run on run J's own start-up waveforms, not from a sign-off. The row enable_vin_first_400u was met at every corner in run J and has left `signoff/pending`. Every other row of the macro was met or is pending.
 
 | Row | Limit | Figure in run J | Where |
 |---|---|---|---|
@@ -65,8 +113,6 @@ The power at tt and 400 uW in run J, over 18 periods from 2.75 us: 628.56 uW fro
 The charge now ends sooner after DONE. The time-out node's pull-up had taken 2.3 ns to follow DONE, so the top plate peaked 7.3 ns after crossing 0.9 VIN at ss_cold, and the highest end was 0.96073 in run I. Wider devices on that path and a stronger phase comparator output bring the peak to 4.6 ns after the crossing (`doc/failures/controller-charge-end-overshoot.md`). At tt and 400 uW the pump's regulation then settles into a repeating cycle of three requests (three, two and one transfers), over which VIN repeats, so the steady bench now accepts any settled window of at least 8 S1 entries. Efficiency at tt and 400 uW fell from 64.11% to 63.75%.
 
 The misses at ff_hot and 400 uW are one limit of the cells and the converter at the hot corner. At 50 C the cells give at most 724 uW, at 0.620 V, and at its highest rate, which the controller's timing sets, the pump delivers about 358 uW into the 400 uW load. The specification leaves hot operation to a later 3:2 ratio. The enable run at ss_cold and 400 uW went to its end in run J. Its stop in run I came from the hold-off's slow ramp at low VDD in the cold, which set off a whole cascade of logic edges in one time step (`doc/failures/enable-ss_cold-stall-after-return.md`). The controller still has that ramp, so the stop can come back with another change.
-
-### Earlier runs
 
 #### Run I
 
@@ -334,29 +380,32 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 ### Run times
 
-The whole of `.ci/run` took 85 minutes (5101 s) in run J, against 102 minutes in run I, 110 minutes in run H and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes.
+The whole of `.ci/run` took 79.5 minutes (4769 s) in run K, against 85 minutes in run J, 102 in run I and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes.
 
-Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 86 macro runs of run J took 643 minutes in all: 269 in the 24 steady runs, 135 in the 6 enable runs, 62 in the 32 forced-state runs, 60 in the 5 start-up runs, 56 in the load-step runs and 52 in the overload runs. Every bench's time limit is at least three times its longest run in run I.
+Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 86 macro runs of run K took 549 minutes in all, against 643 in run J: 240 in the 24 steady runs, 127 in the 6 enable runs, 58 in the load-step runs, 55 in the 5 start-up runs, 49 in the overload runs and 14 in the 32 forced-state runs (62 in run J). Every bench's time limit is at least three times its longest run.
 
-| Bench | Condition | Run I | Run J | Started after (run J) |
+| Bench | Condition | Run J | Run K | Started after (run K) |
 |---|---|---|---|---|
-| enable | ff_hot, 400 uW | 60.7 minutes | 46.6 minutes | 31 minutes |
-| enable | tt, 400 uW | 49.0 minutes | 40.0 minutes | 30 minutes |
-| enable | ss_cold, 400 uW | 13.9 minutes, stopped at 7.604 us | 29.9 minutes, to the end | 30 minutes |
-| loadstep | ff_hot | 40.8 minutes | 28.0 minutes | 29 minutes |
-| steady | ff_hot, 400 uW | 30.6 minutes | 27.4 minutes | 54 minutes |
-| overload | ff_hot | 41.0 minutes | 25.9 minutes | 44 minutes |
-| startup | ss, 50 C, 60% light, 30 uW | 23.1 minutes | 20.8 minutes | 59 minutes |
-| startup | tt, 200 uW | 22.3 minutes | 19.7 minutes | 59 minutes |
-| overload | tt | 26.5 minutes | 15.2 minutes | 42 minutes |
-| loadstep | tt | 22.3 minutes | 14.8 minutes | 29 minutes |
-| steady | ss_cold, 400 uW | 22.3 minutes | 14.8 minutes | 48 minutes |
-| steady | tt, 400 uW | 19.6 minutes | 13.4 minutes | 20 minutes |
-| steady | every 200 uW run | about 10 to 12 minutes | 9.2 to 13.4 minutes | 0 to 10 minutes |
-| steady | every 30 uW run | up to 10 minutes | 8.8 to 11.2 minutes | 10 to 20 minutes |
-| enable | ff_hot, 60% light, 30 uW | 17.6 minutes | 8.3 minutes | 39 minutes |
+| enable | ff_hot, 400 uW | 46.6 minutes | 48.7 minutes | 27 minutes |
+| enable | tt, 400 uW | 40.0 minutes | 32.1 minutes | 27 minutes |
+| loadstep | ff_hot | 28.0 minutes | 28.9 minutes | 26 minutes |
+| enable | ss_cold, 400 uW | 29.9 minutes | 27.8 minutes | 27 minutes |
+| steady | ff_hot, 400 uW | 27.4 minutes | 25.0 minutes | 52 minutes |
+| overload | ff_hot | 25.9 minutes | 23.9 minutes | 41 minutes |
+| startup | ss, 50 C, 60% light, 30 uW | 20.8 minutes | 17.7 minutes | 55 minutes |
+| startup | tt, 200 uW | 19.7 minutes | 17.4 minutes | 55 minutes |
+| loadstep | tt | 14.8 minutes | 15.3 minutes | 25 minutes |
+| steady | ss_cold, 400 uW | 14.8 minutes | 14.6 minutes | 44 minutes |
+| overload | tt | 15.2 minutes | 14.4 minutes | 39 minutes |
+| steady | tt, 400 uW | 13.4 minutes | 14.2 minutes | 16 minutes |
+| steady | every 200 uW run | 9.2 to 13.4 minutes | 7.7 to 11.9 minutes | 0 minutes |
+| steady | every 30 uW run | 8.8 to 11.2 minutes | 7.9 to 11.4 minutes | 8 to 12 minutes |
+| enable | ff_hot, 60% light, 30 uW | 8.3 minutes | 8.0 minutes | 36 minutes |
+| controller_states | all 32 runs | 62 minutes in all | 13.6 minutes in all | 59 minutes |
 
-The overload and load-step benches now start near their running state, begin the burst or the step once the pump regulates and stop once their figures can be read, which saved 19 to 23% of their time points at tt and ff_hot (`doc/failures/simulation-cost-overload-loadstep.md`). The steady bench at 400 uW stops at its window instead of a floor of 30 S1 entries, the enable bench stops once its final window exists (2.5% fewer points at tt), and the transfers after a request at 30 uW are judged on the mismatch samples that the other 30 uW rows already run, which saves one run (`doc/failures/simulation-cost-start-state.md`). A transfer still costs about 1,500 time points, and the controller's edges and instances have not been cut, so the sign-off stays well above 45 minutes. The longest runs are the 400 uW enable runs, whose recovery after the return waits out the controller's whole power-on delay with VDD falling to 0.90 V at tt.
+The forced-state runs now stop once a whole S1 to S4 cycle has followed recovery, without their 0.2 ns step limit, which takes 4.5 times fewer time points over the 32 runs (`doc/failures/simulation-cost-forced-states.md`). The restart without the power-on delay takes 11% of the points out of the enable run at tt and 400 uW, and none at ss_cold (`doc/failures/simulation-cost-start-state.md`). At ff_hot and 400 uW no request ends after the return, so that run still goes to its limit. The NOR3 charge-entry gate saves about 3% of the points of every transfer.
+
+A transfer still costs about 1,650 time points, and each stage of logic in series in a transfer adds 5 to 15 of them (`doc/failures/simulation-cost-per-transfer.md`). The steady runs already hold only the transfers that their measurement needs, so the sign-off stays well above 45 minutes until the controller and the power stage's drivers have about half as many stages in series in each transfer. The longest run is the enable run at ff_hot and 400 uW, which goes to its limit because the pump cannot hold VDD there.
 
 ### Simulator settings
 
