@@ -1,8 +1,10 @@
 """Known-answer tests of the controller testbench's stop and restart across the EN drop."""
 
 import os
-import re
-import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+from stub_deck import pwl, run_stub  # noqa: E402
 
 DECK = os.path.join(os.path.dirname(__file__), "..", "benches", "blocks", "controller.sp")
 FIGURES = ("stop_ns", "drop_reset", "por_drop_v", "restart_ns")
@@ -19,10 +21,6 @@ def deck_parts():
     checks = control[control.index("* stop and restart"):control.index('echo "release_us')]
     echoes = [line for line in control.splitlines() if line.startswith("echo") and any(name in line for name in FIGURES)]
     return find_drop, checks, "\n".join(echoes)
-
-
-def pwl(points):
-    return "pwl(" + " ".join("%.12g %.12g" % point for point in points) + ")"
 
 
 def pulse_train(rises, width=40e-9):
@@ -67,17 +65,7 @@ def run(tmp_path, run_points, p1_rises=(), p3_rises=(), sh_points=None, por_poin
         ".endc",
         ".end",
     ]
-    path = tmp_path / "controller_stub.sp"
-    path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    figures = {}
-    for name in FIGURES:
-        match = re.search(r"^%s\s*=\s*(\S+)" % name, output, re.M)
-        if match:
-            figures[name] = float(match.group(1))
-    print(output[-600:])
-    return result.returncode, figures
+    return run_stub(tmp_path / "controller_stub.sp", lines, FIGURES)
 
 
 def run_edges(fall_ns, rise_ns):

@@ -1,10 +1,12 @@
 """Known-answer tests of the enable testbench's stopping rule and final mean."""
 
 import os
-import re
-import subprocess
+import sys
 
 import pytest
+
+sys.path.insert(0, os.path.dirname(__file__))
+from stub_deck import pwl, run_stub  # noqa: E402
 
 DECK = os.path.join(os.path.dirname(__file__), "..", "benches", "enable.sp")
 FIGURES = ("vin_before_v", "vin_first_min_v", "vin_return_min_v", "vdd_return_min_v", "vdd_final_v")
@@ -19,10 +21,6 @@ def deck_parts():
     stop = text.index("* PV stack")
     control = text[text.index(".control"):text.index(".endc") + len(".endc")]
     return text[start:stop], control
-
-
-def pwl(points):
-    return "pwl(" + " ".join("%.12g %.12g" % point for point in points) + ")"
 
 
 def p1_source(period, first, gaps=()):
@@ -58,20 +56,7 @@ def run(tmp_path, vdd, p1, reg, load_uw=400, vin=None, with_p1=True):
         control,
         ".end",
     ]
-    path = tmp_path / "enable_stub.sp"
-    path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    figures = {}
-    for name in FIGURES + ("t_end",):
-        match = re.search(r"^%s\s*=\s*(\S+)" % name, output, re.M)
-        if match:
-            figures[name] = float(match.group(1))
-    ended = re.search(r"run ended at (\S+) s", output)
-    if ended:
-        figures["t_end"] = float(ended.group(1))
-    print(output[-600:])
-    return result.returncode, figures
+    return run_stub(tmp_path / "enable_stub.sp", lines, FIGURES + ("t_end",), ended=r"run ended at (\S+) s")
 
 
 # Regulated run: VDD sags over the drop, the request ends at 8 us, then VDD ramps

@@ -1,10 +1,12 @@
 """Known-answer tests of the forced-state testbench's stopping rule and recovery check."""
 
 import os
-import re
-import subprocess
+import sys
 
 import pytest
+
+sys.path.insert(0, os.path.dirname(__file__))
+from stub_deck import pwl, run_stub  # noqa: E402
 
 DECK = os.path.join(os.path.dirname(__file__), "..", "benches", "blocks", "controller_states.sp")
 VDD = 1.2
@@ -17,10 +19,6 @@ CHUNK = 25e-9
 def control_block():
     text = open(DECK).read()
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
-
-
-def pwl(points):
-    return "pwl(" + " ".join("%.12g %.12g" % point for point in points) + ")"
 
 
 def logic(highs):
@@ -84,20 +82,7 @@ def run(tmp_path, latches, p1=None, p3=None, state=1, with_p3=True, with_s4=True
         control_block(),
         ".end",
     ]
-    path = tmp_path / "states_stub.sp"
-    path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    figures = {}
-    for name in ("recovered", "recovery_ns"):
-        match = re.search(r"^%s\s*=\s*(\S+)" % name, output, re.M)
-        if match:
-            figures[name] = float(match.group(1))
-    ended = re.search(r"run ends at (\S+) s", output)
-    if ended:
-        figures["t_end"] = float(ended.group(1))
-    print(output[-600:])
-    return result.returncode, figures
+    return run_stub(tmp_path / "states_stub.sp", lines, ("recovered", "recovery_ns"), ended=r"run ends at (\S+) s")
 
 
 # Every latch set until the given time, then S2 alone for 50 ns, as a reset does
