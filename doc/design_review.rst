@@ -399,3 +399,32 @@ and a description of the change, and worked cases by hand, without simulation.
      - degrades the CPU margin
      - Accepted. The merged extraction and the shorter steady runs more than pay for it.
      - The README's run-time table.
+
+Findings on the extracted release
+---------------------------------
+
+The netlists, benches and measurement of commit 9989569 were read against the specification,
+by reading only, in a review that had no part in the design. Its circuits and benches are those
+of run K (commit 7994722). Each finding was checked against the files and, where a run could
+decide it, against runs outside the project on the same commit and a whole sign-off of it on a
+clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 39
+     - The hot first-enable floor of 0.65 V sits 21 mV below its figure of 0.6707 V, and the
+       row's comment called it the ss threshold of the level shifter (0.636 V), while the
+       threshold at ff and 50 °C is 0.40 V.
+     - checked: no circuit fault
+     - The floor stays, and its comment now says what it guards. Ordinary transfers take VIN to
+       about 0.69 V there, the first enable about 20 mV lower, and the floor catches a first
+       enable about 20 mV deeper still.
+     - Row ``enable_vin_first_30u_hot`` (``enable`` at ff_hot, 60% light, 30 uW), 0.6707 V
+       in run K. The enable bench was not run for this change.
