@@ -418,6 +418,25 @@ clean clone.
      - Severity
      - Fix or reason for none
      - Test or run that covers it
+   * - 36
+     - The forced-state testbench stopped once P1 and P3 had each risen twice after the last
+       illegal instant, but judged one rise of each, and a state that ran to the 1.4 us limit
+       was judged on the whole run. A controller that ran S3, S4 and S1 once and then stuck
+       gave recovered 1.
+     - a row that cannot fail for the fault it exists for
+     - A run counts as recovered only when the stopping rule's whole cycle followed recovery.
+       A run that reaches 1.4 us fails, each phase must rise twice after the last illegal
+       instant, and a phase edge must lie within one chunk of the end
+       (``doc/failures/measure-forced-state-one-cycle.md``).
+     - Stub runs of the deck on ideal waveforms (``tests/test_states_deck.py``): a stall in S1
+       and a stall in S2 after one cycle, and a recovery with one rise of each phase just
+       before the limit, give 0. Row ``latch_states_recovered``: ``signoff sim`` of the deck
+       with this check, on the circuits of commit 9989569, at ss_cold and ff_hot gave 1 in all
+       32 runs, with two rises of each phase after recovery and the last phase edge 0.7 to
+       23.5 ns before the end of every run. recovery_ns was 19.9 to 102.6 ns at ss_cold and
+       10.7 to 60.1 ns at ff_hot for the eight states that ring at once, and 1062.7 to
+       1066.2 ns and 645.2 to 649.0 ns for the eight that restart the power-on delay. tt was
+       not run.
    * - 39
      - The hot first-enable floor of 0.65 V sits 21 mV below its figure of 0.6707 V, and the
        row's comment called it the ss threshold of the level shifter (0.636 V), while the

@@ -130,13 +130,31 @@ def test_restart_recovers_after_the_delay(tmp_path):
     assert 1.2025e-6 < figures["t_end"] < 1.25e-6
 
 
-def test_late_recovery_runs_to_the_limit(tmp_path):
-    print("states deck: recovery just before the limit, with one rise of each phase")
+def test_late_recovery_without_a_cycle_fails(tmp_path):
+    print("states deck: recovery just before the limit, with one rise of each phase, which must fail")
     latches = join(restart(1.25e-6), sequence(1.3e-6, T_LIMIT, first=3))
     code, figures = run(tmp_path, latches, state=15)
     assert code == 0
-    assert figures["recovered"] == 1
-    assert figures["recovery_ns"] == pytest.approx(1352.5, abs=0.1)
+    assert figures["recovered"] == 0
+    assert "recovery_ns" not in figures
+    assert figures["t_end"] == pytest.approx(T_LIMIT, abs=1e-12)
+
+
+def test_stall_in_a_charge_state_after_one_cycle_fails(tmp_path):
+    print("states deck: S2, S3, S4 and S1 once, then S1 held to the end, which must fail")
+    latches = {1: [(75e-9, 2e-6)], 2: [(0, 27e-9)], 3: [(25e-9, 52e-9)], 4: [(50e-9, 77e-9)]}
+    code, figures = run(tmp_path, latches)
+    assert code == 0
+    assert figures["recovered"] == 0
+    assert figures["t_end"] == pytest.approx(T_LIMIT, abs=1e-12)
+
+
+def test_stall_in_a_sharing_state_after_one_cycle_fails(tmp_path):
+    print("states deck: one cycle from S2, then S2 held to the end with both phases low, which must fail")
+    latches = {1: [(75e-9, 102e-9)], 2: [(0, 27e-9), (100e-9, 2e-6)], 3: [(25e-9, 52e-9)], 4: [(50e-9, 77e-9)]}
+    code, figures = run(tmp_path, latches)
+    assert code == 0
+    assert figures["recovered"] == 0
     assert figures["t_end"] == pytest.approx(T_LIMIT, abs=1e-12)
 
 

@@ -55,7 +55,7 @@ let vh = vdd / 2
 * Run in chunks until a whole cycle has followed recovery
 * The run stops once P1 and P3 have each risen twice after the last illegal instant,
 * so the phase that rose last has come round once more with every latch legal. A
-* state that has not done so by t_limit runs to it and is judged on the whole run.
+* state that has not done so by t_limit runs to it and fails.
 * These are vector operations, because a measure that finds nothing keeps its old value.
 * The output step of 0.5 ns is also the longest step. Restarting states stopped with
 * "timestep too small" in the power-on wait with an output step of 10 ns.
@@ -113,6 +113,13 @@ end
 let t_end = time[length(time) - 1]
 echo "controller_states: run ends at $&t_end s"
 
+* Fail a run that reached the limit without a whole cycle
+* A ring that runs once after recovery and then stalls has one rise of each phase.
+let recovered = cycled
+if cycled < 1
+  echo "controller_states: no whole cycle followed recovery by $&t_limit s"
+end
+
 * Find the last illegal instant
 * No latch set, three or more, or two opposite ones are illegal. Two
 * neighbouring latches are the normal overlap of a transition.
@@ -122,7 +129,6 @@ let c = v(xc.s3) gt vh
 let d = v(xc.s4) gt vh
 let count = a + b + c + d
 let illegal = ((count lt 0.5) + (count gt 2.5) + a * c + b * d) gt 0.5
-let recovered = 1
 let t_legal = 0
 if illegal[0] > 0.5
   * Take the middle of the last step out of it, where a measure would interpolate.
@@ -160,6 +166,29 @@ if t_p3 > t_p1
   let t_both = t_p3
 end
 let recovery_ns = 1e9 * t_both
+
+* Count the phase rises after recovery and find the last phase edge
+let last = length(time) - 1
+let later = time[1,last]
+let phase1 = v(p1)
+let phase3 = v(p3)
+let p1_rises = (phase1[0,last-1] lt vh) * (phase1[1,last] ge vh) * (later gt t_legal)
+let p3_rises = (phase3[0,last-1] lt vh) * (phase3[1,last] ge vh) * (later gt t_legal)
+let p1_count = nint(mean(p1_rises) * length(p1_rises))
+let p3_count = nint(mean(p3_rises) * length(p3_rises))
+let p1_edges = abs((phase1[0,last-1] ge vh) - (phase1[1,last] ge vh))
+let p3_edges = abs((phase3[0,last-1] ge vh) - (phase3[1,last] ge vh))
+let t_edge = vecmax(later * ((p1_edges + p3_edges) gt 0.5))
+echo "controller_states: $&p1_count P1 and $&p3_count P3 rises after recovery, last phase edge at $&t_edge s"
+
+* Check that both phases came round again and the ring still ran at the end
+* The stop falls within a chunk of the rise that completed the cycle, plus one output step.
+if p1_count < 2 or p3_count < 2
+  let recovered = 0
+end
+if t_end - t_edge > chunk + 1n
+  let recovered = 0
+end
 
 echo "recovered = $&recovered"
 if recovered > 0

@@ -368,7 +368,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | sharing | power_stage alone through its phase inputs, SC and SD held open, with and without the sharing switch | charge_ratio |
 | biasstart | bias alone, VDD ramped over 100 us, against a copy with start-up forced | current_ratio |
 | decap_gate | one decap_vin with EN high and low | gate_ua, gate_off_ua |
-| controller_states | one controller started from the latch combination `state` (0 to 15, S1 in bit 0), one run a state, in 25 ns chunks until a whole S1 to S4 cycle has followed recovery, or to 1.4 us; `make states` runs all 16 at three corners outside CI | recovered (1 or 0), recovery_ns |
+| controller_states | one controller started from the latch combination `state` (0 to 15, S1 in bit 0), one run a state, in 25 ns chunks until a whole S1 to S4 cycle has followed recovery, or to 1.4 us, where it fails; `make states` runs all 16 at three corners outside CI | recovered (1 or 0), recovery_ns |
 | controller | the controller alone, with DONE following PEN by 30 ns, DONE cut to force a time-out, REG held low to hold a transfer and a 1 us EN drop at the end; `make blocks` runs it at three corners and judges the order, the wait, the gaps, the reset through the drop and the restart after it | release_us, holdoff_ns, sharing_ns, timeout_ns, gap_ns, transitions, order_errors, wait_held, idd_ua, pg_trip_v (falling), pg_trip_rise_v, stop_ns, drop_reset, por_drop_v, restart_ns |
 | overload | the macro started near its running state at 200 uW, then 1.5 mW from 1.6 to 5.1 us, then 200 uW again until six transfers have started after regulation returns (at most 10 us after the release); the measurement refuses a run that did not regulate before the burst, a burst that did not reset the controller and a final window from before the return | lowest_v, back_us, and settle_us and final_v measured from the load's release |
 | enable | the macro at the row's light and load, EN first raised with the switched decap discharged, dropped for 1 us at 5 us and raised again; the run stops once 5 P1 periods exist 3 periods after the first end of a REG request after the restart (3 periods, none skipped, below 100 uW), or once two means of 5 periods agree within 1 mV where no request ends, and at 16 us (20 us at light loads) at the latest, when the last periods are taken | vin_first_min_v, vin_return_min_v, vdd_return_min_v, vdd_final_v |
