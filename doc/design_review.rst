@@ -437,6 +437,19 @@ clean clone.
        10.7 to 60.1 ns at ff_hot for the eight states that ring at once, and 1062.7 to
        1066.2 ns and 645.2 to 649.0 ns for the eight that restart the power-on delay. tt was
        not run.
+   * - 38
+     - At 60% light, 50 °C and the slow process the start-up path brings VDD to about 0.76 V,
+       close to VIN, by about 12 us after EN, and the first transfer follows only at about
+       19 us. The dim-hot start-up settled after 24.3 us (run J's waveforms, mended
+       measurement), and a start-up outside the project at ss, 50 °C, bcs passives, 60% light
+       and 30 uW (commit 9989569) settled after 29.05 us. Row ``startup_dim_hot`` judged only
+       the final VDD.
+     - degrades margin, unguarded
+     - Row ``startup_dim_hot_settle`` judges the settling time of the same run against the
+       30 us of a start-up. A shorter wait at low VDD (the power-good release and the
+       power-on delay there) is a circuit change and is still open.
+     - Row ``startup_dim_hot_settle`` (``startup`` at ss, 50 °C, 60% light and 30 uW, the run
+       of ``startup_dim_hot``). The start-up bench was not run for this change.
    * - 39
      - The hot first-enable floor of 0.65 V sits 21 mV below its figure of 0.6707 V, and the
        row's comment called it the ss threshold of the level shifter (0.636 V), while the
