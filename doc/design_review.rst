@@ -418,6 +418,21 @@ clean clone.
      - Severity
      - Fix or reason for none
      - Test or run that covers it
+   * - 35
+     - RUN rises about 2 ns after EN returns from a short drop, but the 0.9 VIN divider's
+       string sat at VIN through the drop and needs about 0.4 us to fall back, and the decap
+       switch needs about 0.13 us to close, with only the 400 pF on VIN meanwhile. The run's
+       lowest VIN can then come after the return, and no row judged ``vin_return_min_v``.
+     - degrades margin, unguarded
+     - Rows ``enable_vin_return_400u``, ``enable_vin_return_30u`` (floor 0.70 V) and
+       ``enable_vin_return_30u_hot`` (0.65 V) judge it with the first-enable rows' floors,
+       light, load and corners, so they share those runs. At ff_hot and 400 uW the row is
+       unmet and stands in ``signoff/pending``, since the pump cannot hold that load there.
+       The divider and the decap switch are unchanged.
+     - The enable bench at 400 uW and at 30 uW and 60% light, every corner. The clean-clone
+       sign-off of commit 9989569 made beside this review gave 0.778, 0.890 and 0.693 V at
+       tt, ss_cold and ff_hot at 400 uW, and 0.706, 0.844 and 0.672 V at 30 uW. The enable
+       bench was not run for this change.
    * - 36
      - The forced-state testbench stopped once P1 and P3 had each risen twice after the last
        illegal instant, but judged one rise of each, and a state that ran to the 1.4 us limit
