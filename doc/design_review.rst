@@ -418,6 +418,21 @@ clean clone.
      - Severity
      - Fix or reason for none
      - Test or run that covers it
+   * - 34
+     - Row ``decap_gate_off`` names VIN at open circuit, but its bench fed VIN from the corner's
+       vin parameter (0.7 V at ff_hot). The unloaded cells sit at 0.938, 1.064 and 0.831 V at
+       tt, ss_cold and ff_hot, and thin-oxide tunnelling rises steeply with voltage.
+     - a row that measured a milder case than it names
+     - The bench now takes VIN from an unloaded PV stack at 100% light, so the corner's
+       temperature sets it, and prints it as ``vin_open_v``. The row then misses at ff_hot
+       (2.238 uA against 2 uA), from the 400 pF of thin oxide that stays on VIN with EN low
+       (``doc/failures/decap_vin-open-circuit-gate-current.md``). A thick-oxide always-on part
+       would meet it at about three times the area; it was not tried, since the first-enable
+       VIN rows that sized that part take whole enable runs, so the row stands in
+       ``signoff/pending`` with its figure.
+     - Row ``decap_gate_off`` (``decap_gate``, every corner): ``signoff sim`` of the bench on
+       the circuits of commit 9989569 gave 0.973, 0.472 and 2.238 uA at tt, ss_cold and
+       ff_hot. The locked power-down row (2.263 uA against 5 uA in run K) is unchanged.
    * - 35
      - RUN rises about 2 ns after EN returns from a short drop, but the 0.9 VIN divider's
        string sat at VIN through the drop and needs about 0.4 us to fall back, and the decap

@@ -367,7 +367,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | loadstep | the macro started near its running state at 80 uW, 320 uW from 2 to 8 us, run to 11 us; the error is read from the end of the first REG request after the first transfer, and a run that had not regulated before the step, or ends before two transfers follow the step down, gives no error | error_mv |
 | sharing | power_stage alone through its phase inputs, SC and SD held open, with and without the sharing switch | charge_ratio |
 | biasstart | bias alone, VDD ramped over 100 us, against a copy with start-up forced | current_ratio |
-| decap_gate | one decap_vin with EN high and low | gate_ua, gate_off_ua |
+| decap_gate | one decap_vin with EN high and low, fed at the open-circuit voltage of the unloaded PV stack at 100% light and the corner's temperature | vin_open_v, gate_ua, gate_off_ua |
 | controller_states | one controller started from the latch combination `state` (0 to 15, S1 in bit 0), one run a state, in 25 ns chunks until a whole S1 to S4 cycle has followed recovery, or to 1.4 us, where it fails; `make states` runs all 16 at three corners outside CI | recovered (1 or 0), recovery_ns |
 | controller | the controller alone, with DONE following PEN by 30 ns, DONE cut to force a time-out, REG held low to hold a transfer and a 1 us EN drop at the end; `make blocks` runs it at three corners and judges the order, the wait, the gaps, the reset through the drop and the restart after it | release_us, holdoff_ns, sharing_ns, timeout_ns, gap_ns, transitions, order_errors, wait_held, idd_ua, pg_trip_v (falling), pg_trip_rise_v, stop_ns, drop_reset, por_drop_v, restart_ns |
 | overload | the macro started near its running state at 200 uW, then 1.5 mW from 1.6 to 5.1 us, then 200 uW again until six transfers have started after regulation returns (at most 10 us after the release); the measurement refuses a run that did not regulate before the burst, a burst that did not reset the controller and a final window from before the return | lowest_v, back_us, and settle_us and final_v measured from the load's release |
