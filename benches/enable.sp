@@ -35,6 +35,13 @@
 .csparam chunk = {chunk}
 .csparam settle_v = {settle_v}
 
+* Charges read after the return
+* The run goes on until this many charges have ended after EN returns, each followed by
+* a rise of SH, as the measurement reads their ends. SH is high in reset, so each of its
+* rises after the return ends one charge.
+.param return_charges = 10
+.csparam return_charges = {return_charges}
+
 * PV stack with its current read
 xpv pv 0 pv_stack light={light}
 vpv pv vin 0
@@ -58,7 +65,10 @@ xdut vin vdd vref en 0 doubler
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vdd) v(vin) v(en) v(xdut.p1) v(xdut.reg)
+save v(xdut.cha) v(xdut.chb) v(xdut.topa) v(xdut.topb) v(xdut.sh) v(xdut.done)
 
 * Run through the drop and the return, in chunks after the return
 echo "enable: EN up at 10 ns, down for 1 us from t_drop, at most to t_limit"
@@ -88,9 +98,12 @@ while running
   let settled_floor = t_settled - 10n
   let rises_back = nint(mean(p1_rise * (later gt settled_floor)) * length(p1_rise))
   let rises_restart = nint(mean(p1_rise * (later gt restart_floor)) * length(p1_rise))
+  let sharing = v(xdut.sh)
+  let sh_rise = (sharing[0,last-1] lt logic_half) * (sharing[1,last] ge logic_half)
+  let charges_back = nint(mean(sh_rise * (later gt t_return)) * length(sh_rise))
 
   * Stop once the window after regulation exists
-  if rises_back ge skip_periods + tail_periods + 1
+  if rises_back ge skip_periods + tail_periods + 1 and charges_back ge return_charges
     let window_found = 1
     break
   end
@@ -119,7 +132,7 @@ while running
         echo "enable: error, a group mean of VDD failed"
         quit 1
       end
-      if abs(vdd_late - vdd_early) < settle_v
+      if abs(vdd_late - vdd_early) < settle_v and charges_back ge return_charges
         let window_found = 2
         break
       end
@@ -202,5 +215,16 @@ let vdd_return_min_v = vdd_return_min
 let vin_before_v = vin_before
 let vdd_final_v = vdd_final
 print vin_before_v vin_first_min_v vin_return_min_v vdd_return_min_v vdd_final_v
+
+* Export the charges after the return
+let cha = v(xdut.cha)
+let chb = v(xdut.chb)
+let topa = v(xdut.topa)
+let topb = v(xdut.topb)
+let sh = v(xdut.sh)
+let done = v(xdut.done)
+let t_return_col = 0 * time + t_return
+let return_charges_col = 0 * time + return_charges
+wrdata enable.dat vin cha chb topa topb sh done t_return_col return_charges_col
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transfer-period measurements for the doubler benches."""
 
+import collections
 import math
 import os
 import sys
@@ -175,18 +176,22 @@ def settled_window(table, starts, least):
                        f"at best, limit {DRIFT_LIMIT_PCT}%")
 
 
-def charge_ends(table, first, last, logic_high):
-    """Top plate over VIN at the end of every charge inside the window, and the count of time-outs.
+Charge = collections.namedtuple("Charge", "end begin half ratio timed_out")
+
+
+def charges(table, first, last, logic_high):
+    """Every charge that ends inside the window, in time order.
 
     The charge switch opens a gate delay after CHA falls, and the top plate then floats
     until the sharing switch lifts its bottom plate. Each end is therefore the top plate's
-    peak between CHA falling and SH rising, over VIN at that instant."""
+    peak between CHA falling and SH rising, over VIN at that instant. A charge that saw
+    no DONE since it began was ended by the time-out."""
     time = column(table, "time")
     vin = column(table, "vin")
     level = 0.5 * logic_high
     sharing = crossings(time, column(table, "sh"), level)
     done_rises = crossings(time, column(table, "done"), level)
-    ends, timeouts = [], 0
+    found = []
     for half in ("a", "b"):
         charge = column(table, "ch" + half)
         top = column(table, "top" + half)
@@ -203,15 +208,22 @@ def charge_ends(table, first, last, logic_high):
             points = np.concatenate(([end], time[inside], [after[0]]))
             levels = np.interp(points, time, top)
             peak = int(np.argmax(levels))
-            ends.append(levels[peak] / value_at(time, vin, points[peak]))
+            ratio = float(levels[peak] / value_at(time, vin, points[peak]))
 
-            # A charge that saw no DONE since it began was ended by the time-out
+            # Time-out or DONE
             begin = begins[begins < end]
-            if len(begin) == 0 or not np.any((done_rises > begin[-1]) & (done_rises <= end)):
-                timeouts += 1
-    if not ends:
+            start = float(begin[-1]) if len(begin) else math.nan
+            timed_out = len(begin) == 0 or not np.any((done_rises > start) & (done_rises <= end))
+            found.append(Charge(float(end), start, half.upper(), ratio, bool(timed_out)))
+    return sorted(found)
+
+
+def charge_ends(table, first, last, logic_high):
+    """Top plate over VIN at the end of every charge inside the window, and the count of time-outs."""
+    found = charges(table, first, last, logic_high)
+    if not found:
         raise MeasureError("no charge ended inside the window")
-    return ends, timeouts
+    return [charge.ratio for charge in found], sum(charge.timed_out for charge in found)
 
 
 def sd_sh_gaps(table, first, last, logic_high):
@@ -408,11 +420,52 @@ def overload(table, logic_high=1.2, tail=2):
     return figures
 
 
+# Return from an EN drop
+
+def enable(table, logic_high=1.2):
+    """Ends of the first charges after EN returns from its drop.
+
+    The 0.9 VIN divider and the decap switch are still recovering when the pump restarts,
+    so these charges can end late or by the time-out. The bench writes how many it waited
+    for, and a run with fewer is refused."""
+    time = column(table, "time")
+    back = float(column(table, "t_return_col")[0])
+    count = int(round(float(column(table, "return_charges_col")[0])))
+    if count < 1:
+        raise MeasureError(f"the bench asks for {count} charges after the return")
+
+    # Window from the return to just past the last charge read
+    level = 0.5 * logic_high
+    falls = np.sort(np.concatenate([crossings(time, column(table, "ch" + half), level, rising=False)
+                                    for half in ("a", "b")]))
+    falls = falls[falls > back]
+    if len(falls) < count:
+        raise MeasureError(f"{len(falls)} charges ended after EN returned at {back:g} s, need {count}")
+    last = falls[count] if len(falls) > count else time[-1]
+    found = charges(table, back, last, logic_high)
+    if len(found) != count:
+        raise MeasureError(f"{len(found)} charges read after the return, expected {count}")
+
+    # Report each charge
+    for number, charge in enumerate(found, start=1):
+        cause = "the time-out" if charge.timed_out else "DONE"
+        print(f"enable: charge {number} after the return, half {charge.half}, ended "
+              f"{1e9 * (charge.end - back):.1f} ns after EN after {1e9 * (charge.end - charge.begin):.1f} ns "
+              f"at {charge.ratio:.4f} VIN, by {cause}")
+    ratios = [charge.ratio for charge in found]
+    return {
+        "return_charge_end_min": min(ratios),
+        "return_charge_end_max": max(ratios),
+        "return_timeouts": float(sum(charge.timed_out for charge in found)),
+        "return_charges_us": 1e6 * (found[-1].end - back),
+    }
+
+
 # Entry point
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("steady", "startup", "overload"):
-        raise MeasureError("usage: measure.py steady|startup|overload [RUN_FOLDER]")
+    if len(argv) not in (2, 3) or argv[1] not in ("steady", "startup", "overload", "enable"):
+        raise MeasureError("usage: measure.py steady|startup|overload|enable [RUN_FOLDER]")
     kind = argv[1]
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -422,6 +475,8 @@ def main(argv):
         figures = steady(table, float(column(table, "load_ohm")[0]))
     elif kind == "startup":
         figures = settle_time(table, float(column(table, "t_enable_col")[0]))
+    elif kind == "enable":
+        figures = enable(table)
     else:
         figures = overload(table)
     for name, value in figures.items():

@@ -34,11 +34,22 @@ def p1_source(period, first, gaps=()):
     return pwl(points)
 
 
-def run(tmp_path, vdd, p1, reg, load_uw=400, vin=None, with_p1=True):
+def sh_source(first, period, count):
+    """SH high in reset through the drop, then low for 40 ns of each of count charges from first."""
+    points = [(0, 1.2)]
+    for index in range(count):
+        start = first + index * period
+        points += [(start, 1.2), (start + 1e-9, 0), (start + 40e-9, 0), (start + 41e-9, 1.2)]
+    return pwl(points)
+
+
+def run(tmp_path, vdd, p1, reg, load_uw=400, vin=None, with_p1=True, sh=None):
     """Run the testbench's control block on ideal waveforms and return its figures."""
     parameters, control = deck_parts()
     if vin is None:
         vin = [(0, 1.0), (1e-6, 1.0), (1.2e-6, 0.8), (1.4e-6, 1.0), (6.1e-6, 1.0), (6.2e-6, 0.9), (6.3e-6, 1.0)]
+    if sh is None:
+        sh = sh_source(6.5e-6, 0.1e-6, 40)
     p1_line = "vp1 p1 0 %s" % p1 if with_p1 else "rp1 phase 0 1k"
     lines = [
         "* enable control block on ideal waveforms",
@@ -48,6 +59,12 @@ def run(tmp_path, vdd, p1, reg, load_uw=400, vin=None, with_p1=True):
         ".subckt stub vdd",
         p1_line,
         "vreg reg 0 %s" % pwl(reg),
+        "vsh sh 0 %s" % sh,
+        "vcha cha 0 0",
+        "vchb chb 0 0",
+        "vtopa topa 0 0.9",
+        "vtopb topb 0 0.9",
+        "vdone done 0 0",
         ".ends stub",
         "xdut vdd stub",
         "vvdd vdd 0 %s" % pwl(vdd),
