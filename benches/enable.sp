@@ -102,14 +102,13 @@ while running
   let sh_rise = (sharing[0,last-1] lt logic_half) * (sharing[1,last] ge logic_half)
   let charges_back = nint(mean(sh_rise * (later gt t_return)) * length(sh_rise))
 
-  * Stop once the window after regulation exists
-  if rises_back ge skip_periods + tail_periods + 1 and charges_back ge return_charges
+  * Note the window after regulation once it exists
+  if window_found eq 0 and rises_back ge skip_periods + tail_periods + 1
     let window_found = 1
-    break
   end
 
-  * Stop an unregulated pump once two windows agree
-  if t_back ge 1
+  * Note an unregulated pump once two windows agree
+  if window_found eq 0 and t_back ge 1
     if rises_restart ge 2 * tail_periods + 1
       let group_end = rises_restart
       let group_mid = rises_restart - tail_periods
@@ -132,11 +131,15 @@ while running
         echo "enable: error, a group mean of VDD failed"
         quit 1
       end
-      if abs(vdd_late - vdd_early) < settle_v and charges_back ge return_charges
+      if abs(vdd_late - vdd_early) < settle_v
         let window_found = 2
-        break
       end
     end
+  end
+
+  * Stop once the window exists and the charges after the return have ended
+  if window_found gt 0 and charges_back ge return_charges
+    break
   end
 
   * Run the next chunk, unless the run has reached its limit

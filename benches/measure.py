@@ -449,9 +449,9 @@ def enable(table, logic_high=1.2):
     # Report each charge
     for number, charge in enumerate(found, start=1):
         cause = "the time-out" if charge.timed_out else "DONE"
-        print(f"enable: charge {number} after the return, half {charge.half}, ended "
-              f"{1e9 * (charge.end - back):.1f} ns after EN after {1e9 * (charge.end - charge.begin):.1f} ns "
-              f"at {charge.ratio:.4f} VIN, by {cause}")
+        print(f"enable: charge {number} after the return, half {charge.half}, "
+              f"{1e9 * (charge.end - charge.begin):.1f} ns long, ended {1e9 * (charge.end - back):.1f} ns "
+              f"after EN at {charge.ratio:.4f} VIN, by {cause}")
     ratios = [charge.ratio for charge in found]
     return {
         "return_charge_end_min": min(ratios),

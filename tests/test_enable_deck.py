@@ -178,3 +178,33 @@ def test_each_enable_keeps_its_own_minimum(tmp_path):
     assert code == 0
     assert figures["vin_first_min_v"] == pytest.approx(0.9, abs=1e-4)
     assert figures["vin_return_min_v"] == pytest.approx(0.8, abs=1e-4)
+
+
+def test_run_waits_for_ten_charges(tmp_path):
+    print("enable deck: charges every 0.5 us, so the tenth ends after the window exists")
+    sh = sh_source(6.5e-6, 0.5e-6, 12)
+    code, figures = run(tmp_path, REGULATED_VDD, p1_source(0.2e-6, 0.1e-6, RESET), request(T_BACK), sh=sh)
+    assert code == 0
+    assert figures["vdd_final_v"] == pytest.approx(1.212, abs=2e-4)
+    # The tenth SH rise comes at 11.04 us, and the next check is at 11.2 us
+    assert 11.04e-6 < figures["t_end"] < 11.3e-6
+
+
+def test_too_few_charges_run_to_the_limit(tmp_path):
+    print("enable deck: five charges after the return, so the run reaches its limit")
+    code, figures = run(tmp_path, REGULATED_VDD, p1_source(0.2e-6, 0.1e-6, RESET), request(T_BACK),
+                        sh=sh_source(6.5e-6, 0.1e-6, 5))
+    assert code == 0
+    assert figures["t_end"] == pytest.approx(16e-6, abs=1e-9)
+    assert figures["vdd_final_v"] == pytest.approx(1.212, abs=2e-4)
+
+
+def test_charges_written_for_the_measurement(tmp_path):
+    print("enable deck: the file for the charge measurement")
+    code, _ = run(tmp_path, REGULATED_VDD, p1_source(0.2e-6, 0.1e-6, RESET), request(T_BACK))
+    assert code == 0
+    header = (tmp_path / "enable.dat").read_text().split("\n", 1)[0].split()
+    assert header == ["time", "vin", "cha", "chb", "topa", "topb", "sh", "done", "t_return_col", "return_charges_col"]
+    first = (tmp_path / "enable.dat").read_text().split("\n")[1].split()
+    assert float(first[8]) == pytest.approx(T_RETURN)
+    assert float(first[9]) == 10

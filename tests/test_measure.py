@@ -752,3 +752,97 @@ def test_loadstep_refuses_run_that_ends_before_return(tmp_path):
     printed, output = run_loadstep(tmp_path, quiet_end=10.8e-6)
     assert "after VDD returned to regulation" in output
     assert "error_mv" not in printed
+
+
+# Return from an EN drop: charges every PERIOD, alternating halves, before the drop
+# at 5 us and for count charges from the return at 6 us. SH stays high through the drop.
+DROP = 5e-6
+RETURN = 6e-6
+
+
+def enable_table(count=14, top=0.81):
+    time = np.arange(0, RETURN + (count + 2) * PERIOD, 0.25e-9)
+    running = (time < DROP) | ((time >= RETURN) & (time < RETURN + count * PERIOD))
+    table = {"time": time, "vin": np.full_like(time, 0.85)}
+    for half, start in (("a", 5e-9), ("b", 5e-9 + PERIOD)):
+        table["ch" + half] = np.where(running, square(time, start, 30e-9, 2 * PERIOD), 0.0)
+        state = np.where(running, square(time, start, 40e-9, 2 * PERIOD), 0.0)
+        table["top" + half] = np.where(state > 0.6, top, 0.3)
+    table["sh"] = np.where((time >= DROP) & (time < RETURN), 1.2, square(time, 47e-9, 56e-9, PERIOD))
+    table["done"] = np.where(running, square(time, 25e-9, 5e-9, PERIOD), 0.0)
+    table["t_return_col"] = np.full_like(time, RETURN)
+    table["return_charges_col"] = np.full_like(time, 10)
+    return table
+
+
+def set_return_charge_end(table, number, value):
+    """Top plate of charge number (1 is the first after the return) through its state."""
+    begin = RETURN + 5e-9 + (number - 1) * PERIOD
+    half = "a" if number % 2 else "b"
+    inside = (table["time"] >= begin) & (table["time"] < begin + 40e-9)
+    table["top" + half] = np.where(inside, value, table["top" + half])
+
+
+def test_enable_known_answer():
+    print("measure: ten charges after the return, all at 0.81 V of 0.85 V")
+    figures = measure.enable(enable_table())
+    assert figures["return_charge_end_min"] == pytest.approx(0.81 / 0.85, rel=1e-4)
+    assert figures["return_charge_end_max"] == pytest.approx(0.81 / 0.85, rel=1e-4)
+    assert figures["return_timeouts"] == 0
+    # The tenth charge after the return begins 0.905 us after it and lasts 30 ns
+    assert figures["return_charges_us"] == pytest.approx(0.935, abs=1e-3)
+
+
+def test_enable_reads_only_the_first_ten():
+    print("measure: extremes on the first and tenth charge, others outside")
+    table = enable_table()
+    set_return_charge_end(table, 1, 0.76)
+    set_return_charge_end(table, 10, 0.83)
+    set_return_charge_end(table, 11, 0.70)
+    set_return_charge_end(table, 12, 0.84)
+    before = (table["time"] > 4.5e-6) & (table["time"] < DROP)
+    table["topa"] = np.where(before & (table["topa"] > 0.6), 0.84, table["topa"])
+    figures = measure.enable(table)
+    assert figures["return_charge_end_min"] == pytest.approx(0.76 / 0.85, rel=1e-4)
+    assert figures["return_charge_end_max"] == pytest.approx(0.83 / 0.85, rel=1e-4)
+
+
+def test_enable_counts_timeouts():
+    print("measure: the first two charges after the return see no DONE")
+    table = enable_table()
+    early = (table["time"] >= RETURN) & (table["time"] < RETURN + 2 * PERIOD)
+    table["done"] = np.where(early, 0.0, table["done"])
+    assert measure.enable(table)["return_timeouts"] == 2
+
+
+@pytest.mark.parametrize("count", [0, 9])
+def test_enable_refuses_fewer_than_ten(count):
+    print(f"measure: {count} charges after the return, which must fail")
+    with pytest.raises(measure.MeasureError, match="need 10"):
+        measure.enable(enable_table(count=count))
+
+
+def test_enable_needs_sharing_after_the_tenth():
+    print("measure: no SH rise after the tenth charge, which must fail")
+    table = enable_table(count=10)
+    late = table["time"] > RETURN + 9 * PERIOD + 40e-9
+    table["sh"] = np.where(late, 0.0, table["sh"])
+    with pytest.raises(measure.MeasureError, match="no SH rise"):
+        measure.enable(table)
+
+
+def test_enable_entry_point_prints_each_charge(tmp_path, capsys):
+    print("measure: enable entry point")
+    table = enable_table()
+    set_return_charge_end(table, 3, 0.78)
+    write(table, tmp_path / "enable.dat")
+    measure.main(["measure.py", "enable", str(tmp_path)])
+    printed = capsys.readouterr().out
+    expected = measure.enable(table)
+    assert f"return_charge_end_min = {expected['return_charge_end_min']:.6g}" in printed
+    assert f"return_charge_end_max = {expected['return_charge_end_max']:.6g}" in printed
+    assert f"return_timeouts = {expected['return_timeouts']:.6g}" in printed
+    lines = re.findall(r"(?m)^enable: charge (\d+) after the return, half ([AB]),.* at (\S+) VIN, by DONE$", printed)
+    assert [int(number) for number, _, _ in lines] == list(range(1, 11))
+    assert [half for _, half, _ in lines] == ["A", "B"] * 5
+    assert float(lines[2][2]) == pytest.approx(0.78 / 0.85, abs=1e-4)
