@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 2
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_cold
 
-.PHONY: test gds extracted steady startup sharing states blocks crossings signoff lock clean
+.PHONY: test gds extracted steady startup sharing states blocks crossings model plots lightstep signoff lock clean
 
 # Unit tests of the project's own measurements
 test:
@@ -46,6 +46,19 @@ crossings: extracted
 	python3 tools/main_config.py crossings $(CONFIG) build/main/crossings.toml
 	signoff sim build/main/crossings.toml biasstart decap_gate sharing comparator controller --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/main_crossings
 	signoff sim build/main/crossings_power_stage.toml power_stage_char --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/main_crossings_power_stage
+
+# Real-number model at the three corners, with its block decks
+model: extracted
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at light=1.0 -j $(JOBS) --out build/signoff/main_model
+
+# Model plots from a sign-off's output, named by RUN (python3 -m pip install matplotlib)
+SPEC ?= build/signoff/doubler/spec
+plots:
+	python3 model/plot.py $(SPEC) --run "$(RUN)" --to doc/model
+
+# Transistor light steps at 30 uW, to hold the model's light steps against
+lightstep: extracted
+	signoff sim $(CONFIG) lightstep --corner tt --at light=1.0 -j 1 --out build/signoff/main_lightstep
 
 # Whole sign-off, as CI runs it
 signoff: extracted
