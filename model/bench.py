@@ -8,7 +8,7 @@ import sys
 
 from deck import ROOT, DeckError, run_deck
 
-DECKS = ["stage", "currents", "comparators", "controller"]
+DECKS = ["stage", "currents", "decap", "comparators", "controller"]
 
 # Deck figure, model parameter and the scale from the deck's unit to SI
 PARAMETERS = [
@@ -46,6 +46,8 @@ PARAMETERS = [
     ("i_decap_060_ua", "i_decap_060", 1e-6),
     ("i_decap_080_ua", "i_decap_080", 1e-6),
     ("i_decap_100_ua", "i_decap_100", 1e-6),
+    ("c_decap_nf", "c_decap", 1e-9),
+    ("r_decap_ohm", "r_decap", 1.0),
 ]
 
 # Steady points: the settling time, the shortest window and the give-up time
@@ -92,7 +94,8 @@ def parameters(figures, temperature):
     # CHA and CHB come from the same latch as P1 and P3 and cross mid-rail up to a ns
     # before them, so the deck can give a small negative entry delay.
     values["t_entry"] = max(values["t_entry"], 0.0)
-    for name in ("c_fly", "r_charge", "r_deliver", "c_bottom", "t_phase", "t_reg_rise", "t_holdoff", "t_share"):
+    for name in ("c_fly", "r_charge", "r_deliver", "c_bottom", "t_phase", "t_reg_rise", "t_holdoff", "t_share",
+                 "c_decap", "r_decap"):
         if values[name] <= 0:
             raise ModelError(f"{name} is {values[name]:.6g}, not positive")
     return values

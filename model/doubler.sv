@@ -50,7 +50,8 @@ package doubler_params;
   real i_decap_060;          // A of decap gate current at VIN = 0.6 V
   real i_decap_080;          // A at 0.8 V
   real i_decap_100;          // A at 1.0 V
-  real c_decap = 1e-9;       // F on VIN
+  real c_decap;              // F on VIN
+  real r_decap;              // Ohm in series with c_decap
 endpackage
 
 

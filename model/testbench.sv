@@ -16,7 +16,7 @@ module testbench;
   logic tick = 1'b0, preset = 1'b1, en = 1'b1, missing = 1'b0, stepping;
   real light, light_low, load_uw, r_load, settle, window_min, stop, step_down, step_up, error_from;
   real record_step, vin_start, vdd_start;
-  real light_now, vin, vdd, i_pv, i_vin, i_vdd, q_vin, q_vdd;
+  real light_now, vin, vin_decap, vdd, i_pv, i_vin, i_vdd, q_vin, q_vdd, decap_loss;
   real conduction, parasitic, gate, control, other, stored, end_ratio, now;
   logic p1, reg_out, entry, timed_out, charge_end, p1_before = 1'b0, reg_before = 1'b0;
   integer window_transfers, no_sharing, record_file = 0;
@@ -34,7 +34,7 @@ module testbench;
                .p1, .reg_out, .entry, .timed_out, .charge_end, .end_ratio);
 
   function automatic real energy_stored();
-    return 0.5 * c_decap * vin * vin + 0.5 * C_LOAD * vdd * vdd + stored;
+    return 0.5 * c_decap * vin_decap * vin_decap + 0.5 * C_LOAD * vdd * vdd + stored;
   endfunction
 
   // Load the corner and the run
@@ -46,7 +46,7 @@ module testbench;
     `LOAD(t_entry) `LOAD(t_holdoff) `LOAD(t_timeout) `LOAD(t_done) `LOAD(t_exit) `LOAD(t_share)
     `LOAD(i_controller) `LOAD(e_controller) `LOAD(i_controller_vin) `LOAD(i_phase) `LOAD(i_regulation)
     `LOAD(i_bias) `LOAD(i_vdd_divider) `LOAD(i_vin_divider) `LOAD(i_startup_vin) `LOAD(i_startup_vdd)
-    `LOAD(i_decap_060) `LOAD(i_decap_080) `LOAD(i_decap_100)
+    `LOAD(i_decap_060) `LOAD(i_decap_080) `LOAD(i_decap_100) `LOAD(c_decap) `LOAD(r_decap)
     `LOAD(light) `LOAD(load_uw) `LOAD(settle) `LOAD(window_min) `LOAD(stop) `LOAD(vin_start)
     if (!$value$plusargs("window_transfers=%d", window_transfers)) window_transfers = 16;
     if (!$value$plusargs("light_low=%f", light_low)) light_low = light;
@@ -65,6 +65,7 @@ module testbench;
     light_now = light;
     vdd_start = VDD_TARGET;
     vin = vin_start;
+    vin_decap = vin_start;
     vdd = vdd_start;
     r_load = VDD_TARGET * VDD_TARGET / (load_uw * 1e-6);
     now = 0.0;
@@ -77,9 +78,13 @@ module testbench;
   always #5 tick = ~tick;
 
   // Step the two supply nodes
+  // VIN is the decap's charge plus the drop on its series resistance, which carries
+  // every current that the cells do not.
+  assign decap_loss = (i_pv - i_vin) * (i_pv - i_vin) * r_decap;
   always @(posedge tick) begin
     if (!preset) begin
-      vin <= vin + ((i_pv - i_vin) * dt - q_vin) / c_decap;
+      vin_decap <= vin_decap + ((i_pv - i_vin) * dt - q_vin) / c_decap;
+      vin <= vin_decap + ((i_pv - i_vin) * dt - q_vin) / c_decap + (i_pv - i_vin) * r_decap;
       vdd <= vdd + ((i_vdd - vdd / r_load) * dt - q_vdd) / C_LOAD;
     end
     now <= now + dt;
@@ -108,7 +113,7 @@ module testbench;
       e_parasitic <= e_parasitic + parasitic * dt;
       e_gate <= e_gate + gate * dt;
       e_control <= e_control + control * dt;
-      e_other <= e_other + other * dt;
+      e_other <= e_other + (other + decap_loss) * dt;
       vdd_integral <= vdd_integral + vdd * dt;
       vin_integral <= vin_integral + vin * dt;
       if (entry) transfers <= transfers + 1;

@@ -21,7 +21,7 @@ CORNER = {
     "t_done": 1.1e-9, "t_exit": 1e-9, "t_share": 10e-9, "i_controller": 3e-6, "e_controller": 1e-12,
     "i_controller_vin": 0, "i_phase": 5e-6, "i_regulation": 4e-6, "i_bias": 1e-6, "i_vdd_divider": 0.5e-6,
     "i_vin_divider": 0.85e-6, "i_startup_vin": 0, "i_startup_vdd": 1e-6, "i_decap_060": 1e-6,
-    "i_decap_080": 4e-6, "i_decap_100": 10e-6,
+    "i_decap_080": 4e-6, "i_decap_100": 10e-6, "c_decap": 1e-9, "r_decap": 1.5,
 }
 
 
@@ -70,6 +70,15 @@ def test_energy_balances(simv):
     losses = sum(figures[name] for name in ("conduction_uw", "parasitic_uw", "gate_uw", "control_uw", "other_uw"))
     assert figures["input_uw"] == pytest.approx(figures["output_uw"] + losses, rel=2e-3)
     assert figures["output_uw"] == pytest.approx(figures["vdd_mean"] ** 2 / (1.44 / 400e-6) * 1e6, rel=2e-3)
+
+
+def test_decap_resistance_loss_counted(simv):
+    # The ripple current through the decap's series resistance is lost in it, and the
+    # balance must still close
+    plain = point(simv, r_decap=0.0)
+    lossy = point(simv, r_decap=5.0)
+    assert lossy["other_uw"] > plain["other_uw"] + 1.0
+    assert abs(lossy["balance_pct"]) < 0.1
 
 
 def test_efficiency_below_ceiling(simv):

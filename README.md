@@ -328,6 +328,8 @@ The whole sign-off is `make signoff`, which runs the two configurations one afte
 | Python 3.11 or later with NumPy, pytest and gdstk | the transfer-period measurements, their tests, the main-job configuration and the layout script |
 | KLayout, Magic and Netgen | DRC, extraction and LVS of the power stage, run by `signoff` |
 | GNU make, patch | the targets and the planted faults |
+| Verilator 5 and a C++ compiler | the model |
+| matplotlib | the model's plots (`make plots`), outside CI |
 
 `.ci/run` installs the Python packages, draws the power stage with `make gds`, and fails when a tool or the kit is missing.
 
@@ -355,6 +357,76 @@ The whole sign-off is `make signoff`, which runs the two configurations one afte
 | startup | `ip/startup.sp` | two lv PMOS from VIN to VDD, on under EN while VDD is below VIN and the controller is in reset |
 | decap_vin | `ip/decap_vin.sp` | about 1 nF of lv PMOS on VIN, 600 pF of it behind an EN-gated switch with a soft turn-on and 400 pF on VIN at all times |
 
+## Model
+
+`model/doubler.sv` is a real-number model of the macro in SystemVerilog, which Verilator builds and runs. Every block steps once every 10 ps on a shared tick, and each module holds the equation or phase rule of its block beside the line that applies it.
+
+| Module | Block | Rule |
+|---|---|---|
+| pv_stack | PV stack | the single-diode fit of `benches/pv_stack.sp`, with ngspice's Is(T), solved by three Newton steps from the last current |
+| stage_half | one half of power_stage | charge through r_charge from VIN, delivery through r_deliver from VIN + vc into VDD, the bottom plate's charge c_bottom (vin - vb) drawn from VIN when it is lifted, lost when it is pulled down, and shared at the mean of the two halves in S2 and S4 |
+| power_stage | power_stage | the two halves, the switch buffers' delays, and the gate and bootstrap energy at each charge entry |
+| comparator | comparator | the decision must hold for the delay before the output follows it, and no decision is made for the power-up time after enable |
+| controller | controller | S1 and S3 end once the hold-off is over, the charge has ended (DONE or the time-out) and REG is asserted; S2 and S4 last the sharing time; reset holds S2 |
+| doubler | doubler | the blocks, with each block's supply current, and the decap's gate current interpolated in log between 0.6, 0.8 and 1.0 V |
+
+VIN carries the decap, as its capacitance in series with its resistance at 10 MHz, and VDD the 2 nF and the load resistor (R = 1.44 V² / P). The decap's resistance matters because every charge pulse that the cells do not supply passes through it, and about 3.5 uW of the 400 uW point is lost there. The testbench (`model/testbench.sv`) measures over whole transfer periods from one S1 entry to another, at least 16 transfers, and prints the same kind of figures as the steady bench, with the energy balance of the window. Every parameter comes in as a plusarg, and the run stops with an error if one is missing.
+
+### Parameters
+
+The model bench (`model/bench.py`) runs five short decks under `model/decks/` at the corner, on the corner's header and cells from `signoff`, with the merged extraction of the drawn power stage. It then writes `parameters.csv`, builds the model and runs it. It exits non-zero when a deck fails, prints no figure or a figure that is not finite, when the model fails, and when a model point's energy balance is off by more than 1%.
+
+| Deck | What it runs | Parameters |
+|---|---|---|
+| stage | one copy of power_stage through a pinned transfer pair and one free charge that ends at 0.9 VIN | c_fly_pf, r_charge_ohm, r_deliver_ohm, c_bottom_pf, c_top_pf, e_gate_vdd_pj, e_gate_vin_pj, switch delays |
+| comparators | the phase comparator on a ramp of 13 mV/ns through 0.9 VIN, the regulation comparator on steps of a few mV on VDD/2 | t_phase_ns, t_phase_powerup_ns, t_reg_rise_ns, t_reg_fall_ns, supply currents |
+| controller | the controller alone through steady transfers, a time-out, a held REG and an idle S1 | t_holdoff_ns, t_share_ns, t_timeout_ns, t_done_ns, t_exit_ns, t_entry_ns, idle current, energy a transfer |
+| decap | decap_vin with EN high at the corner's VIN, by AC analysis at 10 MHz | c_decap_nf, r_decap_ohm |
+| currents | bias, dividers, start-up block and decap, each on a supply of its own, raised over 100 ns and averaged over the last microsecond of 15 us | the blocks' supply currents, decap gate current at 0.6, 0.8 and 1.0 V |
+
+The top plate's parasitic is added to the bottom plate's in the model, since it floats with the bottom plate while that plate is lifted or shared. The deck finds CHA rising up to 0.75 ns before P1, because both come from one latch, and the model starts the charge at the phase edge for a negative entry delay. The decks' figures from `signoff sim signoff/doubler.toml model` at the three corners on commit bb52f4e:
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| flying capacitance (c_fly_pf) | 79.87 pF | 65.50 pF | 87.42 pF |
+| charge path (r_charge_ohm) | 80.5 Ohm | 121.9 Ohm | 67.2 Ohm |
+| delivery path (r_deliver_ohm) | 194.3 Ohm | 209.6 Ohm | 180.2 Ohm |
+| bottom and top plate parasitic | 0.439 + 1.003 pF | 0.442 + 0.996 pF | 0.436 + 0.995 pF |
+| gate energy a transfer, from VDD and VIN | 1.346 + 0.056 pJ | 1.237 + 0.068 pJ | 1.519 + 0.045 pJ |
+| phase comparator delay (t_phase_ns) | 2.10 ns | 2.47 ns | 1.76 ns |
+| regulation comparator, rise and fall | 28.2 and 19.8 ns | 41.3 and 26.2 ns | 20.0 and 15.0 ns |
+| hold-off, sharing, time-out | 50.1, 12.6, 134.8 ns | 60.8, 15.9, 158.7 ns | 41.4, 10.0, 113.8 ns |
+| phase and regulation comparator current | 22.2 and 2.95 uA | 16.0 and 1.74 uA | 31.6 and 5.08 uA |
+| controller, idle and a transfer | 1.29 uA, 0.88 pJ | 1.28 uA, 0.86 pJ | 1.45 uA, 0.96 pJ |
+
+The flying capacitance is read from one transfer, as the charge moved over the change of the capacitor's voltage, so it is not the drawn value.
+
+### Results
+
+The same runs gave these figures of the model:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| efficiency at 400 uW, 100% light | 64.13% | 57.31% | 66.49% (VDD 1.1726 V) |
+| efficiency at 200 uW, 100% light | 60.67% | 54.60% | 64.58% |
+| efficiency at 30 uW, 60% light | 50.83% | 48.00% | 49.14% |
+| highest charge end at 400 uW | 0.9455 | 0.9422 | 0.9456 |
+| largest VDD error through the light steps (light_step_mv) | 16.8 mV | 20.2 mV | 11.1 mV |
+| most transfers for one request, 30 uW, 60% light | 1 | 1 | 1 |
+| energy balance at 400 uW | 0.06% | 0.03% | 0.14% |
+
+At ff_hot and 400 uW the model, like the transistors, cannot hold 1.2 V, but it delivers 382 uW at 1.1726 V, where the steady run on the transistors gave 1.1388 V.
+
+![Efficiency against load](doc/model/efficiency_sweep.png)
+
+![Light steps](doc/model/light_step.png)
+
+COMPARISON
+
+### Running it
+
+`make model` runs the model bench at the three corners, with its decks, in about 2 minutes a corner on one core. The sweep goes from 30 uW up in steps until the mean VDD falls below 1.16 V, at 60, 80 and 100% light, and writes `sweep.csv`, with `light_step.csv` beside it, in each corner's run folder. `make plots SPEC=build/signoff/doubler/spec RUN="run L, commit X"` draws the plots from a whole sign-off's output into `doc/model/`, with the run's name in each plot, and needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. `make lightstep` runs the same light steps on the transistors at tt, outside CI.
+
 ## Testbenches
 
 Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit's models for each corner. The PV stack (`benches/pv_stack.sp`) is one diode for the two cells (N = 2.66, EG = 2.24 eV, XTI = 6) with 24 Ohm in series and 1.46 kOhm in shunt, and its photocurrent (1.707 mA at 100% light) follows the light and holds over temperature. `benches/pvcheck.sp` checks it against the eight fitted figures.
@@ -375,6 +447,8 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | comparator | the comparator cell as regulation and as phase comparator, with the dividers and bias | delays, power-up time, supply current |
 | power_stage_char | power_stage alone (extracted in `signoff/power_stage.toml`), four copies driven through their phase inputs | r_sc_ohm, r_sd_ohm, q_bottom_pc, c_bottom_pf, gate_energy_pj |
 | pvcheck | the PV stack at 100% and 60% light | Isc, Voc, Vmpp, Pmpp |
+| model | the model's parameter decks and the model itself, described under Model | efficiency_400u_pct, efficiency_200u_pct, efficiency_30u_pct, light_step_mv, transfers_per_request_30u, the figures of the 400 uW point with the suffix _400u, and every deck parameter |
+| lightstep | the macro at 30 uW from 100% light, 60% from 20 us to 40 us, run to 60 us; no row uses it, so `signoff run` leaves it out, and `make lightstep` runs it at tt | error_mv |
 
 `benches/measure.py` reads the waveforms that steady and startup write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after the first transfer. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. It reads each charge's end at the top plate's peak between the charge signal falling and the next sharing phase, once the charge switch has opened, and prints the lowest and the highest end. The break-before-make figure is the least time from a delivery switch's gate reaching 0.75 VDD to the sharing switch's gate reaching 0.25 VDD, so an overlap prints as a negative gap. The steady bench runs in short chunks until it has passed a floor of S1 entries (12, or 14 at 30 uW) and some window of at least 8 S1 entries ending at the last one starts at least four entries after regulation engages and holds VIN within half the decap limit. Longer windows are tried because regulation can settle into a cycle of several requests, over which VIN repeats only every few entries. The bench gives up 24 entries beyond the floor, or at entry 64 at 400 uW. A window in which REG never falls, as at ff_hot and 400 uW where the pump cannot hold VDD, counts as one request. The wire loads of the body (about 140 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
 
@@ -434,6 +508,9 @@ Against the schematic at tt, the drawn wiring adds about 0.28 pJ of gate energy,
 |---|---|---|
 | sharing switch gate tied low, in the schematic and the layout script alike, so the extraction still matches | `tests/faults/sharing_gate_low.patch` | bottom_plate_charge |
 | one unit capacitor of half A wired into half B in the layout script | `tests/faults/layout_unit_to_b.patch` | lvs of power_stage |
+| tail current of the comparator cell cut tenfold, so the model's decks read slower comparators | `tests/faults/phase_tail_cut.patch` | model_transfers_per_request |
+
+The comparator fault slows the phase comparator by only 0.5 to 1.8 ns, which moves the model's highest charge end from 0.9455 to 0.9545 at tt, inside its limit of 0.96. The same cell serves as the regulation comparator, whose fall delay grows from 19.8 to 74.3 ns at tt (26.2 to 201.5 ns at ss_cold), so REG is still asserted when the hold-off of the transfer that met the request ends. The model then gives 2, 3 and 2 transfers for one request at tt, ss_cold and ff_hot at 30 uW and 60% light, against 1 without the fault (`signoff sim` of the model bench on commit bb52f4e, with the patch applied to a copy).
 
 ## Open items
 
