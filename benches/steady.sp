@@ -75,10 +75,10 @@ cl VDD 0 2n
 .ic v(VDD)={vdd_start} v(TOPA)={0.9 * vin}
 
 * Power of every block
-* The wire loads of the body, about 140 fF in all, are not probed, because
+* The wire loads of the body, about 146 fF in all, are not probed, because
 * every probe adds nodes and moves the "timestep too small" stops. A window
 * that begins and ends at the same state leaves them at the same levels, and
-* even 0.5 * 140 fF * (1.2 V)^2 = 0.1 pJ over a 1 us window is 0.1 uW.
+* even 0.5 * 146 fF * (1.2 V)^2 = 0.1 pJ over a 1 us window is 0.1 uW.
 .probe p(xps) p(xdec) p(xsu) p(xbias) p(xdivd) p(xdivi) p(xcreg) p(xcph) p(xctl)
 
 .control

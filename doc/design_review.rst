@@ -467,6 +467,26 @@ clean clone.
        10.7 to 60.1 ns at ff_hot for the eight states that ring at once, and 1062.7 to
        1066.2 ns and 645.2 to 649.0 ns for the eight that restart the power-on delay. tt was
        not run.
+   * - 37
+     - With the merged extraction the body dropped its wire estimates on P1, P3 and SH (20 fF
+       each), CHA and CHB (15 fF) and SENSE (10 fF). The extraction ends at the stage's pins,
+       so the routes from the controller and the phase comparator were in no netlist, although
+       P1 and P3 each join three pins up to about 175 um apart. About 160 fJ a cycle (0.9 uW at
+       400 uW and tt) was missing, and the P1, P3 and SH edges were slightly fast.
+     - degrades margin, every macro figure slightly optimistic
+     - The body states a floorplan, with the controller and the phase comparator placed below
+       the stage's channel edge and the routes in a bus at 1 um pitch. Each route has one
+       capacitor from its length at 0.15 fF/um, the higher of the figures that Magic with the
+       kit's extraction rules gives for a 0.3 um Metal3 and Metal4 wire in such a bus (0.125
+       and 0.149 fF/um). P1 takes 34.5 fF (230 um), P3 33 fF, CHA and CHB 15 fF each, SH
+       5.3 fF and SENSE 3.3 fF, 106 fF in all. SENSE is charged from the top plates, so its
+       load falls on VIN, and the controller charges the others from VDD (failure note "Routes
+       to the drawn power stage had no wire load").
+     - Rows ``efficiency_400u``, ``regulation_400u`` and ``control_power_400u`` (``steady`` at
+       tt, 400 uW, 100% light): ``signoff sim`` of the main steady job on commit 21c45a8 gave
+       63.64% against 63.78% in run K, a mean VDD of 1.2001 V against 1.2002 V, and 25.18 uW
+       of control power against 24.13 uW. The run before the change, and steady at 200 uW at
+       every corner, were not run.
    * - 38
      - At 60% light, 50 °C and the slow process the start-up path brings VDD to about 0.76 V,
        close to VIN, by about 12 us after EN, and the first transfer follows only at about

@@ -345,7 +345,7 @@ The whole sign-off is `make signoff`, which runs the two configurations one afte
 
 | Block | File | Contents |
 |---|---|---|
-| doubler | `ip/doubler.sp`, `ip/doubler_body.sp` | top level; the body holds the block instances, the drawn stage's well junctions and the estimated wire loads of the nets that no drawn block holds |
+| doubler | `ip/doubler.sp`, `ip/doubler_body.sp` | top level; the body holds the block instances, the drawn stage's well junctions and the estimated wire loads of the nets that no drawn block holds, among them the routes to the stage's pins, sized from a floorplan stated in the body |
 | power_stage | `ip/power_stage.sp`, `layout/power_stage.py` | two lv PMOS flying capacitors of about 88 pF, hv NMOS charge switches with MIM bootstraps, hv PMOS delivery switches on a VH rail, VIN-powered bottom-plate drivers, lv NMOS sharing switch whose turn-on waits one delay cell after SH, SENSE switches and clamp; drawn devices only, with the junctions of the wells on its ports in `ip/power_stage_wells.sp`, which the layout script writes |
 | comparator | `ip/comparator.sp` | NMOS pair, PMOS mirror, common-source second stage, output inverter, enable; one cell for regulation and phase |
 | bias | `ip/bias.sp` | weak-inversion beta multiplier on rhigh with start-up |
@@ -376,7 +376,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | power_stage_char | power_stage alone (extracted in `signoff/power_stage.toml`), four copies driven through their phase inputs | r_sc_ohm, r_sd_ohm, q_bottom_pc, c_bottom_pf, gate_energy_pj |
 | pvcheck | the PV stack at 100% and 60% light | Isc, Voc, Vmpp, Pmpp |
 
-`benches/measure.py` reads the waveforms that steady and startup write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after the first transfer. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. It reads each charge's end at the top plate's peak between the charge signal falling and the next sharing phase, once the charge switch has opened, and prints the lowest and the highest end. The break-before-make figure is the least time from a delivery switch's gate reaching 0.75 VDD to the sharing switch's gate reaching 0.25 VDD, so an overlap prints as a negative gap. The steady bench runs in short chunks until it has passed a floor of S1 entries (12, or 14 at 30 uW) and some window of at least 8 S1 entries ending at the last one starts at least four entries after regulation engages and holds VIN within half the decap limit. Longer windows are tried because regulation can settle into a cycle of several requests, over which VIN repeats only every few entries. The bench gives up 24 entries beyond the floor, or at entry 64 at 400 uW. A window in which REG never falls, as at ff_hot and 400 uW where the pump cannot hold VDD, counts as one request. The wire loads of the body (about 140 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
+`benches/measure.py` reads the waveforms that steady and startup write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after the first transfer. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. It reads each charge's end at the top plate's peak between the charge signal falling and the next sharing phase, once the charge switch has opened, and prints the lowest and the highest end. The break-before-make figure is the least time from a delivery switch's gate reaching 0.75 VDD to the sharing switch's gate reaching 0.25 VDD, so an overlap prints as a negative gap. The steady bench runs in short chunks until it has passed a floor of S1 entries (12, or 14 at 30 uW) and some window of at least 8 S1 entries ending at the last one starts at least four entries after regulation engages and holds VIN within half the decap limit. Longer windows are tried because regulation can settle into a cycle of several requests, over which VIN repeats only every few entries. The bench gives up 24 entries beyond the floor, or at entry 64 at 400 uW. A window in which REG never falls, as at ff_hot and 400 uW where the pump cannot hold VDD, counts as one request. The wire loads of the body (about 146 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
 
 ### Run times
 
