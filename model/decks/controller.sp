@@ -72,12 +72,13 @@ cw_reg reg 0 5f
 xctl vin vdd en reg done p1 p3 sh cha chb pen run 0 controller
 
 * load the outputs like the power stage, comparators and start-up
-* The phase and sharing loads are the charge that the extracted stage draws on each edge at tt.
-cp1 p1 0 78f
-cp3 p3 0 68f
-cch_a cha 0 37f
-cch_b chb 0 35f
-csh sh 0 29f
+* The phase and sharing loads are the charge that the extracted stage draws on each edge
+* at tt, plus the body's route estimates to the stage (34.5, 33, 15, 15 and 5.3 fF).
+cp1 p1 0 112.5f
+cp3 p3 0 101f
+cch_a cha 0 52f
+cch_b chb 0 50f
+csh sh 0 34.3f
 cpen pen 0 15f
 crun run 0 8f
 
