@@ -52,9 +52,10 @@ model: extracted
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at light=1.0 -j $(JOBS) --out build/signoff/main_model
 
 # Model plots from a sign-off's output, named by RUN (python3 -m pip install matplotlib)
+# STEP and STEP_RUN add the transistors' light steps of make lightstep at tt.
 SPEC ?= build/signoff/doubler/spec
 plots:
-	python3 model/plot.py $(SPEC) --run "$(RUN)" --to doc/model
+	python3 model/plot.py $(SPEC) --run "$(RUN)" --to doc/model $(if $(STEP),--transistor-step $(STEP) --transistor-run "$(STEP_RUN)")
 
 # Transistor light steps at 30 uW, to hold the model's light steps against
 lightstep: extracted

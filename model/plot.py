@@ -106,6 +106,41 @@ def plot_light_step(runs, run, path):
     print(f"plot: wrote {path}")
 
 
+def read_columns(path):
+    """Columns of an ngspice wrdata file with its vector names on the first line."""
+    if not os.path.isfile(path):
+        raise PlotError(f"no file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise PlotError(f"{path} has no rows or a row of the wrong length")
+    return {name: [float(row[index]) for row in rows] for index, name in enumerate(names)}
+
+
+def plot_step_against_transistors(runs, run, transistor_file, transistor_run, path):
+    """The model's light steps at tt over the transistors' run of the same steps."""
+    model = read_csv(os.path.join(runs["tt"], "light_step.csv"))
+    transistors = read_columns(transistor_file)
+    figure, axes = plt.subplots(figsize=(6, 2.8))
+    axes.plot([1e6 * t for t in transistors["time"]], transistors["vdd"], linewidth=0.6,
+              label=f"transistors ({transistor_run})")
+    axes.plot([float(row["time_us"]) for row in model], [float(row["vdd"]) for row in model], linewidth=0.6,
+              label=f"model ({run})")
+    axes.axhline(1.2, color="0.5", linewidth=0.5)
+    for edge in (20, 40):
+        axes.axvline(edge, color="0.7", linewidth=0.5, linestyle="--")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VDD (V)")
+    axes.set_ylim(1.15, 1.25)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.suptitle("Light steps at 30 uW, tt: 100% to 60% at 20 us, back at 40 us", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    print(f"plot: wrote {path}")
+
+
 def plot_comparison(spec, runs, run, path):
     points = [("tt", 1.0, 400, "efficiency_400u_pct"), ("tt", 0.6, 30, "efficiency_30u_pct")]
     points += [(corner, 1.0, 200, "efficiency_200u_pct") for corner in CORNERS]
@@ -137,6 +172,8 @@ def main():
     parser.add_argument("--run", required=True, help="the run's name and commit, printed in every plot")
     parser.add_argument("--to", default="doc/model")
     parser.add_argument("--model-only", action="store_true", help="skip the comparison with the transistors")
+    parser.add_argument("--transistor-step", help="lightstep.dat of a transistor light-step run at tt")
+    parser.add_argument("--transistor-run", help="that run's name and commit")
     args = parser.parse_args()
     try:
         os.makedirs(args.to, exist_ok=True)
@@ -145,6 +182,11 @@ def main():
         plot_light_step(runs, args.run, os.path.join(args.to, "light_step.png"))
         if not args.model_only:
             plot_comparison(args.spec, runs, args.run, os.path.join(args.to, "comparison.png"))
+        if args.transistor_step:
+            if not args.transistor_run:
+                raise PlotError("--transistor-step needs --transistor-run")
+            plot_step_against_transistors(runs, args.run, args.transistor_step, args.transistor_run,
+                                          os.path.join(args.to, "light_step_tt.png"))
     except PlotError as problem:
         print(f"plot: error, {problem}", file=sys.stderr)
         return 1
