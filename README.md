@@ -443,14 +443,14 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | controller_states | one controller started from the latch combination `state` (0 to 15, S1 in bit 0), one run a state, in 25 ns chunks until a whole S1 to S4 cycle has followed recovery, or to 1.4 us, where it fails; `make states` runs all 16 at three corners outside CI | recovered (1 or 0), recovery_ns |
 | controller | the controller alone, with DONE following PEN by 30 ns, DONE cut to force a time-out, REG held low to hold a transfer and a 1 us EN drop at the end; `make blocks` runs it at three corners and judges the order, the wait, the gaps, the reset through the drop and the restart after it | release_us, holdoff_ns, sharing_ns, timeout_ns, gap_ns, transitions, order_errors, wait_held, idd_ua, pg_trip_v (falling), pg_trip_rise_v, stop_ns, drop_reset, por_drop_v, restart_ns |
 | overload | the macro started near its running state at 200 uW, then 1.5 mW from 1.6 to 5.1 us, then 200 uW again until six transfers have started after regulation returns (at most 10 us after the release); the measurement refuses a run that did not regulate before the burst, a burst that did not reset the controller and a final window from before the return | lowest_v, back_us, and settle_us and final_v measured from the load's release |
-| enable | the macro at the row's light and load, EN first raised with the switched decap discharged, dropped for 1 us at 5 us and raised again; the run stops once 5 P1 periods exist 3 periods after the first end of a REG request after the restart (3 periods, none skipped, below 100 uW), or once two means of 5 periods agree within 1 mV where no request ends, and at 16 us (20 us at light loads) at the latest, when the last periods are taken | vin_first_min_v, vin_return_min_v, vdd_return_min_v, vdd_final_v |
+| enable | the macro at the row's light and load, EN first raised with the switched decap discharged, dropped for 1 us at 5 us and raised again; the run stops once 5 P1 periods exist 3 periods after the first end of a REG request after the restart (3 periods, none skipped, below 100 uW), or once two means of 5 periods agree within 1 mV where no request ends, and not before ten charges have ended after the return, and at 16 us (20 us at light loads) at the latest, when the last periods are taken | vin_first_min_v, vin_return_min_v, vdd_return_min_v, vdd_final_v, and from the measurement return_charge_end_min, return_charge_end_max, return_timeouts, return_charges_us |
 | comparator | the comparator cell as regulation and as phase comparator, with the dividers and bias | delays, power-up time, supply current |
 | power_stage_char | power_stage alone (extracted in `signoff/power_stage.toml`), four copies driven through their phase inputs | r_sc_ohm, r_sd_ohm, q_bottom_pc, c_bottom_pf, gate_energy_pj |
 | pvcheck | the PV stack at 100% and 60% light | Isc, Voc, Vmpp, Pmpp |
 | model | the model's parameter decks and the model itself, described under Model | efficiency_400u_pct, efficiency_200u_pct, efficiency_30u_pct, light_step_mv, transfers_per_request_30u, the figures of the 400 uW point with the suffix _400u, and every deck parameter |
 | lightstep | the macro at 30 uW from 100% light, 60% from 20 us to 40 us, run to 60 us; no row uses it, so `signoff run` leaves it out, and `make lightstep` runs it at tt | error_mv |
 
-`benches/measure.py` reads the waveforms that steady and startup write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after the first transfer. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. It reads each charge's end at the top plate's peak between the charge signal falling and the next sharing phase, once the charge switch has opened, and prints the lowest and the highest end. The break-before-make figure is the least time from a delivery switch's gate reaching 0.75 VDD to the sharing switch's gate reaching 0.25 VDD, so an overlap prints as a negative gap. The steady bench runs in short chunks until it has passed a floor of S1 entries (12, or 14 at 30 uW) and some window of at least 8 S1 entries ending at the last one starts at least four entries after regulation engages and holds VIN within half the decap limit. Longer windows are tried because regulation can settle into a cycle of several requests, over which VIN repeats only every few entries. The bench gives up 24 entries beyond the floor, or at entry 64 at 400 uW. A window in which REG never falls, as at ff_hot and 400 uW where the pump cannot hold VDD, counts as one request. The wire loads of the body (about 146 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. Its tests are in `tests/test_measure.py`.
+`benches/measure.py` reads the waveforms that steady, startup, overload and enable write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after the first transfer. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. It reads each charge's end at the top plate's peak between the charge signal falling and the next sharing phase, once the charge switch has opened, and prints the lowest and the highest end. The break-before-make figure is the least time from a delivery switch's gate reaching 0.75 VDD to the sharing switch's gate reaching 0.25 VDD, so an overlap prints as a negative gap. The steady bench runs in short chunks until it has passed a floor of S1 entries (12, or 14 at 30 uW) and some window of at least 8 S1 entries ending at the last one starts at least four entries after regulation engages and holds VIN within half the decap limit. Longer windows are tried because regulation can settle into a cycle of several requests, over which VIN repeats only every few entries. The bench gives up 24 entries beyond the floor, or at entry 64 at 400 uW. A window in which REG never falls, as at ff_hot and 400 uW where the pump cannot hold VDD, counts as one request. The wire loads of the body (about 146 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. For enable it reads the ends of the first ten charges after EN returns in the same way as for steady, prints each one with its half, its length and whether DONE or the time-out ended it, and refuses a run in which fewer than ten charges end after the return. Its tests are in `tests/test_measure.py`.
 
 ### Run times
 
