@@ -119,7 +119,7 @@ def regulation_start(table, logic_high):
 
 
 # Block powers from .probe p(X), and the limits of a steady window
-CONTROL_BLOCKS = ("xbias", "xdivd", "xdivi", "xcreg", "xcph", "xctl")
+CONTROL_BLOCKS = ("xbias", "xdivd", "xdivi", "xcreg", "xcph", "xctl", "xhold")
 OTHER_BLOCKS = {"stage_uw": "xps", "decap_uw": "xdec", "startup_uw": "xsu"}
 BENCH_INPUTS = ("input_ref", "input_enable")
 LOAD_CAP = 2e-9

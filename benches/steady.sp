@@ -79,7 +79,7 @@ cl VDD 0 2n
 * every probe adds nodes and moves the "timestep too small" stops. A window
 * that begins and ends at the same state leaves them at the same levels, and
 * even 0.5 * 146 fF * (1.2 V)^2 = 0.1 pJ over a 1 us window is 0.1 uW.
-.probe p(xps) p(xdec) p(xsu) p(xbias) p(xdivd) p(xdivi) p(xcreg) p(xcph) p(xctl)
+.probe p(xps) p(xdec) p(xsu) p(xbias) p(xdivd) p(xdivi) p(xcreg) p(xcph) p(xctl) p(xhold)
 
 .control
 set num_threads=1
@@ -95,7 +95,7 @@ set sh_node = xps.shg
 
 save v(vdd) v(vin) i(vpv) v(ref_source) v(vref) v(en_source) v(en) v(p1) v(p3) v(sh) v(reg) v(cha) v(chb) v(done) v(topa) v(topb)
 save v($sd_node_a) v($sd_node_b) v($sh_node)
-save xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power
+save xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power xhold:power
 
 * Run in chunks until VIN has settled after enough transfers
 * The window is the last window_rises entries of S1, ending at entry number
@@ -209,6 +209,6 @@ let input_enable = v(en) * (v(en_source) - v(en)) / enable_ohm
 let sd_gate_a = v($sd_node_a)
 let sd_gate_b = v($sd_node_b)
 let sh_gate = v($sh_node)
-wrdata steady.dat vdd vin ipv p1 p3 sh reg cha chb done topa topb sd_gate_a sd_gate_b sh_gate iphase load_ohm settled_flag input_ref input_enable xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power
+wrdata steady.dat vdd vin ipv p1 p3 sh reg cha chb done topa topb sd_gate_a sd_gate_b sh_gate iphase load_ohm settled_flag input_ref input_enable xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power xhold:power
 .endc
 .end

@@ -5,7 +5,7 @@
 * Bias and dividers
 xbias NBIAS VDD VSS bias
 xdivd VDD HALF VSS vdd_divider
-xdivi VIN VTH EN VSS vin_divider
+xdivi VIN VTH ENH VSS vin_divider
 
 * Comparators
 xcreg VREF HALF REG VDD NBIAS VDD VSS comparator
@@ -19,7 +19,7 @@ xsu VIN VDD EN RUN VSS startup
 .include power_stage_wells.sp
 xps VIN VIN VDD CHA CHB P3 P1 P3 P1 P1 P3 SH EN SENSE TOPA TOPB VSS power_stage
 xpsw TOPA TOPB VDD VIN VIN VSS power_stage_wells
-xdec VIN EN VSS decap_vin
+xdec VIN ENH VSS decap_vin
 
 * Floorplan of the routes to the power stage
 * The controller (about 40 by 30 um) is placed below the stage's bottom edge, 100 to 140 um
@@ -49,3 +49,7 @@ cw_half HALF VSS 5f
 cw_vth VTH VSS 5f
 cw_nbias NBIAS VSS 10f
 cw_run RUN VSS 5f
+
+* EN held through short drops
+* Placed last, so that the mismatch draws of the blocks above keep their order.
+xhold VIN EN ENH VSS enable_hold

@@ -32,7 +32,7 @@ def pulse(time, start, high_for, period, ramp=2e-9):
 
 
 # Block powers of the synthetic macro, W
-CONTROL = {"xctl": 10e-6, "xcreg": 5e-6, "xcph": 2.4e-6, "xbias": 1e-6, "xdivd": 1.2e-6, "xdivi": 0.8e-6}
+CONTROL = {"xctl": 10e-6, "xcreg": 5e-6, "xcph": 2.4e-6, "xbias": 1e-6, "xdivd": 1.2e-6, "xdivi": 0.8e-6, "xhold": 1e-9}
 LEAKS = {"xdec": 1.5e-6, "xsu": 0.5e-6}
 INPUTS = {"input_ref": 4e-6, "input_enable": 4e-6}
 STAGE_DRAW = 612e-6
@@ -132,8 +132,8 @@ def test_steady_known_answer():
     assert figures["vdd_mean"] == pytest.approx(1.2, abs=2e-5)
     assert figures["efficiency_pct"] == pytest.approx(100 * load_power() / STAGE_DRAW, rel=2e-4)
     assert figures["pin_uw"] == pytest.approx(612.0, rel=1e-6)
-    assert figures["control_uw"] == pytest.approx(20.4, rel=1e-6)
-    assert figures["stage_uw"] == pytest.approx(1e6 * (STAGE_DRAW - load_power()) - 20.4 - 2.0 + 8.0, rel=1e-4)
+    assert figures["control_uw"] == pytest.approx(20.401, rel=1e-6)
+    assert figures["stage_uw"] == pytest.approx(1e6 * (STAGE_DRAW - load_power()) - 20.401 - 2.0 + 8.0, rel=1e-4)
     assert figures["decap_uw"] == pytest.approx(1.5, rel=1e-6)
     assert figures["startup_uw"] == pytest.approx(0.5, rel=1e-6)
     assert figures["inputs_uw"] == pytest.approx(8.0, rel=1e-6)
@@ -268,7 +268,7 @@ def test_extra_block_enters_balance():
         measure.steady(table, LOAD_OHM)
 
 
-@pytest.mark.parametrize("name", ["xps", "xdec", "xsu", "xbias", "xdivd", "xdivi", "xcreg", "xcph", "xctl"])
+@pytest.mark.parametrize("name", ["xps", "xdec", "xsu", "xbias", "xdivd", "xdivi", "xcreg", "xcph", "xctl", "xhold"])
 def test_every_block_needed(name):
     table = steady_table()
     del table[name + ":power"]
