@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 2
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_cold
 
-.PHONY: test gds extracted steady startup sharing states blocks crossings model plots lightstep signoff lock clean
+.PHONY: test gds extracted steady startup sharing states blocks hold crossings model plots lightstep signoff lock clean
 
 # Unit tests of the project's own measurements
 test:
@@ -40,6 +40,10 @@ states: extracted
 blocks: extracted
 	python3 tools/main_config.py blocks $(CONFIG) build/main/blocks.toml
 	signoff sim build/main/blocks.toml controller --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/signoff/main_blocks
+
+# EN hold through a short drop at the corners, one corner a run, since the block has no VDD
+hold:
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) enable_hold --corner $$corner --samples 0 -j 1 --out build/signoff/main_hold_$$corner || exit 1; done
 
 # Block benches at the crossings of the corner ranges, and at ss_cold
 crossings: extracted
