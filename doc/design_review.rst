@@ -445,10 +445,11 @@ clean clone.
        unmet and stands in ``signoff/pending``, since the pump cannot hold that load there.
        The enable run now goes on until ten charges have ended after the return, and its
        measurement prints each one's end over VIN, its half, its length and whether DONE or
-       the time-out ended it. The first four at ff_hot, 60% light and 30 uW end above 0.96
-       VIN (0.9969 to 0.9609), so the divider and the decap switch still need the repair.
-       They are unchanged, and the late ends stand in ``signoff/pending``
-       (``enable_return_charges``).
+       the time-out ended it. The first four at ff_hot, 60% light and 30 uW ended above
+       0.96 VIN (0.9969 to 0.9609). A VIN-domain copy of EN (``ip/enable_hold.sp``) now
+       gates the divider's string and the decap switch, and falls 2.0 to 4.4 us after EN,
+       so both ride through a short drop (failure note "vin_divider: charges end late after
+       a short EN drop").
      - The enable bench at 400 uW and at 30 uW and 60% light, every corner. The clean-clone
        sign-off of commit 9989569 made beside this review gave 0.778, 0.890 and 0.693 V at
        tt, ss_cold and ff_hot at 400 uW, and 0.706, 0.844 and 0.672 V at 30 uW. Stub runs of
@@ -457,7 +458,11 @@ clean clone.
        ends, time-outs and too few charges. ``signoff sim`` of the enable bench at ff_hot, 60%
        light and 30 uW on commit 7e7bdd0 (before the route estimates) printed the ten ends,
        0.9969, 0.9843, 0.9710, 0.9609, 0.9535 and then 0.9386 to 0.9379 VIN, all ended by
-       DONE, with ``vin_return_min_v`` 0.6723 V, in 6.8 minutes against 8.0 in run K.
+       DONE, with ``vin_return_min_v`` 0.6723 V, in 6.8 minutes against 8.0 in run K. With
+       the hold, the same run on commit b15e61d printed 0.9377 to 0.9392 VIN for all ten,
+       ended by DONE, and 0.6987 V. ``make hold`` (commit 69901a4) gave a hold of 3.08, 4.44
+       and 1.99 us at tt, ss_cold and ff_hot, with the tap at 0.900 VIN 20 ns after the
+       return.
    * - 36
      - The forced-state testbench stopped once P1 and P3 had each risen twice after the last
        illegal instant, but judged one rise of each, and a state that ran to the 1.4 us limit

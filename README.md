@@ -353,7 +353,7 @@ The whole sign-off is `make signoff`, which runs the two configurations one afte
 | bias | `ip/bias.sp` | weak-inversion beta multiplier on rhigh with start-up |
 | vdd_divider | `ip/vdd_divider.sp` | rhigh 1:1 divider of 2.4 MOhm, compensated with cap_cmim |
 | vin_divider | `ip/vin_divider.sp` | rhigh 9:1 divider of 1 MOhm, gated by the held EN |
-| enable_hold | `ip/enable_hold.sp` | a VIN-domain copy of EN that rises with EN and falls 2.0 to 4.6 us after it (bcs to wcs rhigh against 2 pF), so the 0.9 VIN divider and the decap switch stay on through a short EN drop |
+| enable_hold | `ip/enable_hold.sp` | a VIN-domain copy of EN that rises with EN and falls 2.0 to 4.4 us after it (rhigh against 2 pF), so the 0.9 VIN divider and the decap switch stay on through a short EN drop |
 | controller | `ip/controller.sp`, `ip/level_shifter.sp` | four static state latches, each set by its predecessor and a go signal and cleared by its successor; RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing); a power-good that compares 0.6 VDD with an NMOS threshold, with hysteresis, and a power-on delay that a short EN drop leaves charged, so the pump restarts at once while VDD stays above the power-good trip; a brown-out detector that restarts the power-on delay when VDD falls 0.09 to 0.16 V below VIN while the pump runs; EN level shifter |
 | startup | `ip/startup.sp` | two lv PMOS from VIN to VDD, on under EN while VDD is below VIN and the controller is in reset |
 | decap_vin | `ip/decap_vin.sp` | about 1 nF of lv PMOS on VIN, 600 pF of it behind a switch gated by the held EN, with a soft turn-on and 400 pF on VIN at all times |
@@ -445,6 +445,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | controller | the controller alone, with DONE following PEN by 30 ns, DONE cut to force a time-out, REG held low to hold a transfer and a 1 us EN drop at the end; `make blocks` runs it at three corners and judges the order, the wait, the gaps, the reset through the drop and the restart after it | release_us, holdoff_ns, sharing_ns, timeout_ns, gap_ns, transitions, order_errors, wait_held, idd_ua, pg_trip_v (falling), pg_trip_rise_v, stop_ns, drop_reset, por_drop_v, restart_ns |
 | overload | the macro started near its running state at 200 uW, then 1.5 mW from 1.6 to 5.1 us, then 200 uW again until six transfers have started after regulation returns (at most 10 us after the release); the measurement refuses a run that did not regulate before the burst, a burst that did not reset the controller and a final window from before the return | lowest_v, back_us, and settle_us and final_v measured from the load's release |
 | enable | the macro at the row's light and load, EN first raised with the switched decap discharged, dropped for 1 us at 5 us and raised again; the run stops once 5 P1 periods exist 3 periods after the first end of a REG request after the restart (3 periods, none skipped, below 100 uW), or once two means of 5 periods agree within 1 mV where no request ends, and not before ten charges have ended after the return, and at 16 us (20 us at light loads) at the latest, when the last periods are taken | vin_first_min_v, vin_return_min_v, vdd_return_min_v, vdd_final_v, and from the measurement return_charge_end_min, return_charge_end_max, return_timeouts, return_charges_us |
+| enable_hold | enable_hold with the divider and decap_vin as its load, EN dropped for 1 us and then for good; no row uses it, and `make hold` runs it at the three corners | rise_ns, hold_us, vth_return_ratio (20 ns after the return), switch_gate_v, idd_on_na, idd_off_na |
 | comparator | the comparator cell as regulation and as phase comparator, with the dividers and bias | delays, power-up time, supply current |
 | power_stage_char | power_stage alone (extracted in `signoff/power_stage.toml`), four copies driven through their phase inputs | r_sc_ohm, r_sd_ohm, q_bottom_pc, c_bottom_pf, gate_energy_pj |
 | pvcheck | the PV stack at 100% and 60% light | Isc, Voc, Vmpp, Pmpp |
