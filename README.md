@@ -385,7 +385,7 @@ The model bench (`model/bench.py`) runs five short decks under `model/decks/` at
 | decap | decap_vin with EN high at the corner's VIN, by AC analysis at 10 MHz | c_decap_nf, r_decap_ohm |
 | currents | bias, dividers, start-up block and decap, each on a supply of its own, raised over 100 ns and averaged over the last microsecond of 15 us | the blocks' supply currents, decap gate current at 0.6, 0.8 and 1.0 V |
 
-The top plate's parasitic is added to the bottom plate's in the model, since it floats with the bottom plate while that plate is lifted or shared. The deck finds CHA rising up to 0.75 ns before P1, because both come from one latch, and the model starts the charge at the phase edge for a negative entry delay. The decks' figures from `signoff sim signoff/doubler.toml model` at the three corners on commit bb52f4e:
+The enable hold draws at most 1.5 nA (`make hold`), so the model leaves it out. The top plate's parasitic is added to the bottom plate's in the model, since it floats with the bottom plate while that plate is lifted or shared. The deck finds CHA rising up to 0.75 ns before P1, because both come from one latch, and the model starts the charge at the phase edge for a negative entry delay. The decks' figures from `signoff sim signoff/doubler.toml model` at the three corners on commit bb52f4e:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
