@@ -19,10 +19,15 @@ XCM ENB CAP cap_cmim w=40u l=40u $ about 2.4 pF, bottom plate on CAP
 * charge pulses still come from the capacitor.
 XSW CAP ENB VIN VIN sg13_lv_pmos w=800u l=0.13u ng=80
 
-* Thin-oxide PMOS in inversion, about 1 nF at VIN 0.85 V
+* PMOS in inversion, about 1 nF at VIN 0.85 V
 * About 400 pF stays on VIN without the switch. The controller leaves reset and the
 * first transfers start before the switched part has caught up at ss_cold, and without
 * that charge on VIN their pulses pulled it below 0.5 V.
-XCF VIN VSS VIN VIN sg13_lv_pmos w=10u l=10u ng=1 m=332
+* Thin oxide gives 12.4 fF/um2 and tunnels 5.6 nA per 100 um2 at ff, 50 C and 0.831 V;
+* thick oxide gives 4.2 fF/um2 there (3.8 at 0.7 V) and does not tunnel. 240 thin
+* units (1.35 uA at ff_hot's open circuit) keep the off current under 2 uA with the
+* switched part's 0.36 uA, and 276 thick units make up the other 92 thin units' charge.
+XCF VIN VSS VIN VIN sg13_lv_pmos w=10u l=10u ng=1 m=240
+XCH VIN VSS VIN VIN sg13_hv_pmos w=10u l=10u ng=1 m=276
 XC CAP VSS CAP CAP sg13_lv_pmos w=10u l=10u ng=1 m=500
 .ends decap_vin
