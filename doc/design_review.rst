@@ -426,13 +426,22 @@ clean clone.
      - The bench now takes VIN from an unloaded PV stack at 100% light, so the corner's
        temperature sets it, and prints it as ``vin_open_v``. The row then misses at ff_hot
        (2.238 uA against 2 uA), from the 400 pF of thin oxide that stays on VIN with EN low
-       (``doc/failures/decap_vin-open-circuit-gate-current.md``). A thick-oxide always-on part
-       would meet it at about three times the area; it was not tried, since the first-enable
-       VIN rows that sized that part take whole enable runs, so the row stands in
-       ``signoff/pending`` with its figure.
+       (failure note "decap_vin: gate current above 2 uA at open circuit at ff_hot"). A quarter
+       of the always-on part is now thick oxide, which does not tunnel: 240 lv units of 10 by
+       10 um stay, and 275 hv units of the same size make up the other 92 lv units' charge at
+       ff_hot's open circuit. The gate area on VIN rises from 83,200 to 101,500 um². With 276
+       units one operating point of run N failed to converge (failure note "simulator: the
+       operating point of one sample failed with 276 thick units").
      - Row ``decap_gate_off`` (``decap_gate``, every corner): ``signoff sim`` of the bench on
        the circuits of commit 9989569 gave 0.973, 0.472 and 2.238 uA at tt, ss_cold and
-       ff_hot. The locked power-down row (2.263 uA against 5 uA in run K) is unchanged.
+       ff_hot, and on commit 241973a, with the thick-oxide part, 0.708, 0.341 and 1.719 uA.
+       The enable bench at 60% light and 30 uW on commit 241973a, without mismatch, gave a
+       first-enable VIN minimum of 0.7128 V at tt and 0.6703 V at ff_hot, against 0.7141 and
+       0.6706 V in run M. Run N (``.ci/run`` on commit bd5d355, 276 thick units) gave the same
+       0.708, 0.341 and 1.719 uA, 1.746 uA in the locked power-down rows at ff_hot, and
+       first-enable minima of 0.8060, 0.9101 and 0.7287 V at 400 uW and 0.7128, 0.7235 and
+       0.6703 V at 30 uW, at tt, ss_cold and ff_hot. One of its steady runs failed its
+       operating point, and run O, with 275 units, is the sign-off of this change.
    * - 35
      - RUN rises about 2 ns after EN returns from a short drop, but the 0.9 VIN divider's
        string sat at VIN through the drop and needs about 0.4 us to fall back, and the decap
@@ -441,8 +450,9 @@ clean clone.
      - degrades margin, unguarded
      - Rows ``enable_vin_return_400u``, ``enable_vin_return_30u`` (floor 0.70 V) and
        ``enable_vin_return_30u_hot`` (0.65 V) judge it with the first-enable rows' floors,
-       light, load and corners, so they share those runs. At ff_hot and 400 uW the row is
-       unmet and stands in ``signoff/pending``, since the pump cannot hold that load there.
+       light, load and corners, so they share those runs. At ff_hot and 400 uW the row missed
+       before the EN hold (0.693 V) and stood in ``signoff/pending``; with the hold, run N gave
+       0.7191 V there and the row left the list.
        The enable run now goes on until ten charges have ended after the return, and its
        measurement prints each one's end over VIN, its half, its length and whether DONE or
        the time-out ended it. The first four at ff_hot, 60% light and 30 uW ended above
@@ -460,7 +470,11 @@ clean clone.
        0.9969, 0.9843, 0.9710, 0.9609, 0.9535 and then 0.9386 to 0.9379 VIN, all ended by
        DONE, with ``vin_return_min_v`` 0.6723 V, in 6.8 minutes against 8.0 in run K. With
        the hold, the same run on commit b15e61d printed 0.9377 to 0.9392 VIN for all ten,
-       ended by DONE, and 0.6987 V. ``make hold`` (commit 69901a4) gave a hold of 3.08, 4.44
+       ended by DONE, and 0.6987 V. In run N the ten ends after the return lay within 0.9307
+       to 0.9378, 0.9112 to 0.9289 and 0.9277 to 0.9322 VIN at tt, ss_cold and ff_hot and
+       400 uW, and 0.9426 to 0.9445, 0.9452 to 0.9454 and 0.9377 to 0.9392 VIN at 30 uW, none
+       ended by the time-out, with return minima of 0.8065, 0.9031, 0.7191, 0.7862, 0.9244
+       and 0.6986 V. ``make hold`` (commit 69901a4) gave a hold of 3.08, 4.44
        and 1.99 us at tt, ss_cold and ff_hot, with the tap at 0.900 VIN 20 ns after the
        return.
    * - 36
@@ -511,10 +525,23 @@ clean clone.
        the final VDD.
      - degrades margin, unguarded
      - Row ``startup_dim_hot_settle`` judges the settling time of the same run against the
-       30 us of a start-up. A shorter wait at low VDD (the power-good release and the
-       power-on delay there) is a circuit change and is still open.
+       30 us of a start-up. A run with the start-up nodes saved found the wait: the EN edge
+       couples the start-up pass switch's gate up to 0.24 V and its VDD-domain pull-down
+       cannot act below about 0.35 V of VDD, so VDD reaches 0.39 V only 6 us after EN; the
+       power-good trip follows at 9.4 us, and the power-on delay takes 4.0 us at VDD 0.75 V
+       against about 1 us at 1.2 V (failure note "startup: the pass switch stays weak while
+       VDD is low"). The repair, a limited soft turn-on of the pass switch that works at VDD
+       zero and a power-on delay less bound to VDD, is not made: a hard pull-down would let
+       the 2 nF on VDD draw VIN down at the first enable, where the first-enable VIN minimum
+       already comes. It stands in ``signoff/pending`` as ``startup_low_vdd_wait``.
      - Row ``startup_dim_hot_settle`` (``startup`` at ss, 50 °C, 60% light and 30 uW, the run
-       of ``startup_dim_hot``). The start-up bench was not run for this change.
+       of ``startup_dim_hot``): ``signoff sim`` of that point on commit b15e61d, with the
+       controller's power-good, power-on and reset nodes saved, settled after 24.21 us, and a
+       12 us copy of its deck with the start-up block's gate saved gave the timeline above.
+       Run N settled after 24.22 us. A power-on delay less bound to VDD, tried on a branch
+       outside main, brought the first P1 from 14.26 to 12.39 us but the settling time only
+       to 23.55 us, since VDD then waits at 0.75 V on the pump's own MOS-resistor timers, and
+       it was not landed (the same failure note).
    * - 39
      - The hot first-enable floor of 0.65 V sits 21 mV below its figure of 0.6707 V, and the
        row's comment called it the ss threshold of the level shifter (0.636 V), while the

@@ -356,7 +356,7 @@ The whole sign-off is `make signoff`, which runs the two configurations one afte
 | enable_hold | `ip/enable_hold.sp` | a VIN-domain copy of EN that rises with EN and falls 2.0 to 4.4 us after it (rhigh against 2 pF), so the 0.9 VIN divider and the decap switch stay on through a short EN drop |
 | controller | `ip/controller.sp`, `ip/level_shifter.sp` | four static state latches, each set by its predecessor and a go signal and cleared by its successor; RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing); a power-good that compares 0.6 VDD with an NMOS threshold, with hysteresis, and a power-on delay that a short EN drop leaves charged, so the pump restarts at once while VDD stays above the power-good trip; a brown-out detector that restarts the power-on delay when VDD falls 0.09 to 0.16 V below VIN while the pump runs; EN level shifter |
 | startup | `ip/startup.sp` | two lv PMOS from VIN to VDD, on under EN while VDD is below VIN and the controller is in reset |
-| decap_vin | `ip/decap_vin.sp` | about 1 nF of PMOS on VIN, 600 pF of lv PMOS behind a switch gated by the held EN, with a soft turn-on, and about 410 pF on VIN at all times, 300 pF of it lv and the rest hv, whose thick oxide does not tunnel |
+| decap_vin | `ip/decap_vin.sp` | about 1 nF of PMOS on VIN, 600 pF of lv PMOS behind a switch gated by the held EN, with a soft turn-on, and about 400 pF on VIN at all times at 0.7 V: 240 lv units (about 295 pF) and 275 hv units, whose thick oxide does not tunnel |
 
 ## Model
 
