@@ -441,7 +441,9 @@ clean clone.
        0.708, 0.341 and 1.719 uA, 1.746 uA in the locked power-down rows at ff_hot, and
        first-enable minima of 0.8060, 0.9101 and 0.7287 V at 400 uW and 0.7128, 0.7235 and
        0.6703 V at 30 uW, at tt, ss_cold and ff_hot. One of its steady runs failed its
-       operating point, and run O, with 275 units, is the sign-off of this change.
+       operating point. Run O (commit 9965555, 275 units) gave 0.708, 0.341 and 1.719 uA,
+       1.746 uA in the power-down rows, and the same first-enable minima to the fourth
+       digit, with every row of the macro met except ``enable_recovery_400u`` at ff_hot.
    * - 35
      - RUN rises about 2 ns after EN returns from a short drop, but the 0.9 VIN divider's
        string sat at VIN through the drop and needs about 0.4 us to fall back, and the decap
@@ -474,7 +476,8 @@ clean clone.
        to 0.9378, 0.9112 to 0.9289 and 0.9277 to 0.9322 VIN at tt, ss_cold and ff_hot and
        400 uW, and 0.9426 to 0.9445, 0.9452 to 0.9454 and 0.9377 to 0.9392 VIN at 30 uW, none
        ended by the time-out, with return minima of 0.8065, 0.9031, 0.7191, 0.7862, 0.9244
-       and 0.6986 V. ``make hold`` (commit 69901a4) gave a hold of 3.08, 4.44
+       and 0.6986 V, and run O gave the same to the fourth digit. ``make hold`` (commit
+       69901a4) gave a hold of 3.08, 4.44
        and 1.99 us at tt, ss_cold and ff_hot, with the tap at 0.900 VIN 20 ns after the
        return.
    * - 36
@@ -538,7 +541,7 @@ clean clone.
        of ``startup_dim_hot``): ``signoff sim`` of that point on commit b15e61d, with the
        controller's power-good, power-on and reset nodes saved, settled after 24.21 us, and a
        12 us copy of its deck with the start-up block's gate saved gave the timeline above.
-       Run N settled after 24.22 us. A power-on delay less bound to VDD, tried on a branch
+       Runs N and O settled after 24.22 us. A power-on delay less bound to VDD, tried on a branch
        outside main, brought the first P1 from 14.26 to 12.39 us but the settling time only
        to 23.55 us, since VDD then waits at 0.75 V on the pump's own MOS-resistor timers, and
        it was not landed (the same failure note).
@@ -552,3 +555,76 @@ clean clone.
        enable about 20 mV deeper still.
      - Row ``enable_vin_first_30u_hot`` (``enable`` at ff_hot, 60% light, 30 uW), 0.6707 V
        in run K. The enable bench was not run for this change.
+
+Review of the EN hold and the thick-oxide decap
+-----------------------------------------------
+
+The repairs above change the plan in three places: a VIN-domain copy of EN (``enable_hold``)
+now gates the 0.9 VIN divider and the decap switch, a third of the always-on VIN decap is thick
+oxide, and the routes from the controller and the phase comparator to the stage carry wire
+estimates. A reviewer who had no part in the change read only the specification, the plan and a
+description of the change, and worked cases by hand, without simulation. It also worked these
+cases and found no fault: the 1 us drop of the rows (the hold node is still at about 0.67 VIN at
+ff_hot), EN toggled faster than the hold, ENH stuck high or low at VIN 0.63 V (it rises in about
+0.1 us there), leakage of the hold node at ff_hot, the start-up from VDD at zero, the power-down
+current once the hold has ended, the power of the route estimates (about 0.9 uW at 400 uW) and
+the lag that the SENSE route adds to the phase comparator (about 2 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 40
+     - An EN drop longer than the hold (2.0 to 4.4 us) but short enough that VDD stays above
+       the power-good trip restarts the pump at once, with the divider's tap at VIN and the
+       decap switch open, the state that the hold removed for the 1 us drop. At tt, 200 uW
+       and a 10 us drop, VDD is still about 0.6 V at the return, and a first transfer of
+       about 139 pC against the 400 pF that stays on VIN takes VIN to about 0.69 V by hand;
+       at 30 uW VDD stays above the trip for about 100 us.
+     - degrades margin. The reviewer rated it blocking; the same state after a 1 us drop
+       before the hold recovered at every corner in the sign-off of commit 9989569, with
+       return minima of 0.778, 0.890 and 0.693 V at 400 uW.
+     - Not made: restart the power-on delay once the hold has ended, so that the divider
+       settles and the decap switch closes before the pump runs, at every corner. It stands
+       in ``signoff/pending`` as ``enable_long_drop``.
+     - None yet. The enable bench drops EN for 1 us only; a drop longer than the hold is a
+       new bench point.
+   * - 41
+     - The power-down current with ENH still high, in the first 2 to 4.4 us after EN falls,
+       adds the switched decap's tunnelling and the divider's current, about 4.96 uA at
+       ff_hot by hand against 5 uA.
+     - checked: no fault
+     - The power-down bench holds EN low from its operating point and averages from 40 to
+       60 us, long after any hold, which is the state that the row names. The seconds after
+       a drop are not a power-down.
+     - Rows ``powerdown_current`` and ``powerdown_current_30u`` at ff_hot: 1.746 uA in runs N
+       and O.
+   * - 42
+     - The thick oxide's capacitance falls faster at low VIN, so between open circuit and the
+       EN threshold the always-on part holds 2.8% less charge at 60% light and 50 °C, and
+       about 4% less at ss_cold by an estimate of the thick oxide there.
+     - degrades margin slightly
+     - None. The first-enable rows decide it, and they hold.
+     - Rows ``enable_vin_first_30u`` and ``enable_vin_first_30u_hot``: 0.7128, 0.7235 and
+       0.6703 V in runs N and O at tt, ss_cold and ff_hot, against 0.7141, 0.7256 and
+       0.6706 V in run M with thin oxide alone.
+   * - 43
+     - At the first enable from VDD at zero at 60% light and 50 °C, the decap switch on its
+       Miller plateau draws 1.2 to 1.6 mA by hand against about 0.3 mA from the cells, which
+       would take VIN to 0.52 to 0.59 V. The change did not introduce this.
+     - checked against the runs: no fault
+     - None. The enable runs at ff_hot and 60% light, which hold the switched part
+       discharged at the first enable, give far less sag than the hand estimate.
+     - Row ``enable_vin_first_30u_hot``: 0.6703 V in runs N and O.
+   * - 44
+     - P1 and P3 now carry about 29 fF more than SH, which uses up the break-before-make
+       margin if the controller's drivers on P1 and P3 are weak.
+     - checked against the runs: no fault
+     - None. The row judges the gap on the transistors with the route estimates.
+     - Row ``sd_sh_gap_200u`` at every corner with mismatch: 2298 to 2683 ps in run O,
+       against 2346 to 2754 ps in run K.

@@ -44,7 +44,7 @@ def read_csv(path):
 
 def printed(folder, name):
     """A figure that the run printed in its log."""
-    for log in ("command.log", "run.log"):
+    for log in ("command.log", "post.log", "run.log"):
         path = os.path.join(folder, log)
         if os.path.isfile(path):
             figures = dict(FIGURE.findall(open(path).read()))
@@ -62,8 +62,9 @@ def transistor_efficiency(spec, corner, light, load):
     return sum(values) / len(values), len(values)
 
 
-def label(axes, run):
-    axes.text(0.99, 0.01, run, transform=axes.transAxes, ha="right", va="bottom", fontsize=6, color="0.4")
+def label(axes, run, top=False):
+    axes.text(0.99, 0.99 if top else 0.01, run, transform=axes.transAxes, ha="right",
+              va="top" if top else "bottom", fontsize=6, color="0.4")
 
 
 def plot_sweep(runs, run, path):
@@ -157,7 +158,8 @@ def plot_comparison(spec, runs, run, path):
     axes.set_ylabel("efficiency (%)")
     axes.legend(fontsize=7, loc="lower left")
     axes.grid(axis="y", alpha=0.3)
-    label(axes, run)
+    axes.set_ylim(0, 1.15 * max(model + transistors))
+    label(axes, run, top=True)
     figure.suptitle("Model against transistors", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=100)

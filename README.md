@@ -22,7 +22,73 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
-Run K is the whole of `.ci/run` on commit 7994722 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics. It took 79.5 minutes (4769 s) on 8 cores and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`, and the model's goal, which waits for the model.
+Run O is the whole of `.ci/run` on commit 9965555 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics. It took 76.3 minutes (4577 s) on 8 cores and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. The model's goal (model_error_400u_points, at most 3) was met with 0.41 points, and the faults check caught both planted faults of the macro.
+
+| Row | Limit | Figure in run O, by corner | Condition |
+|---|---|---|---|
+| vdd_mean_200u | 1.16 to 1.24 V | 1.1920 to 1.2021 (tt, 3 runs); 1.1925 to 1.2032 (ss_cold, 3 runs); 1.1900 to 1.1996 (ff_hot, 3 runs) | light=1.0 load_uw=200 |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1952 to 1.2050 (tt, 3 runs); 1.1968 to 1.2069 (ss_cold, 3 runs); 1.1923 to 1.2017 (ff_hot, 3 runs) | light=0.6 load_uw=30 |
+| regulation_400u | 1.16 to 1.24 V | 1.2001 (tt) | light=1.0 load_uw=400 |
+| regulation_100u | 1.16 to 1.24 V | 1.2050 (tt); 1.2064 (ss_cold); 1.2023 (ff_hot) | light=0.8 load_uw=100 |
+| efficiency_400u | at least 55 % | 63.61 (tt) | light=1.0 load_uw=400 |
+| efficiency_400u_stretch | at least 60 % | 63.61 (tt) | light=1.0 load_uw=400 |
+| efficiency_200u | at least 50 % | 59.15 to 59.28 (tt, 3 runs); 53.77 to 54.05 (ss_cold, 3 runs); 61.13 to 61.65 (ff_hot, 3 runs) | light=1.0 load_uw=200 |
+| control_power_400u | at most 60 uW | 25.22 (tt) | light=1.0 load_uw=400 |
+| bottom_plate_charge | at most 0.65 | 0.5005 (tt) | light=1.0 |
+| startup_settle | at most 30 us | 5.0106 (tt); 4.8584 (ss_cold); 5.3047 (ff_hot) | light=1.0 |
+| powerdown_current | at most 5 uA | 1.7459 (ff_hot) | light=1.0 |
+| load_step | at most 60 mV | 13.15 (tt); 17.09 (ss_cold); 7.4173 (ff_hot) | light=1.0 |
+| bias_startup | at least 0.95 | 1 (tt); 1 (ss_cold); 1 (ff_hot) |  |
+| model_efficiency_400u | no limit | 64.01 (tt) | light=1.0 |
+| light_step_stretch | at most 60 mV | 16.79 (tt); 20.14 (ss_cold); 11.06 (ff_hot) | light=1.0 |
+| enable_recovery_400u | 1.16 to 1.24 V | 1.2008 (tt); 1.2018 (ss_cold); 1.1191 (ff_hot) | light=1.0 load_uw=400 |
+| enable_recovery_30u | 1.16 to 1.24 V | 1.2060 (tt); 1.2079 (ss_cold); 1.2029 (ff_hot) | light=0.6 load_uw=30 |
+| enable_vin_first_400u | at least 0.7 V | 0.806 (tt); 0.9101 (ss_cold); 0.7287 (ff_hot) | light=1.0 load_uw=400 |
+| enable_vin_first_30u | at least 0.7 V | 0.7128 (tt); 0.7235 (ss_cold) | light=0.6 load_uw=30 |
+| enable_vin_first_30u_hot | at least 0.65 V | 0.6703 (ff_hot) | light=0.6 load_uw=30 |
+| enable_vin_return_400u | at least 0.7 V | 0.8064 (tt); 0.9031 (ss_cold); 0.7191 (ff_hot) | light=1.0 load_uw=400 |
+| enable_vin_return_30u | at least 0.7 V | 0.7862 (tt); 0.9244 (ss_cold) | light=0.6 load_uw=30 |
+| enable_vin_return_30u_hot | at least 0.65 V | 0.6986 (ff_hot) | light=0.6 load_uw=30 |
+| overload_recovery | 1.16 to 1.24 V | 1.2053 (tt); 1.2069 (ss_cold); 1.2041 (ff_hot) | light=1.0 |
+| pv_isc_100 | 1.638 to 1.722 mA | 1.6794 (tt) | light=1.0 |
+| pv_voc_100 | 901.0 to 947.2 mV | 938.4 (tt) | light=1.0 |
+| pv_vmpp_100 | 700.9 to 736.9 mV | 719.2 (tt) | light=1.0 |
+| pv_pmpp_100 | 789.8 to 830.4 uW | 813.1 (tt) | light=1.0 |
+| pv_isc_60 | 0.9828 to 1.0332 mA | 1.0076 (tt) | light=1.0 |
+| pv_voc_60 | 850.3 to 893.9 mV | 875.2 (tt) | light=1.0 |
+| pv_vmpp_60 | 632.4 to 664.8 mV | 634.0 (tt) | light=1.0 |
+| pv_pmpp_60 | 346.6 to 364.4 uW | 358.3 (tt) | light=1.0 |
+| charge_end_400u | at least 0.9 | 0.942 (tt); 0.9436 (ss_cold); 0.9363 (ff_hot) | light=1.0 load_uw=400 |
+| charge_end_high_400u | at most 0.96 | 0.9429 (tt); 0.945 (ss_cold); 0.9367 (ff_hot) | light=1.0 load_uw=400 |
+| sd_sh_gap_200u | at least 50 ps | 2490.2 to 2528.4 (tt, 3 runs); 2648.5 to 2683.4 (ss_cold, 3 runs); 2298.0 to 2335.2 (ff_hot, 3 runs) | light=1.0 load_uw=200 |
+| timeouts_400u | at most 0 | 0 (tt) | light=1.0 load_uw=400 |
+| phase_comparator_delay | at most 3 ns | 2.1610 (tt); 2.6760 (ss_cold); 1.8130 (ff_hot) |  |
+| transfers_per_request_30u | at most 1 | 1 (ss_cold, 3 runs) | light=0.6 load_uw=30 |
+| transfers_per_request_0u | at most 1 | 1 (ss_cold) | light=1.0 |
+| phase_comparator_200u | at most 1.72 uA | 1.1497 to 1.3538 (ss_cold, 3 runs) | light=1.0 load_uw=200 |
+| startup_final | 1.16 to 1.24 V | 1.2089 (tt); 1.2142 (ss_cold); 1.2060 (ff_hot) | light=1.0 |
+| startup_dim_hot | 1.16 to 1.24 V | 1.2030 (ss_cold) | light=0.6 load_uw=30 temp=50 |
+| startup_dim_hot_settle | at most 30 us | 24.22 (ss_cold) | light=0.6 load_uw=30 temp=50 |
+| startup_loaded | 1.16 to 1.24 V | 1.2031 (tt) | light=1.0 load_uw=200 |
+| powerdown_current_30u | at most 5 uA | 1.7459 (ff_hot) | light=1.0 load_uw=30 |
+| decap_gate_off | at most 2 uA | 0.7078 (tt); 0.341 (ss_cold); 1.7186 (ff_hot) |  |
+| latch_states_recovered | at least 1 | 1 (ss_cold, 16 runs); 1 (ff_hot, 16 runs) | state=0 |
+| model_charge_end_high | at most 0.96 | 0.9452 (tt); 0.9422 (ss_cold); 0.9449 (ff_hot) | light=1.0 |
+| model_transfers_per_request | at most 1 | 1 (tt); 1 (ss_cold); 1 (ff_hot) | light=1.0 |
+
+The power at tt and 400 uW in run O, over 24 transfer periods from 2.58 us: 629.80 uW from the cells, 400.60 uW delivered, 198.15 uW in the power stage, 25.22 uW in the comparators, controller, bias and dividers, 5.07 uW in the VIN decap and 1.08 uW in the start-up block, with an energy balance error of -0.052%. At ss_cold the efficiency is 57.44% (run O).
+
+Since run K, a VIN-domain copy of EN holds the 0.9 VIN divider and the decap switch through a short EN drop, so the ten charges after the return end within 0.911 to 0.946 VIN at the six enable points, none by the time-out, and the lowest VIN after the return is judged in three rows of its own. A quarter of the always-on VIN decap is thick oxide, which brings its current with EN low at ff_hot's open circuit to 1.719 uA (`doc/failures/decap_vin-open-circuit-gate-current.md`), and the routes from the controller and the phase comparator to the stage carry wire estimates (`doc/failures/doubler-route-estimates-dropped.md`). The efficiency at tt and 400 uW moved from 63.78% in run K to 63.61%.
+
+The one miss is at ff_hot and 400 uW. At 50 C the cells give at most 724 uW, at 0.620 V, and at its highest rate, which the controller's timing sets, the pump delivers about 350 uW into the 400 uW load (1.1377 V in the steady run of run O). The specification leaves hot operation to a later 3:2 ratio.
+
+Run N, on commit bd5d355 with 276 thick units in the decap, took 84.1 minutes and ended SIGNOFF FAIL, because the steady run at ss_cold, 200 uW and mismatch sample 1 failed its transient operating point (`doc/failures/simulator-operating-point-thick-decap.md`). Every figure that both runs gave lies within 0.03% of run O's. Run M, on commit 173eff2 before the thick-oxide decap, was cut off after 71 minutes when its machine stopped, and the figures that the project's documents take from it come from the folders of its finished enable runs.
+
+### Earlier runs
+
+#### Run K
+
+Run K was the whole of `.ci/run` on commit 7994722 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics. It took 79.5 minutes (4769 s) on 8 cores and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`, and the model's goal, which waits for the model.
 
 | Row | Limit | Figure in run K | Where |
 |---|---|---|---|
@@ -65,8 +131,6 @@ The power at tt and 400 uW in run K, over 18 periods from 2.99 us: 628.06 uW fro
 The controller now restarts a few ns after a short EN drop instead of waiting out its power-on delay, so long as VDD stays above the power-good trip (`doc/failures/enable-reenable-droop.md`). The enable recovery at tt and 400 uW rose from 1.1837 V in run J to 1.2013 V. The charge-entry gate is one NOR3, which takes two stages out of every transfer (`doc/failures/simulation-cost-per-transfer.md`). The steady measurement now reads a window in which REG never falls as one request, so the unregulated run at ff_hot and 400 uW gives its charge ends instead of a refusal, and both charge-end rows are met at every corner (`doc/failures/measure-unregulated-window.md`).
 
 The one miss is at ff_hot and 400 uW. At 50 C the cells give at most 724 uW, at 0.620 V, and at its highest rate, which the controller's timing sets, the pump delivers about 350 uW into the 400 uW load (1.1388 V in the steady run). The specification leaves hot operation to a later 3:2 ratio.
-
-### Earlier runs
 
 #### Run J
 
@@ -385,7 +449,7 @@ The model bench (`model/bench.py`) runs five short decks under `model/decks/` at
 | decap | decap_vin with EN high at the corner's VIN, by AC analysis at 10 MHz | c_decap_nf, r_decap_ohm |
 | currents | bias, dividers, start-up block and decap, each on a supply of its own, raised over 100 ns and averaged over the last microsecond of 15 us | the blocks' supply currents, decap gate current at 0.6, 0.8 and 1.0 V |
 
-The enable hold draws at most 1.5 nA (`make hold`), so the model leaves it out. The top plate's parasitic is added to the bottom plate's in the model, since it floats with the bottom plate while that plate is lifted or shared. The deck finds CHA rising up to 0.75 ns before P1, because both come from one latch, and the model starts the charge at the phase edge for a negative entry delay. The decks' figures from `signoff sim signoff/doubler.toml model` at the three corners on commit bb52f4e:
+The enable hold draws at most 1.5 nA (`make hold`), so the model leaves it out. The top plate's parasitic is added to the bottom plate's in the model, since it floats with the bottom plate while that plate is lifted or shared. The deck finds CHA rising up to 0.75 ns before P1, because both come from one latch, and the model starts the charge at the phase edge for a negative entry delay. The decks' figures in run O (`.ci/run` on commit 9965555):
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -396,9 +460,9 @@ The enable hold draws at most 1.5 nA (`make hold`), so the model leaves it out. 
 | gate energy a transfer, from VDD and VIN | 1.346 + 0.056 pJ | 1.237 + 0.068 pJ | 1.519 + 0.045 pJ |
 | phase comparator delay (t_phase_ns) | 2.10 ns | 2.47 ns | 1.76 ns |
 | regulation comparator, rise and fall | 28.2 and 19.8 ns | 41.3 and 26.2 ns | 20.0 and 15.0 ns |
-| hold-off, sharing, time-out | 50.1, 12.6, 134.8 ns | 60.8, 15.9, 158.7 ns | 41.4, 10.0, 113.8 ns |
+| hold-off, sharing, time-out | 49.5, 13.0, 134.7 ns | 60.1, 16.4, 158.5 ns | 41.0, 10.4, 113.7 ns |
 | phase and regulation comparator current | 22.2 and 2.95 uA | 16.0 and 1.74 uA | 31.6 and 5.08 uA |
-| controller, idle and a transfer | 1.29 uA, 0.88 pJ | 1.28 uA, 0.86 pJ | 1.45 uA, 0.96 pJ |
+| controller, idle and a transfer | 1.29 uA, 0.96 pJ | 1.28 uA, 0.94 pJ | 1.45 uA, 1.04 pJ |
 
 The flying capacitance is read from one transfer, as the charge moved over the change of the capacitor's voltage, so it is not the drawn value.
 
@@ -408,25 +472,43 @@ The same runs gave these figures of the model:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| efficiency at 400 uW, 100% light | 64.13% | 57.31% | 66.49% (VDD 1.1726 V) |
-| efficiency at 200 uW, 100% light | 60.67% | 54.60% | 64.58% |
-| efficiency at 30 uW, 60% light | 50.83% | 48.00% | 49.14% |
-| highest charge end at 400 uW | 0.9455 | 0.9422 | 0.9456 |
-| largest VDD error through the light steps (light_step_mv) | 16.8 mV | 20.2 mV | 11.1 mV |
+| efficiency at 400 uW, 100% light | 64.01% | 57.24% | 66.16% (VDD 1.1705 V) |
+| efficiency at 200 uW, 100% light | 60.59% | 54.55% | 64.45% |
+| efficiency at 30 uW, 60% light | 50.85% | 48.00% | 49.14% |
+| highest charge end at 400 uW | 0.9452 | 0.9422 | 0.9449 |
+| largest VDD error through the light steps (light_step_mv) | 16.8 mV | 20.1 mV | 11.1 mV |
 | most transfers for one request, 30 uW, 60% light | 1 | 1 | 1 |
-| energy balance at 400 uW | 0.06% | 0.03% | 0.14% |
+| energy balance at 400 uW | 0.07% | 0.04% | 0.15% |
 
-At ff_hot and 400 uW the model, like the transistors, cannot hold 1.2 V, but it delivers 382 uW at 1.1726 V, where the steady run on the transistors gave 1.1388 V.
+At ff_hot and 400 uW the model, like the transistors, cannot hold 1.2 V, but it delivers 381 uW at 1.1705 V, where the steady run on the transistors gave 1.1377 V in run O.
 
 ![Efficiency against load](doc/model/efficiency_sweep.png)
 
 ![Light steps](doc/model/light_step.png)
 
-COMPARISON
+![Model against transistors](doc/model/comparison.png)
+
+Both sides of the comparison come from run O. The model's figures are the model bench's (`model.efficiency_400u_pct`, `_200u_pct` and `_30u_pct`), and the transistors' are the steady bench's `efficiency_pct` on the merged extraction of the drawn stage, as the mean of the mismatch samples where a row takes three:
+
+| Point | Model | Transistors | Model minus transistors |
+|---|---|---|---|
+| tt, 400 uW, 100% light | 64.01% | 63.61% (one run) | 0.40 points |
+| tt, 30 uW, 60% light | 50.85% | 48.72% (3 samples) | 2.13 points |
+| tt, 200 uW, 100% light | 60.59% | 59.23% (3 samples) | 1.36 points |
+| ss_cold, 200 uW, 100% light | 54.55% | 53.88% (3 samples) | 0.67 points |
+| ff_hot, 200 uW, 100% light | 64.45% | 61.32% (3 samples) | 3.13 points |
+
+The goal model_error_400u_points, at most 3 points at tt and 400 uW, is met with 0.41 points in run O. Only the first row gates anything.
+
+The model runs every point at a lower transfer rate than the transistors, with larger packets, so the losses that follow the rate are lower in the model. At tt and 400 uW the transistors transfer at 12.24 MHz with 3 transfers for one request and about 27 pC a transfer, and the model at 9.79 MHz with 1 transfer and about 34 pC. At ff_hot and 200 uW, the one point more than 3 points apart, the transistors run at 8.0 to 8.6 MHz against the model's 6.22 MHz, and draw 27.5 to 31.9 uW in the comparators, controller, bias and dividers against 21.2 uW, and 90.1 to 91.5 uW in the power stage against the model's 83.6 uW of conduction, parasitic and gate loss. Why the transistors run faster at the same load was not traced, and no parameter of the model was fitted to close the gap.
+
+![Light steps against the transistors](doc/model/light_step_tt.png)
+
+The transistors were run once through the same light steps at tt (`make lightstep`, outside CI, on commit bd5d355, whose decap has 276 thick units against 275 in run O). Their largest VDD error was 15.12 mV, against the model's 16.79 mV at tt in run O.
 
 ### Running it
 
-`make model` runs the model bench at the three corners, with its decks, in about 2 minutes a corner on one core. The sweep goes from 30 uW up in steps until the mean VDD falls below 1.16 V, at 60, 80 and 100% light, and writes `sweep.csv`, with `light_step.csv` beside it, in each corner's run folder. `make plots SPEC=build/signoff/doubler/spec RUN="run L, commit X"` draws the plots from a whole sign-off's output into `doc/model/`, with the run's name in each plot, and needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. `make lightstep` runs the same light steps on the transistors at tt, outside CI.
+`make model` runs the model bench at the three corners, with its decks, in about 2 minutes a corner on one core. The sweep goes from 30 uW up in steps until the mean VDD falls below 1.16 V, at 60, 80 and 100% light, and writes `sweep.csv`, with `light_step.csv` beside it, in each corner's run folder. `make plots SPEC=build/signoff/doubler/spec RUN="run O, commit 9965555"` draws the plots from a whole sign-off's output into `doc/model/`, with the run's name in each plot, and needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. `make lightstep` runs the same light steps on the transistors at tt, outside CI, and writes `lightstep.dat` in its run folder. With `STEP=` set to that file and `STEP_RUN=` to its run's name, `make plots` also draws both runs together. The committed plots were drawn from run O with the light-step run of commit bd5d355.
 
 ## Testbenches
 
@@ -456,28 +538,28 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 ### Run times
 
-The whole of `.ci/run` took 79.5 minutes (4769 s) in run K, against 85 minutes in run J, 102 in run I and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes.
+The whole of `.ci/run` took 76.3 minutes (4577 s) in run O, against 79.5 minutes in run K, 85 in run J, 102 in run I and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes.
 
-Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 86 macro runs of run K took 549 minutes in all, against 643 in run J: 240 in the 24 steady runs, 127 in the 6 enable runs, 58 in the load-step runs, 55 in the 5 start-up runs, 49 in the overload runs and 14 in the 32 forced-state runs (62 in run J). Every bench's time limit is at least three times its longest run.
+Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 89 runs of run O, macro and block benches together, took 519 minutes in all, against 549 minutes in run K: 220 in the 24 steady runs, 121 in the 6 enable runs, 53 in the load-step runs, 52 in the 5 start-up runs, 51 in the overload runs, 11 in the 32 forced-state runs and 5 in the model bench's three runs. Every bench's time limit is at least three times its longest run.
 
-| Bench | Condition | Run J | Run K | Started after (run K) |
+| Bench | Condition | Run K | Run O | Started after (run O) |
 |---|---|---|---|---|
-| enable | ff_hot, 400 uW | 46.6 minutes | 48.7 minutes | 27 minutes |
-| enable | tt, 400 uW | 40.0 minutes | 32.1 minutes | 27 minutes |
-| loadstep | ff_hot | 28.0 minutes | 28.9 minutes | 26 minutes |
-| enable | ss_cold, 400 uW | 29.9 minutes | 27.8 minutes | 27 minutes |
-| steady | ff_hot, 400 uW | 27.4 minutes | 25.0 minutes | 52 minutes |
-| overload | ff_hot | 25.9 minutes | 23.9 minutes | 41 minutes |
-| startup | ss, 50 C, 60% light, 30 uW | 20.8 minutes | 17.7 minutes | 55 minutes |
-| startup | tt, 200 uW | 19.7 minutes | 17.4 minutes | 55 minutes |
-| loadstep | tt | 14.8 minutes | 15.3 minutes | 25 minutes |
-| steady | ss_cold, 400 uW | 14.8 minutes | 14.6 minutes | 44 minutes |
-| overload | tt | 15.2 minutes | 14.4 minutes | 39 minutes |
-| steady | tt, 400 uW | 13.4 minutes | 14.2 minutes | 16 minutes |
-| steady | every 200 uW run | 9.2 to 13.4 minutes | 7.7 to 11.9 minutes | 0 minutes |
-| steady | every 30 uW run | 8.8 to 11.2 minutes | 7.9 to 11.4 minutes | 8 to 12 minutes |
-| enable | ff_hot, 60% light, 30 uW | 8.3 minutes | 8.0 minutes | 36 minutes |
-| controller_states | all 32 runs | 62 minutes in all | 13.6 minutes in all | 59 minutes |
+| enable | ff_hot, 400 uW | 48.7 minutes | 46.2 minutes | 28 minutes |
+| enable | tt, 400 uW | 32.1 minutes | 31.0 minutes | 27 minutes |
+| loadstep | ff_hot | 28.9 minutes | 26.7 minutes | 25 minutes |
+| enable | ss_cold, 400 uW | 27.8 minutes | 26.4 minutes | 28 minutes |
+| overload | ff_hot | 23.9 minutes | 23.6 minutes | 39 minutes |
+| steady | ff_hot, 400 uW | 25.0 minutes | 21.5 minutes | 49 minutes |
+| startup | ss, 50 C, 60% light, 30 uW | 17.7 minutes | 16.9 minutes | 54 minutes |
+| overload | tt | 14.4 minutes | 16.6 minutes | 37 minutes |
+| startup | tt, 200 uW | 17.4 minutes | 15.9 minutes | 54 minutes |
+| steady | ss_cold, 400 uW | 14.6 minutes | 14.3 minutes | 42 minutes |
+| loadstep | tt | 15.3 minutes | 13.8 minutes | 24 minutes |
+| steady | tt, 400 uW | 14.2 minutes | 12.5 minutes | 17 minutes |
+| steady | every 200 uW run | 7.7 to 11.9 minutes | 7.6 to 8.8 minutes | 1 minute |
+| steady | every 30 uW run | 7.9 to 11.4 minutes | 7.5 to 9.4 minutes | 9 to 17 minutes |
+| enable | ff_hot, 60% light, 30 uW | 8.0 minutes | 7.4 minutes | 35 minutes |
+| controller_states | all 32 runs | 13.6 minutes in all | 11.4 minutes in all | 55 minutes |
 
 The forced-state runs now stop once a whole S1 to S4 cycle has followed recovery, without their 0.2 ns step limit, which takes 4.5 times fewer time points over the 32 runs (`doc/failures/simulation-cost-forced-states.md`). The restart without the power-on delay takes 11% of the points out of the enable run at tt and 400 uW, and none at ss_cold (`doc/failures/simulation-cost-start-state.md`). At ff_hot and 400 uW no request ends after the return, so that run still goes to its limit. The NOR3 charge-entry gate saves about 3% of the points of every transfer.
 
@@ -512,7 +594,7 @@ Against the schematic at tt, the drawn wiring adds about 0.28 pJ of gate energy,
 | one unit capacitor of half A wired into half B in the layout script | `tests/faults/layout_unit_to_b.patch` | lvs of power_stage |
 | tail current of the comparator cell cut tenfold, so the model's decks read slower comparators | `tests/faults/phase_tail_cut.patch` | model_transfers_per_request |
 
-The comparator fault slows the phase comparator by only 0.5 to 1.8 ns, which moves the model's highest charge end from 0.9455 to 0.9545 at tt, inside its limit of 0.96. The same cell serves as the regulation comparator, whose fall delay grows from 19.8 to 74.3 ns at tt (26.2 to 201.5 ns at ss_cold), so REG is still asserted when the hold-off of the transfer that met the request ends. The model then gives 2, 3 and 2 transfers for one request at tt, ss_cold and ff_hot at 30 uW and 60% light, against 1 without the fault (`signoff sim` of the model bench on commit bb52f4e, with the patch applied to a copy).
+The comparator fault slows the phase comparator by only 0.5 to 1.8 ns, which moves the model's highest charge end from 0.9452 to 0.9540 at tt in run O's faults check, inside its limit of 0.96. The same cell serves as the regulation comparator, whose fall delay grows from 19.8 to 74.3 ns at tt (26.2 to 201.5 ns at ss_cold), so REG is still asserted when the hold-off of the transfer that met the request ends. The model then gives 2, 3 and 2 transfers for one request at tt, ss_cold and ff_hot at 30 uW and 60% light, against 1 without the fault, in run O's faults check, which applies the patch to a copy. The delays above come from `signoff sim` of the model bench on commit bb52f4e with the patch applied to a copy.
 
 ## Open items
 
