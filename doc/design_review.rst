@@ -560,7 +560,7 @@ Review of the EN hold and the thick-oxide decap
 -----------------------------------------------
 
 The repairs above change the plan in three places: a VIN-domain copy of EN (``enable_hold``)
-now gates the 0.9 VIN divider and the decap switch, a third of the always-on VIN decap is thick
+now gates the 0.9 VIN divider and the decap switch, about a quarter of the always-on VIN decap is thick
 oxide, and the routes from the controller and the phase comparator to the stage carry wire
 estimates. A reviewer who had no part in the change read only the specification, the plan and a
 description of the change, and worked cases by hand, without simulation. It also worked these

@@ -22,59 +22,59 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
-Run O is the whole of `.ci/run` on commit 9965555 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics. It took 76.3 minutes (4577 s) on 8 cores and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. The model's goal (model_error_400u_points, at most 3) was met with 0.41 points, and the faults check caught both planted faults of the macro.
+Run O is the whole of `.ci/run` on commit 9965555 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and the table's last column names each figure's source. It took 76.3 minutes (4577 s) on 8 cores and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. The model's goal (model_error_400u_points, at most 3) was met with 0.41 points, and the faults check caught both planted faults of the macro.
 
-| Row | Limit | Figure in run O, by corner | Condition |
-|---|---|---|---|
-| vdd_mean_200u | 1.16 to 1.24 V | 1.1920 to 1.2021 (tt, 3 runs); 1.1925 to 1.2032 (ss_cold, 3 runs); 1.1900 to 1.1996 (ff_hot, 3 runs) | light=1.0 load_uw=200 |
-| vdd_mean_30u | 1.16 to 1.24 V | 1.1952 to 1.2050 (tt, 3 runs); 1.1968 to 1.2069 (ss_cold, 3 runs); 1.1923 to 1.2017 (ff_hot, 3 runs) | light=0.6 load_uw=30 |
-| regulation_400u | 1.16 to 1.24 V | 1.2001 (tt) | light=1.0 load_uw=400 |
-| regulation_100u | 1.16 to 1.24 V | 1.2050 (tt); 1.2064 (ss_cold); 1.2023 (ff_hot) | light=0.8 load_uw=100 |
-| efficiency_400u | at least 55 % | 63.61 (tt) | light=1.0 load_uw=400 |
-| efficiency_400u_stretch | at least 60 % | 63.61 (tt) | light=1.0 load_uw=400 |
-| efficiency_200u | at least 50 % | 59.15 to 59.28 (tt, 3 runs); 53.77 to 54.05 (ss_cold, 3 runs); 61.13 to 61.65 (ff_hot, 3 runs) | light=1.0 load_uw=200 |
-| control_power_400u | at most 60 uW | 25.22 (tt) | light=1.0 load_uw=400 |
-| bottom_plate_charge | at most 0.65 | 0.5005 (tt) | light=1.0 |
-| startup_settle | at most 30 us | 5.0106 (tt); 4.8584 (ss_cold); 5.3047 (ff_hot) | light=1.0 |
-| powerdown_current | at most 5 uA | 1.7459 (ff_hot) | light=1.0 |
-| load_step | at most 60 mV | 13.15 (tt); 17.09 (ss_cold); 7.4173 (ff_hot) | light=1.0 |
-| bias_startup | at least 0.95 | 1 (tt); 1 (ss_cold); 1 (ff_hot) |  |
-| model_efficiency_400u | no limit | 64.01 (tt) | light=1.0 |
-| light_step_stretch | at most 60 mV | 16.79 (tt); 20.14 (ss_cold); 11.06 (ff_hot) | light=1.0 |
-| enable_recovery_400u | 1.16 to 1.24 V | 1.2008 (tt); 1.2018 (ss_cold); 1.1191 (ff_hot) | light=1.0 load_uw=400 |
-| enable_recovery_30u | 1.16 to 1.24 V | 1.2060 (tt); 1.2079 (ss_cold); 1.2029 (ff_hot) | light=0.6 load_uw=30 |
-| enable_vin_first_400u | at least 0.7 V | 0.806 (tt); 0.9101 (ss_cold); 0.7287 (ff_hot) | light=1.0 load_uw=400 |
-| enable_vin_first_30u | at least 0.7 V | 0.7128 (tt); 0.7235 (ss_cold) | light=0.6 load_uw=30 |
-| enable_vin_first_30u_hot | at least 0.65 V | 0.6703 (ff_hot) | light=0.6 load_uw=30 |
-| enable_vin_return_400u | at least 0.7 V | 0.8064 (tt); 0.9031 (ss_cold); 0.7191 (ff_hot) | light=1.0 load_uw=400 |
-| enable_vin_return_30u | at least 0.7 V | 0.7862 (tt); 0.9244 (ss_cold) | light=0.6 load_uw=30 |
-| enable_vin_return_30u_hot | at least 0.65 V | 0.6986 (ff_hot) | light=0.6 load_uw=30 |
-| overload_recovery | 1.16 to 1.24 V | 1.2053 (tt); 1.2069 (ss_cold); 1.2041 (ff_hot) | light=1.0 |
-| pv_isc_100 | 1.638 to 1.722 mA | 1.6794 (tt) | light=1.0 |
-| pv_voc_100 | 901.0 to 947.2 mV | 938.4 (tt) | light=1.0 |
-| pv_vmpp_100 | 700.9 to 736.9 mV | 719.2 (tt) | light=1.0 |
-| pv_pmpp_100 | 789.8 to 830.4 uW | 813.1 (tt) | light=1.0 |
-| pv_isc_60 | 0.9828 to 1.0332 mA | 1.0076 (tt) | light=1.0 |
-| pv_voc_60 | 850.3 to 893.9 mV | 875.2 (tt) | light=1.0 |
-| pv_vmpp_60 | 632.4 to 664.8 mV | 634.0 (tt) | light=1.0 |
-| pv_pmpp_60 | 346.6 to 364.4 uW | 358.3 (tt) | light=1.0 |
-| charge_end_400u | at least 0.9 | 0.942 (tt); 0.9436 (ss_cold); 0.9363 (ff_hot) | light=1.0 load_uw=400 |
-| charge_end_high_400u | at most 0.96 | 0.9429 (tt); 0.945 (ss_cold); 0.9367 (ff_hot) | light=1.0 load_uw=400 |
-| sd_sh_gap_200u | at least 50 ps | 2490.2 to 2528.4 (tt, 3 runs); 2648.5 to 2683.4 (ss_cold, 3 runs); 2298.0 to 2335.2 (ff_hot, 3 runs) | light=1.0 load_uw=200 |
-| timeouts_400u | at most 0 | 0 (tt) | light=1.0 load_uw=400 |
-| phase_comparator_delay | at most 3 ns | 2.1610 (tt); 2.6760 (ss_cold); 1.8130 (ff_hot) |  |
-| transfers_per_request_30u | at most 1 | 1 (ss_cold, 3 runs) | light=0.6 load_uw=30 |
-| transfers_per_request_0u | at most 1 | 1 (ss_cold) | light=1.0 |
-| phase_comparator_200u | at most 1.72 uA | 1.1497 to 1.3538 (ss_cold, 3 runs) | light=1.0 load_uw=200 |
-| startup_final | 1.16 to 1.24 V | 1.2089 (tt); 1.2142 (ss_cold); 1.2060 (ff_hot) | light=1.0 |
-| startup_dim_hot | 1.16 to 1.24 V | 1.2030 (ss_cold) | light=0.6 load_uw=30 temp=50 |
-| startup_dim_hot_settle | at most 30 us | 24.22 (ss_cold) | light=0.6 load_uw=30 temp=50 |
-| startup_loaded | 1.16 to 1.24 V | 1.2031 (tt) | light=1.0 load_uw=200 |
-| powerdown_current_30u | at most 5 uA | 1.7459 (ff_hot) | light=1.0 load_uw=30 |
-| decap_gate_off | at most 2 uA | 0.7078 (tt); 0.341 (ss_cold); 1.7186 (ff_hot) |  |
-| latch_states_recovered | at least 1 | 1 (ss_cold, 16 runs); 1 (ff_hot, 16 runs) | state=0 |
-| model_charge_end_high | at most 0.96 | 0.9452 (tt); 0.9422 (ss_cold); 0.9449 (ff_hot) | light=1.0 |
-| model_transfers_per_request | at most 1 | 1 (tt); 1 (ss_cold); 1 (ff_hot) | light=1.0 |
+| Row | Limit | Figure in run O, by corner | Condition | Source |
+|---|---|---|---|---|
+| vdd_mean_200u | 1.16 to 1.24 V | 1.1920 to 1.2021 (tt, 3 runs); 1.1925 to 1.2032 (ss_cold, 3 runs); 1.1900 to 1.1996 (ff_hot, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1952 to 1.2050 (tt, 3 runs); 1.1968 to 1.2069 (ss_cold, 3 runs); 1.1923 to 1.2017 (ff_hot, 3 runs) | light=0.6 load_uw=30 | transistors, extracted stage |
+| regulation_400u | 1.16 to 1.24 V | 1.2001 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| regulation_100u | 1.16 to 1.24 V | 1.2050 (tt); 1.2064 (ss_cold); 1.2023 (ff_hot) | light=0.8 load_uw=100 | transistors, extracted stage |
+| efficiency_400u | at least 55 % | 63.61 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| efficiency_400u_stretch | at least 60 % | 63.61 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| efficiency_200u | at least 50 % | 59.15 to 59.28 (tt, 3 runs); 53.77 to 54.05 (ss_cold, 3 runs); 61.13 to 61.65 (ff_hot, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| control_power_400u | at most 60 uW | 25.22 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| bottom_plate_charge | at most 0.65 | 0.5005 (tt) | light=1.0 | extracted stage alone |
+| startup_settle | at most 30 us | 5.0106 (tt); 4.8584 (ss_cold); 5.3047 (ff_hot) | light=1.0 | transistors, extracted stage |
+| powerdown_current | at most 5 uA | 1.7459 (ff_hot) | light=1.0 | transistors, extracted stage |
+| load_step | at most 60 mV | 13.15 (tt); 17.09 (ss_cold); 7.4173 (ff_hot) | light=1.0 | transistors, extracted stage |
+| bias_startup | at least 0.95 | 1 (tt); 1 (ss_cold); 1 (ff_hot) |  | schematic |
+| model_efficiency_400u | no limit | 64.01 (tt) | light=1.0 | model |
+| light_step_stretch | at most 60 mV | 16.79 (tt); 20.14 (ss_cold); 11.06 (ff_hot) | light=1.0 | model |
+| enable_recovery_400u | 1.16 to 1.24 V | 1.2008 (tt); 1.2018 (ss_cold); 1.1191 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
+| enable_recovery_30u | 1.16 to 1.24 V | 1.2060 (tt); 1.2079 (ss_cold); 1.2029 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_first_400u | at least 0.7 V | 0.806 (tt); 0.9101 (ss_cold); 0.7287 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
+| enable_vin_first_30u | at least 0.7 V | 0.7128 (tt); 0.7235 (ss_cold) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_first_30u_hot | at least 0.65 V | 0.6703 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_return_400u | at least 0.7 V | 0.8064 (tt); 0.9031 (ss_cold); 0.7191 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
+| enable_vin_return_30u | at least 0.7 V | 0.7862 (tt); 0.9244 (ss_cold) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_return_30u_hot | at least 0.65 V | 0.6986 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
+| overload_recovery | 1.16 to 1.24 V | 1.2053 (tt); 1.2069 (ss_cold); 1.2041 (ff_hot) | light=1.0 | transistors, extracted stage |
+| pv_isc_100 | 1.638 to 1.722 mA | 1.6794 (tt) | light=1.0 | PV model alone |
+| pv_voc_100 | 901.0 to 947.2 mV | 938.4 (tt) | light=1.0 | PV model alone |
+| pv_vmpp_100 | 700.9 to 736.9 mV | 719.2 (tt) | light=1.0 | PV model alone |
+| pv_pmpp_100 | 789.8 to 830.4 uW | 813.1 (tt) | light=1.0 | PV model alone |
+| pv_isc_60 | 0.9828 to 1.0332 mA | 1.0076 (tt) | light=1.0 | PV model alone |
+| pv_voc_60 | 850.3 to 893.9 mV | 875.2 (tt) | light=1.0 | PV model alone |
+| pv_vmpp_60 | 632.4 to 664.8 mV | 634.0 (tt) | light=1.0 | PV model alone |
+| pv_pmpp_60 | 346.6 to 364.4 uW | 358.3 (tt) | light=1.0 | PV model alone |
+| charge_end_400u | at least 0.9 | 0.942 (tt); 0.9436 (ss_cold); 0.9363 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
+| charge_end_high_400u | at most 0.96 | 0.9429 (tt); 0.945 (ss_cold); 0.9367 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
+| sd_sh_gap_200u | at least 50 ps | 2490.2 to 2528.4 (tt, 3 runs); 2648.5 to 2683.4 (ss_cold, 3 runs); 2298.0 to 2335.2 (ff_hot, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| timeouts_400u | at most 0 | 0 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| phase_comparator_delay | at most 3 ns | 2.1610 (tt); 2.6760 (ss_cold); 1.8130 (ff_hot) |  | schematic |
+| transfers_per_request_30u | at most 1 | 1 (ss_cold, 3 runs) | light=0.6 load_uw=30 | transistors, extracted stage |
+| transfers_per_request_0u | at most 1 | 1 (ss_cold) | light=1.0 | transistors, extracted stage |
+| phase_comparator_200u | at most 1.72 uA | 1.1497 to 1.3538 (ss_cold, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| startup_final | 1.16 to 1.24 V | 1.2089 (tt); 1.2142 (ss_cold); 1.2060 (ff_hot) | light=1.0 | transistors, extracted stage |
+| startup_dim_hot | 1.16 to 1.24 V | 1.2030 (ss_cold) | light=0.6 load_uw=30 temp=50 | transistors, extracted stage |
+| startup_dim_hot_settle | at most 30 us | 24.22 (ss_cold) | light=0.6 load_uw=30 temp=50 | transistors, extracted stage |
+| startup_loaded | 1.16 to 1.24 V | 1.2031 (tt) | light=1.0 load_uw=200 | transistors, extracted stage |
+| powerdown_current_30u | at most 5 uA | 1.7459 (ff_hot) | light=1.0 load_uw=30 | transistors, extracted stage |
+| decap_gate_off | at most 2 uA | 0.7078 (tt); 0.341 (ss_cold); 1.7186 (ff_hot) |  | schematic |
+| latch_states_recovered | at least 1 | 1 (ss_cold, 16 runs); 1 (ff_hot, 16 runs) | state=0 | schematic |
+| model_charge_end_high | at most 0.96 | 0.9452 (tt); 0.9422 (ss_cold); 0.9449 (ff_hot) | light=1.0 | model |
+| model_transfers_per_request | at most 1 | 1 (tt); 1 (ss_cold); 1 (ff_hot) | light=1.0 | model |
 
 The power at tt and 400 uW in run O, over 24 transfer periods from 2.58 us: 629.80 uW from the cells, 400.60 uW delivered, 198.15 uW in the power stage, 25.22 uW in the comparators, controller, bias and dividers, 5.07 uW in the VIN decap and 1.08 uW in the start-up block, with an energy balance error of -0.052%. At ss_cold the efficiency is 57.44% (run O).
 
