@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 2
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_cold
 
-.PHONY: test gds extracted steady startup sharing states blocks hold crossings model plots lightstep signoff lock clean
+.PHONY: test gds extracted steady startup sharing states blocks hold crossings slow_hot model plots lightstep signoff lock clean
 
 # Unit tests of the project's own measurements
 test:
@@ -50,6 +50,11 @@ crossings: extracted
 	python3 tools/main_config.py crossings $(CONFIG) build/main/crossings.toml
 	signoff sim build/main/crossings.toml biasstart decap_gate sharing comparator controller --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/main_crossings
 	signoff sim build/main/crossings_power_stage.toml power_stage_char --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/main_crossings_power_stage
+
+# The whole macro at ss and 50 C: start-up and steady runs, one to two hours each
+slow_hot: extracted
+	python3 tools/main_config.py slow_hot $(CONFIG) build/main/slow_hot.toml
+	signoff sim build/main/slow_hot.toml startup steady --corner ss_hot -j $(JOBS) --out build/signoff/main_slow_hot
 
 # Real-number model at the three corners, with its block decks
 model: extracted

@@ -257,6 +257,13 @@ def sd_sh_gaps(table, first, last, logic_high):
     return gaps
 
 
+def low_supply_time(table, first, last):
+    """Time inside the window with the controller's low-supply paths on, where fastb is below half of VDD."""
+    time = column(table, "time")
+    on = (column(table, "fastb") < 0.5 * column(table, "vdd")).astype(float)
+    return mean_over(time, on, first, last) * (last - first)
+
+
 def steady(table, load_ohm, logic_high=1.2, skip=6, least=16):
     time = column(table, "time")
     vdd = column(table, "vdd")
@@ -324,6 +331,7 @@ def steady(table, load_ohm, logic_high=1.2, skip=6, least=16):
         "timeouts": float(timeouts),
         "sd_sh_gap_ps": 1e12 * float(min(gaps)),
         "phase_cmp_ua": 1e6 * mean_over(time, column(table, "iphase"), first, last),
+        "low_supply_ns": 1e9 * low_supply_time(table, first, last),
         "pin_uw": 1e6 * p_in,
         "pout_uw": 1e6 * p_out,
         "periods": float(periods),

@@ -10,7 +10,10 @@
 * Without load the pump transfers only every 5 to 10 us once regulating, and at
 * 60% light and 30 uW the start-up settled only after 22.7 us (run A), so those runs
 * take 32 us. Into 200 uW the pump runs all the time and settled after 6.6 us (run A),
-* so 16 us hold the settling and a tail of continuous transfers.
+* so 16 us hold the settling and a tail of continuous transfers. A row may set t_stop
+* for a slower start-up: at ss and 50 C into 100 and 200 uW (make slow_hot) the pump
+* climbs from about 0.8 V and settles after 13 to 20 us, and those rows take 40 us,
+* which also hold several of the 5.6 us restart cycles of a pump that cannot carry its load.
 .param t_stop = {load_uw > 100 ? 16u : 32u}
 .csparam t_stop = {t_stop}
 

@@ -94,7 +94,7 @@ set sd_node_b = xps.xb_sdg
 set sh_node = xps.shg
 
 save v(vdd) v(vin) i(vpv) v(ref_source) v(vref) v(en_source) v(en) v(p1) v(p3) v(sh) v(reg) v(cha) v(chb) v(done) v(topa) v(topb)
-save v($sd_node_a) v($sd_node_b) v($sh_node)
+save v($sd_node_a) v($sd_node_b) v($sh_node) v(xctl.fastb)
 save xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power xhold:power
 
 * Run in chunks until VIN has settled after enough transfers
@@ -209,6 +209,7 @@ let input_enable = v(en) * (v(en_source) - v(en)) / enable_ohm
 let sd_gate_a = v($sd_node_a)
 let sd_gate_b = v($sd_node_b)
 let sh_gate = v($sh_node)
-wrdata steady.dat vdd vin ipv p1 p3 sh reg cha chb done topa topb sd_gate_a sd_gate_b sh_gate iphase load_ohm settled_flag input_ref input_enable xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power xhold:power
+let fastb = v(xctl.fastb)
+wrdata steady.dat vdd vin ipv p1 p3 sh reg cha chb done topa topb sd_gate_a sd_gate_b sh_gate fastb iphase load_ohm settled_flag input_ref input_enable xps:power xdec:power xsu:power xbias:power xdivd:power xdivi:power xcreg:power xcph:power xctl:power xhold:power
 .endc
 .end

@@ -23,6 +23,18 @@ XRPG VDD pgx VSS rhigh w=0.5u l=735u b=0 $ about 2 MOhm load
 XMPG1 pgx pgd pgs VSS sg13_lv_nmos w=0.3u l=5u ng=1 $ long pair, so the trip sits near threshold
 XMPG2 pgs pgd VSS VSS sg13_lv_nmos w=0.3u l=5u ng=1
 
+* low-supply detector
+* A second pair on the 0.44 VDD tap of the power-good string trips near 0.95 V at ss,
+* 0.86 V at tt and 0.79 V at ff. Below it the pump runs from the start-up level, where the
+* RC delays below take three to five times their length at 1.16 V and the charge switches
+* cannot finish a charge, so the pump would deliver less than a 200 uW load draws. fastb
+* then turns on shorter paths beside the hold-off, time-out and sharing resistors.
+XRLW VDD lowx VSS rhigh w=0.5u l=735u b=0 $ about 2 MOhm, as XRPG
+XMLW1 lowx pgm lws VSS sg13_lv_nmos w=0.35u l=5u ng=1
+XMLW2 lws pgm VSS VSS sg13_lv_nmos w=0.35u l=5u ng=1
+XMLIP fastb lowx VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMLIN fastb lowx VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
 * power-on delay, counted from power-good
 XMPOS por1 pgx VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 * delay resistor, on while EN is high
@@ -105,6 +117,8 @@ XMBLN blankb bnode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * hold-off delay
 XMHOR hnode chgb VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1 $ about 30 ns with the 7 um MIM
 XMHOD hnode chgb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMHOS hfast fastb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ low supply only
+XMHOF hnode chgb hfast VDD sg13_lv_pmos w=0.15u l=1.2u ng=1 $ about 45 ns at 0.8 V, ss and 50 C
 XCHO hnode VSS cap_cmim w=7u l=7u
 XMHOP holdb hnode VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMHON holdb hnode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -115,6 +129,8 @@ XMHIN hold holdb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMTOR1 tmid chgb VDD VDD sg13_lv_pmos w=0.15u l=7.5u ng=1 $ two in series, as 15 um is out of range
 XMTOR2 tnode chgb tmid VDD sg13_lv_pmos w=0.15u l=7.5u ng=1
 XMTOD tnode chgb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMTOS tfast fastb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ low supply only
+XMTOF tnode chgb tfast VDD sg13_lv_pmos w=0.15u l=2u ng=1 $ about 70 ns at 0.8 V, ss and 50 C
 XCTO tnode VSS cap_cmim w=7u l=7u
 XMDIP doneb DONE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMDIN doneb DONE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -131,6 +147,8 @@ XMEIN end endb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * sharing delay
 XMSHR snode shrb VDD VDD sg13_lv_pmos w=0.15u l=1.2u ng=1 $ about 10 ns with the 7 um MIM
 XMSHD snode shrb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMSHS sfast fastb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ low supply only
+XMSHF snode shrb sfast VDD sg13_lv_pmos w=0.15u l=0.4u ng=1 $ three times XMSHR's W/L, so about a quarter of its 55 ns at 0.8 V
 XCSH snode VSS cap_cmim w=7u l=7u
 XMSHP shb snode VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSHN shb snode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -320,4 +338,10 @@ CW_brown brown VSS 1.5f
 CW_brs brs VSS 0.5f
 CW_bfs bfs VSS 0.5f
 CW_bo1 bo1 VSS 0.5f
+CW_lowx lowx VSS 1.5f
+CW_lws lws VSS 0.5f
+CW_fastb fastb VSS 3f
+CW_hfast hfast VSS 0.5f
+CW_tfast tfast VSS 0.5f
+CW_sfast sfast VSS 0.5f
 .ends controller

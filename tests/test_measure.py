@@ -47,7 +47,8 @@ SH_START = 2e-9
 
 
 def steady_table(count=60, doubled_requests=False, top_a=0.8, top_b=0.8, done_high=True,
-                 vin=None, vin_slope=None, vdd_ramp=0.0, miss=0.0, sd_delay_a=SD_DELAY, sd_delay_b=SD_DELAY):
+                 vin=None, vin_slope=None, vdd_ramp=0.0, miss=0.0, sd_delay_a=SD_DELAY, sd_delay_b=SD_DELAY,
+                 fast_from=None, fast_for=0.0, fast_level=0.0):
     """Balanced synthetic run: the stage draws STAGE_DRAW, from the PV stack and the VIN decap.
 
     vin(time) and vin_slope(time) give a moving VIN, whose 1 nF decap then supplies
@@ -107,6 +108,12 @@ def steady_table(count=60, doubled_requests=False, top_a=0.8, top_b=0.8, done_hi
     out = vdd ** 2 / LOAD_OHM + 2e-9 * vdd * vdd_slope
     fixed = sum(CONTROL.values()) + sum(LEAKS.values()) - sum(INPUTS.values())
     table["xps:power"] = p_pv - out - fixed - decap - miss * p_pv
+
+    # Low-supply paths off, unless fast_from puts fastb at fast_level for fast_for
+    table["fastb"] = vdd.copy()
+    if fast_from is not None:
+        inside = (time >= fast_from) & (time < fast_from + fast_for)
+        table["fastb"][inside] = fast_level
 
     table["iphase"] = np.full_like(time, 2e-6)
     table["load_ohm"] = np.full_like(time, LOAD_OHM)
@@ -436,6 +443,36 @@ def test_gap_refuses_a_gate_that_never_moves(name):
     table = steady_table()
     table[name] = np.full_like(table["time"], 0.6)
     with pytest.raises(measure.MeasureError, match="did not move"):
+        measure.steady(table, LOAD_OHM)
+
+
+def test_low_supply_off_reads_zero():
+    assert measure.steady(steady_table(), LOAD_OHM)["low_supply_ns"] == 0
+
+
+@pytest.mark.parametrize("span", [300e-9, 600e-9])
+def test_low_supply_time_known_answer(span):
+    figures = measure.steady(steady_table(fast_from=4.0e-6, fast_for=span), LOAD_OHM)
+    assert figures["window_start_us"] < 4.0 and 4.0 + 1e6 * span < 5.9
+    assert figures["low_supply_ns"] == pytest.approx(1e9 * span, abs=0.5)
+
+
+def test_low_supply_outside_window_ignored():
+    figures = measure.steady(steady_table(fast_from=0.1e-6, fast_for=300e-9), LOAD_OHM)
+    assert figures["window_start_us"] > 0.4
+    assert figures["low_supply_ns"] == 0
+
+
+@pytest.mark.parametrize("level, expected", [(0.5, 300.0), (0.7, 0.0)])
+def test_low_supply_judged_against_half_vdd(level, expected):
+    figures = measure.steady(steady_table(fast_from=4.0e-6, fast_for=300e-9, fast_level=level), LOAD_OHM)
+    assert figures["low_supply_ns"] == pytest.approx(expected, abs=0.5)
+
+
+def test_low_supply_needs_fastb():
+    table = steady_table()
+    del table["fastb"]
+    with pytest.raises(measure.MeasureError):
         measure.steady(table, LOAD_OHM)
 
 

@@ -89,6 +89,64 @@ CROSSINGS = [
 ]
 KEPT_CORNERS = ("ss_cold",)
 
+# The slow process at the hot end of the range, with the whole macro, outside CI
+# At ss and 50 C the cells give about 0.82 V under load, so the start-up switch leaves VDD
+# near 0.79 V, and the pump must lift the load from there. A pump that cannot never
+# regulates: RUN then falls and rises about every 5.6 us. Each of these runs takes one to
+# two hours on one thread, so they are a make target (make slow_hot).
+SLOW_HOT = ("ss_hot", "ss_cold", "ff_hot", ("temp",))
+SLOW_HOT_MINUTES = {"startup": 450, "steady": 180}
+SLOW_HOT_REASON = "VIN comes from the PV model and VDD is the regulated output, so no supply of the macro follows vdd"
+SLOW_HOT_ROWS = [
+    {
+        "name": "startup_loaded_slow_hot",
+        "about": "Start-up from VDD at zero at 100% light into a 200 uW load, final VDD over 40 us, slow process at 50 C (transistors)",
+        "figure": "startup.final_v",
+        "min": 1.16,
+        "max": 1.24,
+        "unit": "V",
+        "at": {"light": 1.0, "load_uw": 200, "t_stop": 40e-6},
+    },
+    {
+        "name": "startup_loaded_slow_hot_100u",
+        "about": "Start-up from VDD at zero at 100% light into a 100 uW load, final VDD over 40 us, slow process at 50 C (transistors)",
+        "figure": "startup.final_v",
+        "min": 1.16,
+        "max": 1.24,
+        "unit": "V",
+        "at": {"light": 1.0, "load_uw": 100, "t_stop": 40e-6},
+    },
+    {
+        "name": "vdd_mean_200u_slow_hot",
+        "about": "Mean VDD at 200 uW and 100% light, slow process at 50 C (transistors, mismatch)",
+        "figure": "steady.vdd_mean",
+        "min": 1.16,
+        "max": 1.24,
+        "unit": "V",
+        "at": {"light": 1.0, "load_uw": 200},
+        "samples": 3,
+    },
+    {
+        "name": "efficiency_200u_slow_hot",
+        "about": "Efficiency at 200 uW and 100% light, slow process at 50 C (transistors, mismatch)",
+        "figure": "steady.efficiency_pct",
+        "min": 50,
+        "unit": "%",
+        "at": {"light": 1.0, "load_uw": 200},
+        "samples": 3,
+    },
+    # regulation_100u's light and load, at this crossing
+    {
+        "name": "regulation_100u_slow_hot",
+        "about": "Mean VDD at 100 uW and 80% light, slow process at 50 C (transistors)",
+        "figure": "steady.vdd_mean",
+        "min": 1.16,
+        "max": 1.24,
+        "unit": "V",
+        "at": {"light": 0.8, "load_uw": 100},
+    },
+]
+
 
 def value(item):
     """TOML text of a string, number, boolean, list or inline table."""
@@ -119,13 +177,15 @@ def library_tables(config):
     return parts
 
 
+def crossing_corner(by_name, name, base, donor, keys):
+    corner = dict(by_name[base], name=name)
+    corner.update({key: by_name[donor][key] for key in keys})
+    return corner
+
+
 def crossing_corners(corners, kind):
     by_name = {corner["name"]: corner for corner in corners}
-    result = []
-    for name, base, donor, keys in CROSSINGS:
-        corner = dict(by_name[base], name=name)
-        corner.update({key: by_name[donor][key] for key in keys})
-        result.append(corner)
+    result = [crossing_corner(by_name, *crossing) for crossing in CROSSINGS]
 
     # Keep tt in an analog configuration, which signoff refuses without a typical corner.
     # The crossings target never runs it.
@@ -175,9 +235,36 @@ def write_crossings(source, target):
               f"benches {', '.join(benches)} and {count} rows")
 
 
+def slow_hot_config(source):
+    """The macro's start-up and steady benches with the slow-hot rows, at tt and ss_hot."""
+    config = tomllib.loads(Path(source).read_text())
+    limits = tomllib.loads(Path(config["include"]).read_text())
+    parts = ["# Written by tools/main_config.py from " + source + "; do not edit\n"]
+    parts.append(f'kind = "{limits["kind"]}"\nkit = "{limits["kit"]}"\n')
+    parts.append(table("[models]", limits["models"]))
+
+    # Keep tt, which signoff asks for in an analog configuration; the target never runs it
+    by_name = {corner["name"]: corner for corner in limits["corner"]}
+    corners = [by_name["tt"], crossing_corner(by_name, *SLOW_HOT)]
+    parts += [table("[[corner]]", corner) for corner in corners]
+    parts += library_tables(config)
+    for bench in config["bench"]:
+        if bench["name"] in SLOW_HOT_MINUTES:
+            parts.append(table("[[bench]]", dict(bench, minutes=SLOW_HOT_MINUTES[bench["name"]])))
+    rows = [dict(row, corners=[SLOW_HOT[0]], reason=SLOW_HOT_REASON) for row in SLOW_HOT_ROWS]
+    parts += [table("[[spec]]", row) for row in rows]
+    return "\n".join(parts), rows
+
+
 def main(job, source, target):
     if job == "crossings":
         write_crossings(source, Path(target))
+        return
+    if job == "slow_hot":
+        text, rows = slow_hot_config(source)
+        Path(target).parent.mkdir(parents=True, exist_ok=True)
+        Path(target).write_text(text)
+        print(f"main_config: wrote {target} with corner {SLOW_HOT[0]} and {len(rows)} rows")
         return
 
     config = tomllib.loads(Path(source).read_text())
@@ -205,6 +292,6 @@ def main(job, source, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("steady", "crossings", *JOBS):
-        raise SystemExit("usage: main_config.py steady|states|blocks|crossings SIGNOFF_CONFIG OUTPUT")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("steady", "crossings", "slow_hot", *JOBS):
+        raise SystemExit("usage: main_config.py steady|states|blocks|crossings|slow_hot SIGNOFF_CONFIG OUTPUT")
     main(sys.argv[1], sys.argv[2], sys.argv[3])
