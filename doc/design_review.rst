@@ -628,3 +628,21 @@ the lag that the SENSE route adds to the phase comparator (about 2 mV).
      - None. The row judges the gap on the transistors with the route estimates.
      - Row ``sd_sh_gap_200u`` at every corner with mismatch: 2298 to 2683 ps in run O,
        against 2346 to 2754 ps in run K.
+
+Slow transistors at 50 °C under load
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 45
+     - At ss, 50 °C and 200 uW the pump never lifted VDD from the 0.79 V start-up level.
+     - blocks the design
+     - A low-supply detector shortens the controller's delays below about 0.95 V.
+     - Rows of ``make slow_hot``, run S.

@@ -22,6 +22,68 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
+The figures below are of the circuits now on main, which add the controller's low-supply detector to those of run O. They come from runs Q and R, on the circuits of commit cc3a461, an earlier commit of this change that did not land. Run Q is `.ci/run` on that commit in a clean clone with an empty HOME and CI=true. It was stopped unfinished after 190 minutes, because its machine runs ngspice 2.2 to 2.8 times slower than run O's (Run times), so it has no verdict. Run R, on the same machine, reran with ngspice the decks that run Q had written for its unfinished runs, one thread each, and measured them with `benches/measure.py`. It also ran `signoff sim` of the forced-state bench at ff_hot and of the model bench at the three corners. Run R's figures are marked in the table. Each figure was compared with its limit by reading. Every row is met, except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and the table's last column names each figure's source. The power stage's sign-off ended SIGNOFF PASS in run Q. The model's efficiency at tt and 400 uW (63.92%, run R) lies 0.37 points from the transistors' 63.56% (run Q), against the goal of at most 3 points.
+
+| Row | Limit | Figure in run Q, by corner | Condition | Source |
+|---|---|---|---|---|
+| vdd_mean_200u | 1.16 to 1.24 V | 1.192 to 1.202 (tt, 3 runs); 1.1924 to 1.2031 (ss_cold, 3 runs); 1.1919 to 1.1996 (ff_hot, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1952 to 1.2049 (tt, 3 runs); 1.1967 to 1.2069 (ss_cold, 3 runs); 1.1922 to 1.2016 (ff_hot, 3 runs) | light=0.6 load_uw=30 | transistors, extracted stage |
+| regulation_400u | 1.16 to 1.24 V | 1.2001 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| regulation_100u | 1.16 to 1.24 V | 1.205 (tt); 1.2064 (ss_cold); 1.2022 (ff_hot) | light=0.8 load_uw=100 | transistors, extracted stage |
+| efficiency_400u | at least 55 % | 63.559 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| efficiency_400u_stretch | at least 60 % | 63.559 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| efficiency_200u | at least 50 % | 58.933 to 59.095 (tt, 3 runs); 53.64 to 53.932 (ss_cold, 3 runs); 60.721 to 61.918 (ff_hot, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| control_power_400u | at most 60 uW | 25.914 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| bottom_plate_charge | at most 0.65 | 0.50046 (tt) | light=1.0 | extracted stage alone |
+| startup_settle | at most 30 us | 5.0153 (tt); 4.8586 (ss_cold); 5.3195 (ff_hot) | light=1.0 | transistors, extracted stage |
+| powerdown_current | at most 5 uA | 1.7459 (ff_hot) | light=1.0 | transistors, extracted stage |
+| load_step | at most 60 mV | 13.122 (tt); 17.075 (ss_cold); 7.4027 (ff_hot) | light=1.0 | transistors, extracted stage |
+| bias_startup | at least 0.95 | 1 (tt); 1 (ss_cold); 1 (ff_hot) |  | schematic |
+| model_efficiency_400u | no limit | 63.92 (tt, run R) | light=1.0 | model |
+| light_step_stretch | at most 60 mV | 16.739 (tt); 20.113 (ss_cold); 10.977 (ff_hot), run R | light=1.0 | model |
+| enable_recovery_400u | 1.16 to 1.24 V | 1.2008 (tt); 1.2018 (ss_cold); 1.1162 (ff_hot, run R, unmet and listed) | light=1.0 load_uw=400 | transistors, extracted stage |
+| enable_recovery_30u | 1.16 to 1.24 V | 1.206 (tt); 1.2079 (ss_cold); 1.2029 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_first_400u | at least 0.7 V | 0.80643 (tt); 0.9108 (ss_cold); 0.72889 (ff_hot, run R) | light=1.0 load_uw=400 | transistors, extracted stage |
+| enable_vin_first_30u | at least 0.7 V | 0.71278 (tt); 0.72352 (ss_cold) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_first_30u_hot | at least 0.65 V | 0.67026 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_return_400u | at least 0.7 V | 0.80674 (tt); 0.9037 (ss_cold); 0.71911 (ff_hot, run R) | light=1.0 load_uw=400 | transistors, extracted stage |
+| enable_vin_return_30u | at least 0.7 V | 0.78605 (tt); 0.9231 (ss_cold) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_return_30u_hot | at least 0.65 V | 0.69819 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
+| overload_recovery | 1.16 to 1.24 V | 1.2056 (tt); 1.2072 (ss_cold); 1.2041 (ff_hot) | light=1.0 | transistors, extracted stage |
+| pv_isc_100 | 1.638 to 1.722 mA | 1.6794 (tt) | light=1.0 | PV model alone |
+| pv_voc_100 | 901 to 947.2 mV | 938.36 (tt) | light=1.0 | PV model alone |
+| pv_vmpp_100 | 700.9 to 736.9 mV | 719.17 (tt) | light=1.0 | PV model alone |
+| pv_pmpp_100 | 789.8 to 830.4 uW | 813.07 (tt) | light=1.0 | PV model alone |
+| pv_isc_60 | 0.9828 to 1.0332 mA | 1.0076 (tt) | light=1.0 | PV model alone |
+| pv_voc_60 | 850.3 to 893.9 mV | 875.16 (tt) | light=1.0 | PV model alone |
+| pv_vmpp_60 | 632.4 to 664.8 mV | 634.01 (tt) | light=1.0 | PV model alone |
+| pv_pmpp_60 | 346.6 to 364.4 uW | 358.29 (tt) | light=1.0 | PV model alone |
+| charge_end_400u | at least 0.9 | 0.94204 (tt); 0.94362 (ss_cold); 0.93627 (ff_hot, run R) | light=1.0 load_uw=400 | transistors, extracted stage |
+| charge_end_high_400u | at most 0.96 | 0.9429 (tt); 0.94502 (ss_cold); 0.93664 (ff_hot, run R) | light=1.0 load_uw=400 | transistors, extracted stage |
+| sd_sh_gap_200u | at least 50 ps | 2476.2 to 2517.2 (tt, 3 runs); 2616.8 to 2668.1 (ss_cold, 3 runs); 2289.1 to 2329.1 (ff_hot, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| timeouts_400u | at most 0 | 0 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| low_supply_off_400u | at most 0 ns | 0 (tt); 0 (ss_cold); 0 (ff_hot, run R) | light=1.0 load_uw=400 | transistors, extracted stage |
+| low_supply_off_100u | at most 0 ns | 0 (tt); 0 (ss_cold); 0 (ff_hot) | light=0.8 load_uw=100 | transistors, extracted stage |
+| phase_comparator_delay | at most 3 ns | 2.161 (tt); 2.676 (ss_cold); 1.813 (ff_hot) |  | schematic |
+| transfers_per_request_30u | at most 1 | 1 to 1 (ss_cold, 3 runs) | light=0.6 load_uw=30 | transistors, extracted stage |
+| transfers_per_request_0u | at most 1 | 1 (ss_cold) | light=1.0 | transistors, extracted stage |
+| phase_comparator_200u | at most 1.72 uA | 1.1573 to 1.3578 (ss_cold, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| startup_final | 1.16 to 1.24 V | 1.2089 (tt); 1.2099 (ss_cold); 1.206 (ff_hot) | light=1.0 | transistors, extracted stage |
+| startup_dim_hot | 1.16 to 1.24 V | 1.2029 (ss_cold at 50 C, run R) | light=0.6 load_uw=30 temp=50 | transistors, extracted stage |
+| startup_dim_hot_settle | at most 30 us | 19.736 (ss_cold at 50 C, run R) | light=0.6 load_uw=30 temp=50 | transistors, extracted stage |
+| startup_loaded | 1.16 to 1.24 V | 1.2031 (tt) | light=1.0 load_uw=200 | transistors, extracted stage |
+| powerdown_current_30u | at most 5 uA | 1.7459 (ff_hot) | light=1.0 load_uw=30 | transistors, extracted stage |
+| decap_gate_off | at most 2 uA | 0.70784 (tt); 0.34102 (ss_cold); 1.7186 (ff_hot) |  | schematic |
+| latch_states_recovered | at least 1 | 1 to 1 (ss_cold, 16 runs, states 13 to 15 in run R); 1 to 1 (ff_hot, 16 runs, run R) | state=[0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] | schematic |
+| model_charge_end_high | at most 0.96 | 0.94522 (tt); 0.9421 (ss_cold); 0.94493 (ff_hot), run R | light=1.0 | model |
+| model_transfers_per_request | at most 1 | 1 (tt); 1 (ss_cold); 1 (ff_hot), run R | light=1.0 | model |
+
+The controller's low-supply detector shortens its hold-off, time-out and sharing delays below about 0.95 V at ss, so the pump can lift a loaded VDD from the start-up level at ss and 50 C (section Crossing corners). The rows low_supply_off_400u and low_supply_off_100u hold those short paths off in regulation. The dim-hot start-up settles after 19.74 us (run R). The control power at tt and 400 uW holds the detector's 2 MOhm string, about 0.7 uW at 1.2 V.
+
+### Earlier runs
+
+#### Run O
+
 Run O is the whole of `.ci/run` on commit 9965555 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and the table's last column names each figure's source. It took 76.3 minutes (4577 s) on 8 cores and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. The model's goal (model_error_400u_points, at most 3) was met with 0.41 points, and the faults check caught both planted faults of the macro.
 
 | Row | Limit | Figure in run O, by corner | Condition | Source |
@@ -83,8 +145,6 @@ Since run K, a VIN-domain copy of EN holds the 0.9 VIN divider and the decap swi
 The one miss is at ff_hot and 400 uW. At 50 C the cells give at most 724 uW, at 0.620 V, and at its highest rate, which the controller's timing sets, the pump delivers about 350 uW into the 400 uW load (1.1377 V in the steady run of run O). The specification leaves hot operation to a later 3:2 ratio.
 
 Run N, on commit bd5d355 with 276 thick units in the decap, took 84.1 minutes and ended SIGNOFF FAIL, because the steady run at ss_cold, 200 uW and mismatch sample 1 failed its transient operating point (`doc/failures/simulator-operating-point-thick-decap.md`). Every figure that both runs gave lies within 0.03% of run O's. Run M, on commit 173eff2 before the thick-oxide decap, was cut off after 71 minutes when its machine stopped, and the figures that the project's documents take from it come from the folders of its finished enable runs.
-
-### Earlier runs
 
 #### Run K
 
@@ -364,6 +424,32 @@ Except the characterisation bench, these figures were taken on the schematic pow
 
 The power-good trip at ff_hot_wcs (0.389 V) lies below the 0.48 V measured at ff_hot. The overload and brown-out runs of the whole macro run only at the specification's corners, so recovery from an overload at that crossing has not been simulated. Since run H the controller also holds a brown-out detector that compares VDD with VIN rather than with a threshold (see Results); it was not run at the crossings.
 
+### Slow transistors at 50 C
+
+The slow process at the hot end of the range gives the weakest pump at the start-up level. At ss, 50 C and wcs passives (corner ss_hot, which is ss_cold with ff_hot's temperature) the start-up switch leaves VDD near 0.79 V with VIN near 0.82 V under 200 uW, and the controller's RC delays there take about three times their length at 1.16 V. Below its trip the controller's low-supply detector turns on shorter paths beside the hold-off, time-out and sharing resistors. Its rising trip, from a ramp of VDD over 50 us through the power-good string and the detector alone (a deck outside the project, on the circuit of commit cc3a461):
+
+| ss_hot (ss, 50 C, wcs) | ss_cold (ss, 0 C, wcs) | tt | ff_hot | ss_cold_bcs |
+|---|---|---|---|---|
+| 0.948 V | 0.961 V | 0.857 V | 0.785 V | 1.100 V |
+
+The whole macro runs at this crossing outside CI, since its runs take half an hour to two and a half hours each on one thread:
+
+```
+make slow_hot JOBS=6
+```
+
+The target draws the power stage, writes `build/main/slow_hot.toml` with `tools/main_config.py`, and runs `signoff sim` of the start-up and steady benches at ss_hot. The file holds tt, which signoff asks for in an analog configuration and the target never runs, ss_hot, and five rows that judge ss_hot alone: the start-up from EN into 200 and 100 uW at 100% light, judged on the final VDD over 40 us, and the steady runs at 200 uW and 100% light with three mismatch samples and at regulation_100u's 100 uW and 80% light. Run S is `make slow_hot JOBS=6` on the circuits of commit eaab370. Every run simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and every row was met. Every steady run gave a zero low_supply_ns and no time-out. The six runs took 150 minutes on 8 cores, which they shared with run T (Run times) for most of that time: 24 to 35 minutes for each steady run, 89 minutes for the start-up into 100 uW and 149 minutes for the start-up into 200 uW.
+
+| Row | Limit | Figure in run S | Condition |
+|---|---|---|---|
+| startup_loaded_slow_hot | 1.16 to 1.24 V | 1.2004 V, settled after 20.03 us | 100% light, 200 uW, 40 us |
+| startup_loaded_slow_hot_100u | 1.16 to 1.24 V | 1.2023 V, settled after 13.08 us | 100% light, 100 uW, 40 us |
+| vdd_mean_200u_slow_hot | 1.16 to 1.24 V | 1.1893 to 1.1991 V (3 samples) | 100% light, 200 uW |
+| efficiency_200u_slow_hot | at least 50% | 64.93 to 65.22% (3 samples) | 100% light, 200 uW |
+| regulation_100u_slow_hot | 1.16 to 1.24 V | 1.2015 V, with an efficiency of 63.34% | 80% light, 100 uW |
+
+The controller bench with VDD held below the trip (`signoff sim`, commit cc3a461) met all six of its rows at tt and 0.8 V, at ss_hot at 0.85 V, at ff_hot at 0.75 V and at ss_cold_bcs at 1.05 V, with 206, 146, 300 and 300 transitions; the controller bench of CI holds VDD at the corner's supply, above the trip. The start-up rows at ss_hot run without mismatch. No macro bench runs at ss_cold_bcs, where the trip is highest, 48 mV under the lowest regulated trough of VDD that the detector's review took (1.148 V), and the detector's offset under mismatch is not simulated; low_supply_off_400u and low_supply_off_100u judge the short paths at the specification's corners.
+
 ## Getting started
 
 You need the tools listed under Requirements. Run the main job, the steady-state bench at the typical corner with a 400 uW load at 100% light, which prints the mean VDD (`vdd_mean`) and the efficiency (`efficiency_pct`) among its figures:
@@ -418,7 +504,7 @@ The whole sign-off is `make signoff`, which runs the two configurations one afte
 | vdd_divider | `ip/vdd_divider.sp` | rhigh 1:1 divider of 2.4 MOhm, compensated with cap_cmim |
 | vin_divider | `ip/vin_divider.sp` | rhigh 9:1 divider of 1 MOhm, gated by the held EN |
 | enable_hold | `ip/enable_hold.sp` | a VIN-domain copy of EN that rises with EN and falls 2.0 to 4.4 us after it (rhigh against 2 pF), so the 0.9 VIN divider and the decap switch stay on through a short EN drop |
-| controller | `ip/controller.sp`, `ip/level_shifter.sp` | four static state latches, each set by its predecessor and a go signal and cleared by its successor; RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing); a power-good that compares 0.6 VDD with an NMOS threshold, with hysteresis, and a power-on delay that a short EN drop leaves charged, so the pump restarts at once while VDD stays above the power-good trip; a brown-out detector that restarts the power-on delay when VDD falls 0.09 to 0.16 V below VIN while the pump runs; EN level shifter |
+| controller | `ip/controller.sp`, `ip/level_shifter.sp` | four static state latches, each set by its predecessor and a go signal and cleared by its successor; RC delays of linear-mode MOS and cap_cmim (blanking, hold-off, time-out, sharing); a power-good that compares 0.6 VDD with an NMOS threshold, with hysteresis, and a power-on delay that a short EN drop leaves charged, so the pump restarts at once while VDD stays above the power-good trip; a brown-out detector that restarts the power-on delay when VDD falls 0.09 to 0.16 V below VIN while the pump runs; a low-supply detector on the power-good string that, below about 0.95 V at ss (0.86 V at tt, 0.79 V at ff), turns on shorter paths beside the hold-off, time-out and sharing resistors, so the pump can lift a loaded VDD from the start-up level; EN level shifter |
 | startup | `ip/startup.sp` | two lv PMOS from VIN to VDD, on under EN while VDD is below VIN and the controller is in reset |
 | decap_vin | `ip/decap_vin.sp` | about 1 nF of PMOS on VIN, 600 pF of lv PMOS behind a switch gated by the held EN, with a soft turn-on, and about 400 pF on VIN at all times at 0.7 V: 240 lv units (about 295 pF) and 275 hv units, whose thick oxide does not tunnel |
 
@@ -449,7 +535,7 @@ The model bench (`model/bench.py`) runs five short decks under `model/decks/` at
 | decap | decap_vin with EN high at the corner's VIN, by AC analysis at 10 MHz | c_decap_nf, r_decap_ohm |
 | currents | bias, dividers, start-up block and decap, each on a supply of its own, raised over 100 ns and averaged over the last microsecond of 15 us | the blocks' supply currents, decap gate current at 0.6, 0.8 and 1.0 V |
 
-The enable hold draws at most 1.5 nA (`make hold`), so the model leaves it out. The top plate's parasitic is added to the bottom plate's in the model, since it floats with the bottom plate while that plate is lifted or shared. The deck finds CHA rising up to 0.75 ns before P1, because both come from one latch, and the model starts the charge at the phase edge for a negative entry delay. The decks' figures in run O (`.ci/run` on commit 9965555):
+The enable hold draws at most 1.5 nA (`make hold`), so the model leaves it out. The model also leaves out the controller's low-supply paths. They act only below about 0.95 V, which a sweep can reach only at its last, overloaded point, and the detector's current is part of the controller's idle current. The top plate's parasitic is added to the bottom plate's in the model, since it floats with the bottom plate while that plate is lifted or shared. The deck finds CHA rising up to 0.75 ns before P1, because both come from one latch, and the model starts the charge at the phase edge for a negative entry delay. The decks' figures in run O (`.ci/run` on commit 9965555):
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -516,8 +602,8 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| steady | the macro from the PV stack into R = 1.44 V² / P beside 2 nF, VDD started above 1.2 V by the load's charge over 0.5 us and half A charged to 0.9 VIN, EN raised at 10 ns; the run stops once its window exists and VIN has settled | vdd_mean, efficiency_pct, control_uw, stage_uw, decap_uw, startup_uw, inputs_uw, balance_pct, vin_decap_pct, ripple_mv, freq_khz, transfers_per_request, charge_end_ratio, charge_end_high, sd_sh_gap_ps, timeouts, phase_cmp_ua |
-| startup | the macro from VDD at zero, EN raised at 1 us, no load unless a row sets one, 32 us (16 us into 200 uW) | settle_us, final_v, transfers_per_request |
+| steady | the macro from the PV stack into R = 1.44 V² / P beside 2 nF, VDD started above 1.2 V by the load's charge over 0.5 us and half A charged to 0.9 VIN, EN raised at 10 ns; the run stops once its window exists and VIN has settled | vdd_mean, efficiency_pct, control_uw, stage_uw, decap_uw, startup_uw, inputs_uw, balance_pct, vin_decap_pct, ripple_mv, freq_khz, transfers_per_request, charge_end_ratio, charge_end_high, sd_sh_gap_ps, timeouts, phase_cmp_ua, low_supply_ns |
+| startup | the macro from VDD at zero, EN raised at 1 us, no load unless a row sets one, 32 us, or 16 us into 200 uW unless the row sets the length (t_stop: 40 us in the rows of `make slow_hot`) | settle_us, final_v, transfers_per_request |
 | powerdown | EN low, load connected, VIN at open circuit | iin_ua, vdd_v |
 | loadstep | the macro started near its running state at 80 uW, 320 uW from 2 to 8 us, run to 11 us; the error is read from the end of the first REG request after the first transfer, and a run that had not regulated before the step, or ends before two transfers follow the step down, gives no error | error_mv |
 | sharing | power_stage alone through its phase inputs, SC and SD held open, with and without the sharing switch | charge_ratio |
@@ -534,32 +620,30 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 | model | the model's parameter decks and the model itself, described under Model | efficiency_400u_pct, efficiency_200u_pct, efficiency_30u_pct, light_step_mv, transfers_per_request_30u, the figures of the 400 uW point with the suffix _400u, and every deck parameter |
 | lightstep | the macro at 30 uW from 100% light, 60% from 20 us to 40 us, run to 60 us; no row uses it, so `signoff run` leaves it out, and `make lightstep` runs it at tt | error_mv |
 
-`benches/measure.py` reads the waveforms that steady, startup, overload and enable write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after the first transfer. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. It reads each charge's end at the top plate's peak between the charge signal falling and the next sharing phase, once the charge switch has opened, and prints the lowest and the highest end. The break-before-make figure is the least time from a delivery switch's gate reaching 0.75 VDD to the sharing switch's gate reaching 0.25 VDD, so an overlap prints as a negative gap. The steady bench runs in short chunks until it has passed a floor of S1 entries (12, or 14 at 30 uW) and some window of at least 8 S1 entries ending at the last one starts at least four entries after regulation engages and holds VIN within half the decap limit. Longer windows are tried because regulation can settle into a cycle of several requests, over which VIN repeats only every few entries. The bench gives up 24 entries beyond the floor, or at entry 64 at 400 uW. A window in which REG never falls, as at ff_hot and 400 uW where the pump cannot hold VDD, counts as one request. The wire loads of the body (about 146 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. For enable it reads the ends of the first ten charges after EN returns in the same way as for steady, prints each one with its half, its length and whether DONE or the time-out ended it, and refuses a run in which fewer than ten charges end after the return. Its tests are in `tests/test_measure.py`.
+`benches/measure.py` reads the waveforms that steady, startup, overload and enable write. For steady it averages over an even count of at least 16 transfer periods, ending at the last transfer and starting at least six transfers after the end of the first REG request after the first transfer. It takes the earliest such window over which the 1 nF VIN decap gives up or takes at most 0.1% of the input energy, because the input power does not see that energy. It then checks the energy balance: the power from the cells, VREF and EN must equal the load's power, the change of energy in the 2 nF and the power of every block (read with `.probe p(X)`) within 1% of the input power. It refuses the run otherwise. It reads each charge's end at the top plate's peak between the charge signal falling and the next sharing phase, once the charge switch has opened, and prints the lowest and the highest end. The break-before-make figure is the least time from a delivery switch's gate reaching 0.75 VDD to the sharing switch's gate reaching 0.25 VDD, so an overlap prints as a negative gap. The low-supply figure is the time in the window with the controller's fastb below half of VDD, where the short hold-off would let one request give several transfers. The steady bench runs in short chunks until it has passed a floor of S1 entries (12, or 14 at 30 uW) and some window of at least 8 S1 entries ending at the last one starts at least four entries after regulation engages and holds VIN within half the decap limit. Longer windows are tried because regulation can settle into a cycle of several requests, over which VIN repeats only every few entries. The bench gives up 24 entries beyond the floor, or at entry 64 at 400 uW. A window in which REG never falls, as at ff_hot and 400 uW where the pump cannot hold VDD, counts as one request. The wire loads of the body (about 146 fF) are left out of the balance, since a window that starts and ends in the same state leaves them at the same charge. For startup the measurement finds the settling time against the mean of the last transfer periods, and refuses a run whose final mean VDD lies outside 1.16 to 1.24 V or whose pump has stopped. For enable it reads the ends of the first ten charges after EN returns in the same way as for steady, prints each one with its half, its length and whether DONE or the time-out ended it, and refuses a run in which fewer than ten charges end after the return. Its tests are in `tests/test_measure.py`.
 
 ### Run times
 
-The whole of `.ci/run` took 76.3 minutes (4577 s) in run O, against 79.5 minutes in run K, 85 in run J, 102 in run I and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes.
+The whole of `.ci/run` took 76.3 minutes (4577 s) in run O, against 79.5 minutes in run K, 85 in run J, 102 in run I and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes. Runs Q and R (commit cc3a461) ran on a machine whose cores run ngspice 2.2 to 2.8 times slower than run O's. Eight copies of one steady deck on its eight cores advanced as fast as one copy alone, so the cores themselves, not their load, set the pace. There the runs of the whole sign-off took about 1,550 minutes, so it needs over 180 minutes on 8 cores and cannot end within CI's limit of 120 minutes (pending item ci_time). Run Q was stopped after 190 minutes. The times below are from run Q's finished runs, and from run R for the decks that it reran.
 
-Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 89 runs of run O, macro and block benches together, took 519 minutes in all, against 549 minutes in run K: 220 in the 24 steady runs, 121 in the 6 enable runs, 53 in the load-step runs, 52 in the 5 start-up runs, 51 in the overload runs, 11 in the 32 forced-state runs and 5 in the model bench's three runs. Every bench's time limit is at least three times its longest run.
+Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 89 runs of run O, macro and block benches together, took 519 minutes in all, against 549 minutes in run K: 220 in the 24 steady runs, 121 in the 6 enable runs, 53 in the load-step runs, 52 in the 5 start-up runs, 51 in the overload runs, 11 in the 32 forced-state runs and 5 in the model bench's three runs. Every bench's time limit is at least three times its longest run of run O. On the machine of runs Q and R several runs took more than a third of their bench's limit (loadstep at ff_hot 68.4 of 125 minutes and enable at ff_hot and 400 uW 112.2 of 185), so the limits hold that margin only on a machine like run O's (pending item ci_time).
 
-| Bench | Condition | Run K | Run O | Started after (run O) |
+| Bench | Condition | Run O | Run Q or R | Started after (run Q) |
 |---|---|---|---|---|
-| enable | ff_hot, 400 uW | 48.7 minutes | 46.2 minutes | 28 minutes |
-| enable | tt, 400 uW | 32.1 minutes | 31.0 minutes | 27 minutes |
-| loadstep | ff_hot | 28.9 minutes | 26.7 minutes | 25 minutes |
-| enable | ss_cold, 400 uW | 27.8 minutes | 26.4 minutes | 28 minutes |
-| overload | ff_hot | 23.9 minutes | 23.6 minutes | 39 minutes |
-| steady | ff_hot, 400 uW | 25.0 minutes | 21.5 minutes | 49 minutes |
-| startup | ss, 50 C, 60% light, 30 uW | 17.7 minutes | 16.9 minutes | 54 minutes |
-| overload | tt | 14.4 minutes | 16.6 minutes | 37 minutes |
-| startup | tt, 200 uW | 17.4 minutes | 15.9 minutes | 54 minutes |
-| steady | ss_cold, 400 uW | 14.6 minutes | 14.3 minutes | 42 minutes |
-| loadstep | tt | 15.3 minutes | 13.8 minutes | 24 minutes |
-| steady | tt, 400 uW | 14.2 minutes | 12.5 minutes | 17 minutes |
-| steady | every 200 uW run | 7.7 to 11.9 minutes | 7.6 to 8.8 minutes | 1 minute |
-| steady | every 30 uW run | 7.9 to 11.4 minutes | 7.5 to 9.4 minutes | 9 to 17 minutes |
-| enable | ff_hot, 60% light, 30 uW | 8.0 minutes | 7.4 minutes | 35 minutes |
-| controller_states | all 32 runs | 13.6 minutes in all | 11.4 minutes in all | 55 minutes |
+| enable | ff_hot, 400 uW | 46.2 minutes | 112.2 minutes (run R) | 71 minutes |
+| enable | tt, 400 uW | 31.0 minutes | 79.0 minutes | 63 minutes |
+| loadstep | ff_hot | 26.7 minutes | 68.4 minutes | 58 minutes |
+| enable | ss_cold, 400 uW | 26.4 minutes | 68.4 minutes | 64 minutes |
+| overload | ff_hot | 23.6 minutes | 64.9 minutes | 114 minutes |
+| steady | ff_hot, 400 uW | 21.5 minutes | 57.2 minutes (run R) | 129 minutes |
+| startup | ss, 50 C, 60% light, 30 uW | 16.9 minutes | 58.3 minutes (run R) | 135 minutes |
+| overload | tt | 16.6 minutes | 39.0 minutes | 94 minutes |
+| startup | tt, 200 uW | 15.9 minutes | 49.6 minutes | 136 minutes |
+| steady | ss_cold, 400 uW | 14.3 minutes | 40.7 minutes | 127 minutes |
+| loadstep | tt | 13.8 minutes | 35.1 minutes | 57 minutes |
+| steady | tt, 400 uW | 12.5 minutes | 29.9 minutes | 41 minutes |
+| steady | every 200 uW run at the three corners | 7.6 to 8.8 minutes | 17.4 to 25.0 minutes (9 runs) | 0 to 21 minutes |
+| steady | every 30 uW run | 7.5 to 9.4 minutes | 17.7 to 21.9 minutes (9 runs) | 22 to 40 minutes |
 
 The forced-state runs now stop once a whole S1 to S4 cycle has followed recovery, without their 0.2 ns step limit, which takes 4.5 times fewer time points over the 32 runs (`doc/failures/simulation-cost-forced-states.md`). The restart without the power-on delay takes 11% of the points out of the enable run at tt and 400 uW, and none at ss_cold (`doc/failures/simulation-cost-start-state.md`). At ff_hot and 400 uW no request ends after the return, so that run still goes to its limit. The NOR3 charge-entry gate saves about 3% of the points of every transfer.
 
