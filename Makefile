@@ -51,7 +51,7 @@ crossings: extracted
 	signoff sim build/main/crossings.toml biasstart decap_gate sharing comparator controller --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/main_crossings
 	signoff sim build/main/crossings_power_stage.toml power_stage_char --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/main_crossings_power_stage
 
-# The whole macro at ss and 50 C: start-up and steady runs, one to two hours each
+# The whole macro at ss and 50 C: start-up and steady runs, half an hour to two and a half hours each
 slow_hot: extracted
 	python3 tools/main_config.py slow_hot $(CONFIG) build/main/slow_hot.toml
 	signoff sim build/main/slow_hot.toml startup steady --corner ss_hot -j $(JOBS) --out build/signoff/main_slow_hot

@@ -92,9 +92,10 @@ KEPT_CORNERS = ("ss_cold",)
 # The slow process at the hot end of the range, with the whole macro, outside CI
 # At ss and 50 C the cells give about 0.82 V under load, so the start-up switch leaves VDD
 # near 0.79 V, and the pump must lift the load from there. A pump that cannot never
-# regulates: RUN then falls and rises about every 5.6 us. Each of these runs takes one to
-# two hours on one thread, so they are a make target (make slow_hot).
+# regulates: RUN then falls and rises about every 5.6 us. These runs take half an hour to
+# two and a half hours each on one thread, so they are a make target (make slow_hot).
 SLOW_HOT = ("ss_hot", "ss_cold", "ff_hot", ("temp",))
+# At least three times the longest run of each bench in run S (149 and 35 minutes)
 SLOW_HOT_MINUTES = {"startup": 450, "steady": 180}
 SLOW_HOT_REASON = "VIN comes from the PV model and VDD is the regulated output, so no supply of the macro follows vdd"
 SLOW_HOT_ROWS = [

@@ -22,9 +22,9 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
-The figures below are of the circuits now on main, which add the controller's low-supply detector to those of run O. They come from runs Q and R, on the circuits of commit cc3a461, an earlier commit of this change that did not land. Run Q is `.ci/run` on that commit in a clean clone with an empty HOME and CI=true. It was stopped unfinished after 190 minutes, because its machine runs ngspice 2.2 to 2.8 times slower than run O's (Run times), so it has no verdict. Run R, on the same machine, reran with ngspice the decks that run Q had written for its unfinished runs, one thread each, and measured them with `benches/measure.py`. It also ran `signoff sim` of the forced-state bench at ff_hot and of the model bench at the three corners. Run R's figures are marked in the table. Each figure was compared with its limit by reading. Every row is met, except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and the table's last column names each figure's source. The power stage's sign-off ended SIGNOFF PASS in run Q. The model's efficiency at tt and 400 uW (63.92%, run R) lies 0.37 points from the transistors' 63.56% (run Q), against the goal of at most 3 points.
+Run T is the whole of `.ci/run` on commit eaab370 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and the table's last column names each figure's source. It took 202.6 minutes on 8 cores (Run times) and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. The model's goal (model_error_400u_points, at most 3) was met with 0.365 points, and the faults check caught both planted faults of the macro. Runs Q and R, on the same circuits in commit cc3a461, an earlier commit of this change that did not land, gave the same figures to the digits shown.
 
-| Row | Limit | Figure in run Q, by corner | Condition | Source |
+| Row | Limit | Figure in run T, by corner | Condition | Source |
 |---|---|---|---|---|
 | vdd_mean_200u | 1.16 to 1.24 V | 1.192 to 1.202 (tt, 3 runs); 1.1924 to 1.2031 (ss_cold, 3 runs); 1.1919 to 1.1996 (ff_hot, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
 | vdd_mean_30u | 1.16 to 1.24 V | 1.1952 to 1.2049 (tt, 3 runs); 1.1967 to 1.2069 (ss_cold, 3 runs); 1.1922 to 1.2016 (ff_hot, 3 runs) | light=0.6 load_uw=30 | transistors, extracted stage |
@@ -39,14 +39,14 @@ The figures below are of the circuits now on main, which add the controller's lo
 | powerdown_current | at most 5 uA | 1.7459 (ff_hot) | light=1.0 | transistors, extracted stage |
 | load_step | at most 60 mV | 13.122 (tt); 17.075 (ss_cold); 7.4027 (ff_hot) | light=1.0 | transistors, extracted stage |
 | bias_startup | at least 0.95 | 1 (tt); 1 (ss_cold); 1 (ff_hot) |  | schematic |
-| model_efficiency_400u | no limit | 63.92 (tt, run R) | light=1.0 | model |
-| light_step_stretch | at most 60 mV | 16.739 (tt); 20.113 (ss_cold); 10.977 (ff_hot), run R | light=1.0 | model |
-| enable_recovery_400u | 1.16 to 1.24 V | 1.2008 (tt); 1.2018 (ss_cold); 1.1162 (ff_hot, run R, unmet and listed) | light=1.0 load_uw=400 | transistors, extracted stage |
+| model_efficiency_400u | no limit | 63.925 (tt) | light=1.0 | model |
+| light_step_stretch | at most 60 mV | 16.739 (tt); 20.113 (ss_cold); 10.977 (ff_hot) | light=1.0 | model |
+| enable_recovery_400u | 1.16 to 1.24 V | 1.2008 (tt); 1.2018 (ss_cold); 1.1162 (ff_hot, unmet and listed) | light=1.0 load_uw=400 | transistors, extracted stage |
 | enable_recovery_30u | 1.16 to 1.24 V | 1.206 (tt); 1.2079 (ss_cold); 1.2029 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
-| enable_vin_first_400u | at least 0.7 V | 0.80643 (tt); 0.9108 (ss_cold); 0.72889 (ff_hot, run R) | light=1.0 load_uw=400 | transistors, extracted stage |
+| enable_vin_first_400u | at least 0.7 V | 0.80643 (tt); 0.9108 (ss_cold); 0.72889 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
 | enable_vin_first_30u | at least 0.7 V | 0.71278 (tt); 0.72352 (ss_cold) | light=0.6 load_uw=30 | transistors, extracted stage |
 | enable_vin_first_30u_hot | at least 0.65 V | 0.67026 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
-| enable_vin_return_400u | at least 0.7 V | 0.80674 (tt); 0.9037 (ss_cold); 0.71911 (ff_hot, run R) | light=1.0 load_uw=400 | transistors, extracted stage |
+| enable_vin_return_400u | at least 0.7 V | 0.80674 (tt); 0.9037 (ss_cold); 0.71911 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
 | enable_vin_return_30u | at least 0.7 V | 0.78605 (tt); 0.9231 (ss_cold) | light=0.6 load_uw=30 | transistors, extracted stage |
 | enable_vin_return_30u_hot | at least 0.65 V | 0.69819 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
 | overload_recovery | 1.16 to 1.24 V | 1.2056 (tt); 1.2072 (ss_cold); 1.2041 (ff_hot) | light=1.0 | transistors, extracted stage |
@@ -58,27 +58,27 @@ The figures below are of the circuits now on main, which add the controller's lo
 | pv_voc_60 | 850.3 to 893.9 mV | 875.16 (tt) | light=1.0 | PV model alone |
 | pv_vmpp_60 | 632.4 to 664.8 mV | 634.01 (tt) | light=1.0 | PV model alone |
 | pv_pmpp_60 | 346.6 to 364.4 uW | 358.29 (tt) | light=1.0 | PV model alone |
-| charge_end_400u | at least 0.9 | 0.94204 (tt); 0.94362 (ss_cold); 0.93627 (ff_hot, run R) | light=1.0 load_uw=400 | transistors, extracted stage |
-| charge_end_high_400u | at most 0.96 | 0.9429 (tt); 0.94502 (ss_cold); 0.93664 (ff_hot, run R) | light=1.0 load_uw=400 | transistors, extracted stage |
+| charge_end_400u | at least 0.9 | 0.94204 (tt); 0.94362 (ss_cold); 0.93627 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
+| charge_end_high_400u | at most 0.96 | 0.9429 (tt); 0.94502 (ss_cold); 0.93664 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
 | sd_sh_gap_200u | at least 50 ps | 2476.2 to 2517.2 (tt, 3 runs); 2616.8 to 2668.1 (ss_cold, 3 runs); 2289.1 to 2329.1 (ff_hot, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
 | timeouts_400u | at most 0 | 0 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
-| low_supply_off_400u | at most 0 ns | 0 (tt); 0 (ss_cold); 0 (ff_hot, run R) | light=1.0 load_uw=400 | transistors, extracted stage |
+| low_supply_off_400u | at most 0 ns | 0 (tt); 0 (ss_cold); 0 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
 | low_supply_off_100u | at most 0 ns | 0 (tt); 0 (ss_cold); 0 (ff_hot) | light=0.8 load_uw=100 | transistors, extracted stage |
 | phase_comparator_delay | at most 3 ns | 2.161 (tt); 2.676 (ss_cold); 1.813 (ff_hot) |  | schematic |
 | transfers_per_request_30u | at most 1 | 1 to 1 (ss_cold, 3 runs) | light=0.6 load_uw=30 | transistors, extracted stage |
 | transfers_per_request_0u | at most 1 | 1 (ss_cold) | light=1.0 | transistors, extracted stage |
 | phase_comparator_200u | at most 1.72 uA | 1.1573 to 1.3578 (ss_cold, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
 | startup_final | 1.16 to 1.24 V | 1.2089 (tt); 1.2099 (ss_cold); 1.206 (ff_hot) | light=1.0 | transistors, extracted stage |
-| startup_dim_hot | 1.16 to 1.24 V | 1.2029 (ss_cold at 50 C, run R) | light=0.6 load_uw=30 temp=50 | transistors, extracted stage |
-| startup_dim_hot_settle | at most 30 us | 19.736 (ss_cold at 50 C, run R) | light=0.6 load_uw=30 temp=50 | transistors, extracted stage |
+| startup_dim_hot | 1.16 to 1.24 V | 1.2029 (ss_cold at 50 C) | light=0.6 load_uw=30 temp=50 | transistors, extracted stage |
+| startup_dim_hot_settle | at most 30 us | 19.736 (ss_cold at 50 C) | light=0.6 load_uw=30 temp=50 | transistors, extracted stage |
 | startup_loaded | 1.16 to 1.24 V | 1.2031 (tt) | light=1.0 load_uw=200 | transistors, extracted stage |
 | powerdown_current_30u | at most 5 uA | 1.7459 (ff_hot) | light=1.0 load_uw=30 | transistors, extracted stage |
 | decap_gate_off | at most 2 uA | 0.70784 (tt); 0.34102 (ss_cold); 1.7186 (ff_hot) |  | schematic |
-| latch_states_recovered | at least 1 | 1 to 1 (ss_cold, 16 runs, states 13 to 15 in run R); 1 to 1 (ff_hot, 16 runs, run R) | state=[0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] | schematic |
-| model_charge_end_high | at most 0.96 | 0.94522 (tt); 0.9421 (ss_cold); 0.94493 (ff_hot), run R | light=1.0 | model |
-| model_transfers_per_request | at most 1 | 1 (tt); 1 (ss_cold); 1 (ff_hot), run R | light=1.0 | model |
+| latch_states_recovered | at least 1 | 1 to 1 (ss_cold, 16 runs); 1 to 1 (ff_hot, 16 runs) | state=[0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] | schematic |
+| model_charge_end_high | at most 0.96 | 0.94522 (tt); 0.9421 (ss_cold); 0.94493 (ff_hot) | light=1.0 | model |
+| model_transfers_per_request | at most 1 | 1 (tt); 1 (ss_cold); 1 (ff_hot) | light=1.0 | model |
 
-The controller's low-supply detector shortens its hold-off, time-out and sharing delays below about 0.95 V at ss, so the pump can lift a loaded VDD from the start-up level at ss and 50 C (section Crossing corners). The rows low_supply_off_400u and low_supply_off_100u hold those short paths off in regulation. The dim-hot start-up settles after 19.74 us (run R). The control power at tt and 400 uW holds the detector's 2 MOhm string, about 0.7 uW at 1.2 V.
+The controller's low-supply detector shortens its hold-off, time-out and sharing delays below about 0.95 V at ss, so the pump can lift a loaded VDD from the start-up level at ss and 50 C (section Crossing corners). The rows low_supply_off_400u and low_supply_off_100u hold those short paths off in regulation. The dim-hot start-up settles after 19.74 us (run T). The control power at tt and 400 uW holds the detector's 2 MOhm string, about 0.7 uW at 1.2 V.
 
 ### Earlier runs
 
@@ -624,7 +624,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 ### Run times
 
-The whole of `.ci/run` took 76.3 minutes (4577 s) in run O, against 79.5 minutes in run K, 85 in run J, 102 in run I and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes. Runs Q and R (commit cc3a461) ran on a machine whose cores run ngspice 2.2 to 2.8 times slower than run O's. Eight copies of one steady deck on its eight cores advanced as fast as one copy alone, so the cores themselves, not their load, set the pace. There the runs of the whole sign-off took about 1,550 minutes, so it needs over 180 minutes on 8 cores and cannot end within CI's limit of 120 minutes (pending item ci_time). Run Q was stopped after 190 minutes. The times below are from run Q's finished runs, and from run R for the decks that it reran.
+The whole of `.ci/run` took 76.3 minutes (4577 s) in run O, against 79.5 minutes in run K, 85 in run J, 102 in run I and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes. Run T (commit eaab370) took 202.6 minutes, and for its first 141 minutes it shared the eight cores with the six runs of run S (Crossing corners). Its machine, like that of runs Q and R, runs ngspice more than twice as slowly as run O's: the enable run at ff_hot and 400 uW took 107.9 minutes against 46.2, and the load step at ff_hot 64.1 against 26.7. On the machine of runs Q and R, eight copies of one steady deck on its eight cores advanced as fast as one copy alone, so the cores themselves, not their load, set the pace. On such a machine the sign-off cannot end within CI's limit of 120 minutes, on commit eaab370 or on commit a4c9d6d before it, which makes the same runs in CI (pending item ci_time). Run Q, on commit cc3a461, was stopped after 190 minutes. The times below are from run Q's finished runs, and from run R for the decks that it reran.
 
 Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 89 runs of run O, macro and block benches together, took 519 minutes in all, against 549 minutes in run K: 220 in the 24 steady runs, 121 in the 6 enable runs, 53 in the load-step runs, 52 in the 5 start-up runs, 51 in the overload runs, 11 in the 32 forced-state runs and 5 in the model bench's three runs. Every bench's time limit is at least three times its longest run of run O. On the machine of runs Q and R several runs took more than a third of their bench's limit (loadstep at ff_hot 68.4 of 125 minutes and enable at ff_hot and 400 uW 112.2 of 185), so the limits hold that margin only on a machine like run O's (pending item ci_time).
 

@@ -40,9 +40,11 @@ Commit cc3a461 is an earlier commit of this change that did not land, with the c
 
 Run Q was `.ci/run` on commit cc3a461, with the crossing's rows then in the sign-off configuration; it was stopped unfinished after 190 minutes on a machine that runs ngspice 2.2 to 2.8 times slower than run O's. Run R reran its unfinished decks. There the start-up at ss and 50 C into 200 uW gave 1.2004 V, settled after 20.03 us, the three steady samples at that crossing 1.1893 to 1.1991 V and 64.93 to 65.22%, and the dim-hot start-up settled after 19.74 us at 1.2029 V (24.22 us in run O). Every steady run gave a zero low_supply_ns, and the figures that both runs gave lie within 1.2% of run O's, except the control power at tt and 400 uW, which now holds the detector's string (25.91 against 25.22 uW).
 
-Each run at the crossing took 28 to 122 minutes there, so the crossing's rows moved out of the sign-off into `make slow_hot`, beside the project's other crossing runs, and the repair adds no run to CI. Run S is `make slow_hot JOBS=6` on commit eaab370: every row was met. The start-up into 200 uW gave 1.2004 V, settled after 20.03 us, and into 100 uW 1.2023 V, settled after 13.08 us; the steady runs at 200 uW gave 1.1893 to 1.1991 V and 64.93 to 65.22% over three samples, and at 100 uW and 80% light 1.2015 V, each with a zero low_supply_ns and no time-out. The start-up into 200 uW took 149 minutes on a shared machine.
+Run T, `.ci/run` on commit eaab370 after the move below, gave the same figures for every row of the sign-off to the digits that the README shows, and ended SIGNOFF OPEN on the listed enable row alone.
 
-At ff_hot and 400 uW, where the pump cannot hold 1.2 V, the listed enable row fell from 1.1191 V (run O) to 1.1162 V (run R), and the steady run there from 1.1377 to 1.1361 V. In a trial copy of both decks with the detector's 2 MOhm load removed, so that fastb stays high and the string draws nothing, the enable row gave 1.1170 V and the steady run 1.1367 V with 0.61 uW less control power. The string's draw therefore explains 0.8 mV of the row's 2.9 mV, and the rest stays with the fast paths' devices, which the trial keeps. That loss is accepted as under a tenth of the row's shortfall, and no repair of it was tried.
+Each run at the crossing took 28 to 122 minutes on the machine of run Q, so the crossing's rows moved out of the sign-off into `make slow_hot`, beside the project's other crossing runs, and the repair adds no run to CI. Run S is `make slow_hot JOBS=6` on the circuits of commit eaab370: every row was met. The start-up into 200 uW gave 1.2004 V, settled after 20.03 us, and into 100 uW 1.2023 V, settled after 13.08 us; the steady runs at 200 uW gave 1.1893 to 1.1991 V and 64.93 to 65.22% over three samples, and at 100 uW and 80% light 1.2015 V, each with a zero low_supply_ns and no time-out. The start-up into 200 uW took 149 minutes on a shared machine.
+
+At ff_hot and 400 uW, where the pump cannot hold 1.2 V, the listed enable row fell from 1.1191 V (run O) to 1.1162 V (runs R and T), and the steady run there from 1.1377 to 1.1361 V. In a trial copy of both decks with the detector's 2 MOhm load removed, so that fastb stays high and the string draws nothing, the enable row gave 1.1170 V and the steady run 1.1367 V with 0.61 uW less control power. The string's draw therefore explains 0.8 mV of the row's 2.9 mV, and the rest stays with the fast paths' devices, which the trial keeps. That loss is accepted as under a tenth of the row's shortfall, and no repair of it was tried.
 
 ## Review
 
