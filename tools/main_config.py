@@ -178,6 +178,15 @@ def library_tables(config):
     return parts
 
 
+def preamble(source, limits):
+    """The generated file's first lines: its origin, kind, kit and models."""
+    parts = ["# Written by tools/main_config.py from " + source + "; do not edit\n"]
+    parts.append(f'kind = "{limits["kind"]}"\nkit = "{limits["kit"]}"\n')
+    if "models" in limits:
+        parts.append(table("[models]", limits["models"]))
+    return parts
+
+
 def crossing_corner(by_name, name, base, donor, keys):
     corner = dict(by_name[base], name=name)
     corner.update({key: by_name[donor][key] for key in keys})
@@ -199,10 +208,7 @@ def crossing_config(source, extra_bench=None, extra_rows=()):
     limits = tomllib.loads(Path(config["include"]).read_text())
 
     # Keep the kit, cells and simulator settings
-    parts = ["# Written by tools/main_config.py from " + source + "; do not edit\n"]
-    parts.append(f'kind = "{limits["kind"]}"\nkit = "{limits["kit"]}"\n')
-    if "models" in limits:
-        parts.append(table("[models]", limits["models"]))
+    parts = preamble(source, limits)
     corners = crossing_corners(limits["corner"], limits["kind"])
     parts += [table("[[corner]]", corner) for corner in corners]
     parts += library_tables(config)
@@ -240,9 +246,7 @@ def slow_hot_config(source):
     """The macro's start-up and steady benches with the slow-hot rows, at tt and ss_hot."""
     config = tomllib.loads(Path(source).read_text())
     limits = tomllib.loads(Path(config["include"]).read_text())
-    parts = ["# Written by tools/main_config.py from " + source + "; do not edit\n"]
-    parts.append(f'kind = "{limits["kind"]}"\nkit = "{limits["kit"]}"\n')
-    parts.append(table("[models]", limits["models"]))
+    parts = preamble(source, limits)
 
     # Keep tt, which signoff asks for in an analog configuration; the target never runs it
     by_name = {corner["name"]: corner for corner in limits["corner"]}
@@ -272,9 +276,7 @@ def main(job, source, target):
     limits = tomllib.loads(Path(config["include"]).read_text())
 
     # Keep the kit, corners and cells, then one bench and its rows
-    parts = ["# Written by tools/main_config.py from " + source + "; do not edit\n"]
-    parts.append(f'kind = "{limits["kind"]}"\nkit = "{limits["kit"]}"\n')
-    parts.append(table("[models]", limits["models"]))
+    parts = preamble(source, limits)
     parts += [table("[[corner]]", corner) for corner in limits["corner"]]
     parts += library_tables(config)
     if job == "steady":
