@@ -178,6 +178,18 @@ def library_tables(config):
     return parts
 
 
+def load(source):
+    """A sign-off configuration and the limits file that it includes."""
+    config = tomllib.loads(Path(source).read_text())
+    return config, tomllib.loads(Path(config["include"]).read_text())
+
+
+def write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
 def preamble(source, limits):
     """The generated file's first lines: its origin, kind, kit and models."""
     parts = ["# Written by tools/main_config.py from " + source + "; do not edit\n"]
@@ -204,8 +216,7 @@ def crossing_corners(corners, kind):
 
 
 def crossing_config(source, extra_bench=None, extra_rows=()):
-    config = tomllib.loads(Path(source).read_text())
-    limits = tomllib.loads(Path(config["include"]).read_text())
+    config, limits = load(source)
 
     # Keep the kit, cells and simulator settings
     parts = preamble(source, limits)
@@ -236,16 +247,14 @@ def write_crossings(source, target):
         (target.with_name(target.stem + "_power_stage.toml"), crossing_config(POWER_STAGE_CONFIG)),
     ]
     for path, (text, corners, benches, count) in outputs:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+        write(path, text)
         print(f"main_config: wrote {path} with corners {', '.join(corners)}, "
               f"benches {', '.join(benches)} and {count} rows")
 
 
 def slow_hot_config(source):
     """The macro's start-up and steady benches with the slow-hot rows, at tt and ss_hot."""
-    config = tomllib.loads(Path(source).read_text())
-    limits = tomllib.loads(Path(config["include"]).read_text())
+    config, limits = load(source)
     parts = preamble(source, limits)
 
     # Keep tt, which signoff asks for in an analog configuration; the target never runs it
@@ -267,13 +276,11 @@ def main(job, source, target):
         return
     if job == "slow_hot":
         text, rows = slow_hot_config(source)
-        Path(target).parent.mkdir(parents=True, exist_ok=True)
-        Path(target).write_text(text)
+        write(target, text)
         print(f"main_config: wrote {target} with corner {SLOW_HOT[0]} and {len(rows)} rows")
         return
 
-    config = tomllib.loads(Path(source).read_text())
-    limits = tomllib.loads(Path(config["include"]).read_text())
+    config, limits = load(source)
 
     # Keep the kit, corners and cells, then one bench and its rows
     parts = preamble(source, limits)
@@ -289,8 +296,7 @@ def main(job, source, target):
         parts.append(table("[[bench]]", bench))
     parts += [table("[[spec]]", row) for row in rows]
 
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    Path(target).write_text("\n".join(parts))
+    write(target, "\n".join(parts))
     print(f"main_config: wrote {target} with {len(rows)} rows")
 
 
