@@ -624,26 +624,26 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 ### Run times
 
-The whole of `.ci/run` took 76.3 minutes (4577 s) in run O, against 79.5 minutes in run K, 85 in run J, 102 in run I and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes. Run T (commit eaab370) took 202.6 minutes, and for its first 141 minutes it shared the eight cores with the six runs of run S (Crossing corners). Its machine, like that of runs Q and R, runs ngspice more than twice as slowly as run O's: the enable run at ff_hot and 400 uW took 107.9 minutes against 46.2, and the load step at ff_hot 64.1 against 26.7. On the machine of runs Q and R, eight copies of one steady deck on its eight cores advanced as fast as one copy alone, so the cores themselves, not their load, set the pace. On such a machine the sign-off cannot end within CI's limit of 120 minutes, on commit eaab370 or on commit a4c9d6d before it, which makes the same runs in CI (pending item ci_time). Run Q, on commit cc3a461, was stopped after 190 minutes. The times below are from run Q's finished runs, and from run R for the decks that it reran.
+The whole of `.ci/run` took 76.3 minutes (4577 s) in run O, against 79.5 minutes in run K, 85 in run J, 102 in run I and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes. The machines of runs Q to U run ngspice about twice as slowly as run O's. Run U is the whole of `.ci/run` on commit a4c9d6d, whose circuits are run O's, in a clean clone with an empty HOME and CI=true, alone on such a machine: it took 148.5 minutes (8909 s) and exited 0, with the macro SIGNOFF OPEN on the listed enable_recovery_400u alone (1.1191 V at ff_hot, as in run O) and the power stage SIGNOFF PASS. Its 89 runs, counted as in run O, took 1,026 minutes from deck to log, 2.0 times run O's 519, so even a perfect packing on eight cores would need 128 minutes. Run T (commit eaab370) took 202.6 minutes, and for its first 141 minutes it shared the eight cores with the six runs of run S (Crossing corners); the CI of commit 857c82b, which makes run T's runs, was stopped at CI's limit of 120 minutes. On such a machine the sign-off cannot end within that limit, with the low-supply detector or without it (pending item ci_time). On the machine of runs Q and R, eight copies of one steady deck on its eight cores advanced as fast as one copy alone, so the cores themselves, not their load, set the pace.
 
-Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 89 runs of run O, macro and block benches together, took 519 minutes in all, against 549 minutes in run K: 220 in the 24 steady runs, 121 in the 6 enable runs, 53 in the load-step runs, 52 in the 5 start-up runs, 51 in the overload runs, 11 in the 32 forced-state runs and 5 in the model bench's three runs. Every bench's time limit is at least three times its longest run of run O. On the machine of runs Q and R several runs took more than a third of their bench's limit (loadstep at ff_hot 68.4 of 125 minutes and enable at ff_hot and 400 uW 112.2 of 185), so the limits hold that margin only on a machine like run O's (pending item ci_time).
+Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 89 runs of run O, macro and block benches together, took 519 minutes in all, against 549 minutes in run K: 220 in the 24 steady runs, 121 in the 6 enable runs, 53 in the load-step runs, 52 in the 5 start-up runs, 51 in the overload runs, 11 in the 32 forced-state runs and 5 in the model bench's three runs. In run U the same groups took 486, 219, 102, 100, 88, 16 and 5 minutes. signoff starts the runs in the order of the rows, the specification's rows first, so in run U the enable runs, the longest, started only after 61 minutes, and the one at ff_hot and 400 uW set the end. Every bench's time limit is at least three times its longest run of run O. In run U two runs took more than a third of their bench's limit (loadstep at ff_hot 48.9 of 125 minutes and enable at ff_hot and 400 uW 84.0 of 185), so the limits hold that margin only on a machine like run O's (pending item ci_time).
 
-| Bench | Condition | Run O | Run Q or R | Started after (run Q) |
+| Bench | Condition | Run O | Run U | Started after (run U) |
 |---|---|---|---|---|
-| enable | ff_hot, 400 uW | 46.2 minutes | 112.2 minutes (run R) | 71 minutes |
-| enable | tt, 400 uW | 31.0 minutes | 79.0 minutes | 63 minutes |
-| loadstep | ff_hot | 26.7 minutes | 68.4 minutes | 58 minutes |
-| enable | ss_cold, 400 uW | 26.4 minutes | 68.4 minutes | 64 minutes |
-| overload | ff_hot | 23.6 minutes | 64.9 minutes | 114 minutes |
-| steady | ff_hot, 400 uW | 21.5 minutes | 57.2 minutes (run R) | 129 minutes |
-| startup | ss, 50 C, 60% light, 30 uW | 16.9 minutes | 58.3 minutes (run R) | 135 minutes |
-| overload | tt | 16.6 minutes | 39.0 minutes | 94 minutes |
-| startup | tt, 200 uW | 15.9 minutes | 49.6 minutes | 136 minutes |
-| steady | ss_cold, 400 uW | 14.3 minutes | 40.7 minutes | 127 minutes |
-| loadstep | tt | 13.8 minutes | 35.1 minutes | 57 minutes |
-| steady | tt, 400 uW | 12.5 minutes | 29.9 minutes | 41 minutes |
-| steady | every 200 uW run at the three corners | 7.6 to 8.8 minutes | 17.4 to 25.0 minutes (9 runs) | 0 to 21 minutes |
-| steady | every 30 uW run | 7.5 to 9.4 minutes | 17.7 to 21.9 minutes (9 runs) | 22 to 40 minutes |
+| enable | ff_hot, 400 uW | 46.2 minutes | 84.0 minutes | 61 minutes |
+| enable | tt, 400 uW | 31.0 minutes | 55.1 minutes | 61 minutes |
+| loadstep | ff_hot | 26.7 minutes | 48.9 minutes | 56 minutes |
+| enable | ss_cold, 400 uW | 26.4 minutes | 48.5 minutes | 61 minutes |
+| overload | ff_hot | 23.6 minutes | 40.5 minutes | 83 minutes |
+| steady | ff_hot, 400 uW | 21.5 minutes | 37.6 minutes | 101 minutes |
+| startup | ss, 50 C, 60% light, 30 uW | 16.9 minutes | 30.7 minutes | 109 minutes |
+| overload | tt | 16.6 minutes | 28.4 minutes | 81 minutes |
+| startup | tt, 200 uW | 15.9 minutes | 28.1 minutes | 109 minutes |
+| steady | ss_cold, 400 uW | 14.3 minutes | 24.6 minutes | 91 minutes |
+| loadstep | tt | 13.8 minutes | 27.7 minutes | 56 minutes |
+| steady | tt, 400 uW | 12.5 minutes | 31.7 minutes | 36 minutes |
+| steady | every 200 uW run at the three corners | 7.6 to 8.8 minutes | 16.5 to 21.5 minutes (9 runs) | 2 minutes |
+| steady | every 30 uW run | 7.5 to 9.4 minutes | 16.7 to 22.4 minutes (9 runs) | 19 to 36 minutes |
 
 The forced-state runs now stop once a whole S1 to S4 cycle has followed recovery, without their 0.2 ns step limit, which takes 4.5 times fewer time points over the 32 runs (`doc/failures/simulation-cost-forced-states.md`). The restart without the power-on delay takes 11% of the points out of the enable run at tt and 400 uW, and none at ss_cold (`doc/failures/simulation-cost-start-state.md`). At ff_hot and 400 uW no request ends after the return, so that run still goes to its limit. The NOR3 charge-entry gate saves about 3% of the points of every transfer.
 
