@@ -626,7 +626,7 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 The whole of `.ci/run` took 76.3 minutes (4577 s) in run O, against 79.5 minutes in run K, 85 in run J, 102 in run I and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes. The machines of runs Q to U run ngspice about twice as slowly as run O's. Run U is the whole of `.ci/run` on commit a4c9d6d, whose circuits are run O's, in a clean clone with an empty HOME and CI=true, alone on such a machine: it took 148.5 minutes (8909 s) and exited 0, with the macro SIGNOFF OPEN on the listed enable_recovery_400u alone (1.1191 V at ff_hot, as in run O) and the power stage SIGNOFF PASS. Its 89 runs, counted as in run O, took 1,026 minutes from deck to log, 2.0 times run O's 519, so even a perfect packing on eight cores would need 128 minutes. Run T (commit eaab370) took 202.6 minutes, and for its first 141 minutes it shared the eight cores with the six runs of run S (Crossing corners); the CI of commit 857c82b, which makes run T's runs, was stopped at CI's limit of 120 minutes. On such a machine the sign-off cannot end within that limit, with the low-supply detector or without it (pending item ci_time). On the machine of runs Q and R, eight copies of one steady deck on its eight cores advanced as fast as one copy alone, so the cores themselves, not their load, set the pace.
 
-Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 89 runs of run O, macro and block benches together, took 519 minutes in all, against 549 minutes in run K: 220 in the 24 steady runs, 121 in the 6 enable runs, 53 in the load-step runs, 52 in the 5 start-up runs, 51 in the overload runs, 11 in the 32 forced-state runs and 5 in the model bench's three runs. In run U the same groups took 486, 219, 102, 100, 88, 16 and 5 minutes. signoff starts the runs in the order of the rows, the specification's rows first, so in run U the enable runs, the longest, started only after 61 minutes, and the one at ff_hot and 400 uW set the end. Every bench's time limit is at least three times its longest run of run O. In run U two runs took more than a third of their bench's limit (loadstep at ff_hot 48.9 of 125 minutes and enable at ff_hot and 400 uW 84.0 of 185), so the limits hold that margin only on a machine like run O's (pending item ci_time).
+Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 89 runs of run O, macro and block benches together, took 519 minutes in all, against 549 minutes in run K: 220 in the 24 steady runs, 121 in the 6 enable runs, 53 in the load-step runs, 52 in the 5 start-up runs, 51 in the overload runs, 11 in the 32 forced-state runs and 5 in the model bench's three runs. In run U the same groups took 486, 219, 102, 100, 88, 16 and 5 minutes. signoff starts the runs in the order of the rows, the specification's rows first, so in run U the enable runs at 400 uW, the longest, started only after 61 minutes, and the one at ff_hot and 400 uW set the end. Every bench's time limit is at least three times its longest run of run O. In run U two runs took more than a third of their bench's limit (loadstep at ff_hot 48.9 of 125 minutes and enable at ff_hot and 400 uW 84.0 of 185), so the limits hold that margin only on a machine like run O's (pending item ci_time).
 
 | Bench | Condition | Run O | Run U | Started after (run U) |
 |---|---|---|---|---|
