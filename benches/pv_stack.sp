@@ -1,19 +1,31 @@
 * Two stacked indoor PV cells
-* One diode for the two-cell stack, so N, EG and XTI are twice a silicon cell's.
+* One junction for the two-cell stack, so N, EG and XTI are twice a silicon cell's.
 * Photocurrent follows light and is held over temperature.
+
+* Junction of the stack
+* This is the SPICE diode's equation, with its scaling of IS over temperature from a
+* TNOM of 27 C, written as a source. The diode element stopped runs under trapezoidal
+* integration with "timestep too small" in its own convergence test, at about 1.3 us of
+* the enable bench at ss_cold and 400 uW, where the same equation as a source runs on.
+.param stack_is = 1.27n
+.param stack_n = 2.66
+.param stack_eg = 2.24
+.param stack_xti = 6
+.func stack_kelvin() {temper + 273.15}
+.func stack_vte() {stack_n * 8.6173303e-5 * stack_kelvin()}
+.func stack_is_t() {stack_is * exp((stack_kelvin() / 300.15 - 1) * stack_eg / stack_vte() + stack_xti / stack_n * ln(stack_kelvin() / 300.15))}
+
 .subckt pv_stack VIN VSS light=1
 iph VSS junction dc {1.707m*light}
-dstack junction VSS pv_diode
+bstack junction VSS i = stack_is_t() * (exp(v(junction, VSS) / stack_vte()) - 1)
 rshunt junction VSS 1.46k
 rseries junction VIN 24
-.model pv_diode d (is=1.27n n=2.66 eg=2.24 xti=6 tnom=27)
 .ends pv_stack
 
 * The same stack with its light stepped down at t_down and back at t_up
 .subckt pv_stack_stepped VIN VSS light=1 dim=0.6 t_down=20u t_up=40u
 iph VSS junction pwl(0 {1.707m*light} {t_down} {1.707m*light} {t_down + 1n} {1.707m*dim} {t_up} {1.707m*dim} {t_up + 1n} {1.707m*light})
-dstack junction VSS pv_diode
+bstack junction VSS i = stack_is_t() * (exp(v(junction, VSS) / stack_vte()) - 1)
 rshunt junction VSS 1.46k
 rseries junction VIN 24
-.model pv_diode d (is=1.27n n=2.66 eg=2.24 xti=6 tnom=27)
 .ends pv_stack_stepped
