@@ -24,6 +24,21 @@ XMW10 WEAK9 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ same unit
 XMK KICK NBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ one mirror unit, far above the pull-up
 XMS PB KICK VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 $ pulls PB low while the core is off
 
-* estimated wire load to both comparators
+* estimated wire loads
+* The core and the start-up devices sit beside the row of ten stack units, about 110 um
+* long. A core net runs about 10 um of Metal1 (1.5 fF), PB about 13 um (2 fF), and each
+* stack node joins two neighbours over about 2 um (0.3 fF). NBIAS runs to both comparators.
 CWIRE NBIAS VSS 20f
+CWKICK KICK VSS 1.5f
+CWPB PB VSS 2f
+CWSOURCE SOURCE VSS 1.5f
+CWWEAK1 WEAK1 VSS 0.3f
+CWWEAK2 WEAK2 VSS 0.3f
+CWWEAK3 WEAK3 VSS 0.3f
+CWWEAK4 WEAK4 VSS 0.3f
+CWWEAK5 WEAK5 VSS 0.3f
+CWWEAK6 WEAK6 VSS 0.3f
+CWWEAK7 WEAK7 VSS 0.3f
+CWWEAK8 WEAK8 VSS 0.3f
+CWWEAK9 WEAK9 VSS 0.3f
 .ends bias
