@@ -4,9 +4,8 @@
 
 * Junction of the stack
 * This is the SPICE diode's equation, with its scaling of IS over temperature from a
-* TNOM of 27 C, written as a source. The diode element stopped runs under trapezoidal
-* integration with "timestep too small" in its own convergence test, at about 1.3 us of
-* the enable bench at ss_cold and 400 uW, where the same equation as a source runs on.
+* TNOM of 27 C, written as a source. The diode element stopped a trapezoidal run of the
+* enable bench at ss_cold and 400 uW with "timestep too small", where the source runs on.
 .param stack_is = 1.27n
 .param stack_n = 2.66
 .param stack_eg = 2.24

@@ -22,6 +22,68 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
+Run X is the whole of `.ci/run` on commit a788700 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it, alone on the machine. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and the table's last column names each figure's source. It took 66.3 minutes on 8 cores (Run times) and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. The model's goal (model_error_400u_points, at most 3) was met with 0.362 points, and the faults check caught both planted faults of the macro. Run X integrates with the trapezoidal rule where run T used Gear (Simulator settings), and its bias block carries estimated wire loads on its own nets. Each of its 158 values lies within 0.08% of run T's.
+
+| Row | Limit | Figure in run X, by corner | Condition | Source |
+|---|---|---|---|---|
+| vdd_mean_200u | 1.16 to 1.24 V | 1.192 to 1.202 (tt, 3 runs); 1.1924 to 1.2031 (ss_cold, 3 runs); 1.1919 to 1.1996 (ff_hot, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| vdd_mean_30u | 1.16 to 1.24 V | 1.1952 to 1.2049 (tt, 3 runs); 1.1967 to 1.2069 (ss_cold, 3 runs); 1.1922 to 1.2016 (ff_hot, 3 runs) | light=0.6 load_uw=30 | transistors, extracted stage |
+| regulation_400u | 1.16 to 1.24 V | 1.2001 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| regulation_100u | 1.16 to 1.24 V | 1.205 (tt); 1.2064 (ss_cold); 1.2022 (ff_hot) | light=0.8 load_uw=100 | transistors, extracted stage |
+| efficiency_400u | at least 55 % | 63.561 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| efficiency_400u_stretch | at least 60 % | 63.561 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| efficiency_200u | at least 50 % | 58.922 to 59.084 (tt, 3 runs); 53.623 to 53.918 (ss_cold, 3 runs); 60.726 to 61.911 (ff_hot, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| control_power_400u | at most 60 uW | 25.915 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| bottom_plate_charge | at most 0.65 | 0.50046 (tt) | light=1.0 | extracted stage alone |
+| startup_settle | at most 30 us | 5.0161 (tt); 4.8587 (ss_cold); 5.3198 (ff_hot) | light=1.0 | transistors, extracted stage |
+| powerdown_current | at most 5 uA | 1.7459 (ff_hot) | light=1.0 | transistors, extracted stage |
+| load_step | at most 60 mV | 13.117 (tt); 17.07 (ss_cold); 7.4024 (ff_hot) | light=1.0 | transistors, extracted stage |
+| bias_startup | at least 0.95 | 1 (tt); 1 (ss_cold); 1 (ff_hot) |  | schematic |
+| model_efficiency_400u | no limit | 63.923 (tt) | light=1.0 | model |
+| light_step_stretch | at most 60 mV | 16.74 (tt); 20.108 (ss_cold); 10.971 (ff_hot) | light=1.0 | model |
+| enable_recovery_400u | 1.16 to 1.24 V | 1.2008 (tt); 1.2018 (ss_cold); 1.1162 (ff_hot, unmet and listed) | light=1.0 load_uw=400 | transistors, extracted stage |
+| enable_recovery_30u | 1.16 to 1.24 V | 1.206 (tt); 1.2079 (ss_cold); 1.2029 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_first_400u | at least 0.7 V | 0.80644 (tt); 0.91083 (ss_cold); 0.72889 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
+| enable_vin_first_30u | at least 0.7 V | 0.7128 (tt); 0.72353 (ss_cold) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_first_30u_hot | at least 0.65 V | 0.67027 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_return_400u | at least 0.7 V | 0.80675 (tt); 0.9037 (ss_cold); 0.71909 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
+| enable_vin_return_30u | at least 0.7 V | 0.78604 (tt); 0.9231 (ss_cold) | light=0.6 load_uw=30 | transistors, extracted stage |
+| enable_vin_return_30u_hot | at least 0.65 V | 0.6982 (ff_hot) | light=0.6 load_uw=30 | transistors, extracted stage |
+| overload_recovery | 1.16 to 1.24 V | 1.2055 (tt); 1.2072 (ss_cold); 1.2041 (ff_hot) | light=1.0 | transistors, extracted stage |
+| pv_isc_100 | 1.638 to 1.722 mA | 1.6794 (tt) | light=1.0 | PV model alone |
+| pv_voc_100 | 901 to 947.2 mV | 938.36 (tt) | light=1.0 | PV model alone |
+| pv_vmpp_100 | 700.9 to 736.9 mV | 719.17 (tt) | light=1.0 | PV model alone |
+| pv_pmpp_100 | 789.8 to 830.4 uW | 813.07 (tt) | light=1.0 | PV model alone |
+| pv_isc_60 | 0.9828 to 1.0332 mA | 1.0076 (tt) | light=1.0 | PV model alone |
+| pv_voc_60 | 850.3 to 893.9 mV | 875.16 (tt) | light=1.0 | PV model alone |
+| pv_vmpp_60 | 632.4 to 664.8 mV | 634.01 (tt) | light=1.0 | PV model alone |
+| pv_pmpp_60 | 346.6 to 364.4 uW | 358.29 (tt) | light=1.0 | PV model alone |
+| charge_end_400u | at least 0.9 | 0.94207 (tt); 0.94363 (ss_cold); 0.93629 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
+| charge_end_high_400u | at most 0.96 | 0.9429 (tt); 0.94503 (ss_cold); 0.93665 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
+| sd_sh_gap_200u | at least 50 ps | 2476 to 2517.5 (tt, 3 runs); 2617.6 to 2668.5 (ss_cold, 3 runs); 2289.6 to 2329.5 (ff_hot, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| timeouts_400u | at most 0 | 0 (tt) | light=1.0 load_uw=400 | transistors, extracted stage |
+| low_supply_off_400u | at most 0 ns | 0 (tt); 0 (ss_cold); 0 (ff_hot) | light=1.0 load_uw=400 | transistors, extracted stage |
+| low_supply_off_100u | at most 0 ns | 0 (tt); 0 (ss_cold); 0 (ff_hot) | light=0.8 load_uw=100 | transistors, extracted stage |
+| phase_comparator_delay | at most 3 ns | 2.161 (tt); 2.676 (ss_cold); 1.814 (ff_hot) |  | schematic |
+| transfers_per_request_30u | at most 1 | 1 to 1 (ss_cold, 3 runs) | light=0.6 load_uw=30 | transistors, extracted stage |
+| transfers_per_request_0u | at most 1 | 1 (ss_cold) | light=1.0 | transistors, extracted stage |
+| phase_comparator_200u | at most 1.72 uA | 1.158 to 1.3588 (ss_cold, 3 runs) | light=1.0 load_uw=200 | transistors, extracted stage |
+| startup_final | 1.16 to 1.24 V | 1.2089 (tt); 1.2099 (ss_cold); 1.206 (ff_hot) | light=1.0 | transistors, extracted stage |
+| startup_dim_hot | 1.16 to 1.24 V | 1.2029 (ss_cold at 50 C) | light=0.6 load_uw=30 temp=50 | transistors, extracted stage |
+| startup_dim_hot_settle | at most 30 us | 19.737 (ss_cold at 50 C) | light=0.6 load_uw=30 temp=50 | transistors, extracted stage |
+| startup_loaded | 1.16 to 1.24 V | 1.2031 (tt) | light=1.0 load_uw=200 | transistors, extracted stage |
+| powerdown_current_30u | at most 5 uA | 1.7459 (ff_hot) | light=1.0 load_uw=30 | transistors, extracted stage |
+| decap_gate_off | at most 2 uA | 0.70784 (tt); 0.34102 (ss_cold); 1.7186 (ff_hot) |  | schematic |
+| latch_states_recovered | at least 1 | 1 to 1 (ss_cold, 16 runs); 1 to 1 (ff_hot, 16 runs) | state=[0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] | schematic |
+| model_charge_end_high | at most 0.96 | 0.94538 (tt); 0.94209 (ss_cold); 0.94491 (ff_hot) | light=1.0 | model |
+| model_transfers_per_request | at most 1 | 1 (tt); 1 (ss_cold); 1 (ff_hot) | light=1.0 | model |
+
+The controller's low-supply detector shortens its hold-off, time-out and sharing delays below about 0.95 V at ss, so the pump can lift a loaded VDD from the start-up level at ss and 50 C (section Crossing corners). The rows low_supply_off_400u and low_supply_off_100u hold those short paths off in regulation. The dim-hot start-up settles after 19.74 us (run X). The control power at tt and 400 uW holds the detector's 2 MOhm string, about 0.7 uW at 1.2 V.
+
+### Earlier runs
+
+#### Run T
+
 Run T is the whole of `.ci/run` on commit eaab370 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and the table's last column names each figure's source. It took 202.6 minutes on 8 cores (Run times) and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. The model's goal (model_error_400u_points, at most 3) was met with 0.365 points, and the faults check caught both planted faults of the macro. Runs Q and R, on the same circuits in commit cc3a461, an earlier commit of this change that did not land, gave the same figures to the digits shown.
 
 | Row | Limit | Figure in run T, by corner | Condition | Source |
@@ -77,10 +139,6 @@ Run T is the whole of `.ci/run` on commit eaab370 in a clean clone with an empty
 | latch_states_recovered | at least 1 | 1 to 1 (ss_cold, 16 runs); 1 to 1 (ff_hot, 16 runs) | state=[0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] | schematic |
 | model_charge_end_high | at most 0.96 | 0.94522 (tt); 0.9421 (ss_cold); 0.94493 (ff_hot) | light=1.0 | model |
 | model_transfers_per_request | at most 1 | 1 (tt); 1 (ss_cold); 1 (ff_hot) | light=1.0 | model |
-
-The controller's low-supply detector shortens its hold-off, time-out and sharing delays below about 0.95 V at ss, so the pump can lift a loaded VDD from the start-up level at ss and 50 C (section Crossing corners). The rows low_supply_off_400u and low_supply_off_100u hold those short paths off in regulation. The dim-hot start-up settles after 19.74 us (run T). The control power at tt and 400 uW holds the detector's 2 MOhm string, about 0.7 uW at 1.2 V.
-
-### Earlier runs
 
 #### Run O
 
@@ -598,7 +656,7 @@ The transistors were run once through the same light steps at tt (`make lightste
 
 ## Testbenches
 
-Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit's models for each corner. The PV stack (`benches/pv_stack.sp`) is one diode for the two cells (N = 2.66, EG = 2.24 eV, XTI = 6) with 24 Ohm in series and 1.46 kOhm in shunt, and its photocurrent (1.707 mA at 100% light) follows the light and holds over temperature. `benches/pvcheck.sp` checks it against the eight fitted figures.
+Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit's models for each corner. The PV stack (`benches/pv_stack.sp`) is one junction for the two cells (IS = 1.27 nA at 27 C, N = 2.66, EG = 2.24 eV, XTI = 6) with 24 Ohm in series and 1.46 kOhm in shunt, and its photocurrent (1.707 mA at 100% light) follows the light and holds over temperature. The junction is the SPICE diode's equation, with the diode's scaling of IS over temperature, written as a current source, because the diode element stopped runs under trapezoidal integration (Simulator settings). `benches/pvcheck.sp` checks it against the eight fitted figures.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -624,34 +682,36 @@ Benches are plain ngspice decks under `benches/`, run by `signoff` with the kit'
 
 ### Run times
 
-The whole of `.ci/run` took 76.3 minutes (4577 s) in run O, against 79.5 minutes in run K, 85 in run J, 102 in run I and the specification's aim of 30 minutes. The macro's sign-off set the time. The power stage's sign-off ran beside it on three cores and took about 3 minutes. The machines of runs Q to U run ngspice about twice as slowly as run O's. Run U is the whole of `.ci/run` on commit a4c9d6d, whose circuits are run O's, in a clean clone with an empty HOME and CI=true, alone on such a machine: it took 148.5 minutes (8909 s) and exited 0, with the macro SIGNOFF OPEN on the listed enable_recovery_400u alone (1.1191 V at ff_hot, as in run O) and the power stage SIGNOFF PASS. Its 89 runs, counted as in run O, took 1,026 minutes from deck to log, 2.0 times run O's 519, so even a perfect packing on eight cores would need 128 minutes. Run T (commit eaab370) took 202.6 minutes, and for its first 141 minutes it shared the eight cores with the six runs of run S (Crossing corners); the CI of commit 857c82b, which makes run T's runs, was stopped at CI's limit of 120 minutes. On such a machine the sign-off cannot end within that limit, with the low-supply detector or without it (pending item ci_time). On the machine of runs Q and R, eight copies of one steady deck on its eight cores advanced as fast as one copy alone, so the cores themselves, not their load, set the pace.
+The whole of `.ci/run` took 66.3 minutes (3977 s) in run X, on eight cores, against the specification's aim of 30 minutes. The macro's sign-off set the time, and the power stage's sign-off ran beside it on three cores for about 3 minutes. Run X's 89 runs, counted as in run O, took 440 minutes from deck to log, and the last of them ended 63.5 minutes after the start. On the same machine under Gear integration, run U (commit a4c9d6d, with run O's circuits) took 148.5 minutes and its runs 1,026 minutes, and the CI of commit 857c82b, with run X's circuits, was stopped at CI's limit of 120 minutes. Run O took 76.3 minutes on its own machine, run K 79.5, run J 85 and run I 102.
 
-Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores, so they stand somewhat above the CPU time of each run. The 89 runs of run O, macro and block benches together, took 519 minutes in all, against 549 minutes in run K: 220 in the 24 steady runs, 121 in the 6 enable runs, 53 in the load-step runs, 52 in the 5 start-up runs, 51 in the overload runs, 11 in the 32 forced-state runs and 5 in the model bench's three runs. In run U the same groups took 486, 219, 102, 100, 88, 16 and 5 minutes. signoff starts the runs in the order of the rows, the specification's rows first, so in run U the enable runs at 400 uW, the longest, started only after 61 minutes, and the one at ff_hot and 400 uW set the end. Every bench's time limit is at least three times its longest run of run O. In run U two runs took more than a third of their bench's limit (loadstep at ff_hot 48.9 of 125 minutes and enable at ff_hot and 400 uW 84.0 of 185), so the limits hold that margin only on a machine like run O's (pending item ci_time).
+Wall times on this machine vary from run to run at the same load. The steady run at tt, 30 uW and 60% light, sample 1, took 6.8 minutes in run X, 10.6 minutes in run W (commit 8ee8d25, the same settings without the bias block's wire loads) and 17.4 minutes in run U under Gear, each with eight runs sharing the eight cores. Run by hand on the idle machine, its deck took 173,121 Newton iterations and 364 s of CPU in run X's form, 173,136 and 359 s in run W's, and 214,838 and 471 s under Gear with run X's circuits. The trapezoidal rule therefore saves about a fifth of the work, and most of the difference between runs U and X is the machine's pace. At run U's pace run X would have taken about 130 minutes, over CI's limit (pending item ci_time), so variants are compared on counts of points and iterations, which repeat exactly.
 
-| Bench | Condition | Run O | Run U | Started after (run U) |
-|---|---|---|---|---|
-| enable | ff_hot, 400 uW | 46.2 minutes | 84.0 minutes | 61 minutes |
-| enable | tt, 400 uW | 31.0 minutes | 55.1 minutes | 61 minutes |
-| loadstep | ff_hot | 26.7 minutes | 48.9 minutes | 56 minutes |
-| enable | ss_cold, 400 uW | 26.4 minutes | 48.5 minutes | 61 minutes |
-| overload | ff_hot | 23.6 minutes | 40.5 minutes | 83 minutes |
-| steady | ff_hot, 400 uW | 21.5 minutes | 37.6 minutes | 101 minutes |
-| startup | ss, 50 C, 60% light, 30 uW | 16.9 minutes | 30.7 minutes | 109 minutes |
-| overload | tt | 16.6 minutes | 28.4 minutes | 81 minutes |
-| startup | tt, 200 uW | 15.9 minutes | 28.1 minutes | 109 minutes |
-| steady | ss_cold, 400 uW | 14.3 minutes | 24.6 minutes | 91 minutes |
-| loadstep | tt | 13.8 minutes | 27.7 minutes | 56 minutes |
-| steady | tt, 400 uW | 12.5 minutes | 31.7 minutes | 36 minutes |
-| steady | every 200 uW run at the three corners | 7.6 to 8.8 minutes | 16.5 to 21.5 minutes (9 runs) | 2 minutes |
-| steady | every 30 uW run | 7.5 to 9.4 minutes | 16.7 to 22.4 minutes (9 runs) | 19 to 36 minutes |
+Each bench runs on one ngspice thread. The times below are wall times, from each run's deck to its log, where eight macro runs at a time shared eight cores. In run X the 24 steady runs took 186 minutes in all, the 6 enable runs 98, the load-step runs 41, the 5 start-up runs 48, the overload runs 43, the 32 forced-state runs 15 and the model bench's three runs 3, against 486, 219, 102, 100, 88, 16 and 5 in run U and 220, 121, 53, 52, 51, 11 and 5 in run O. signoff starts the runs in the order of the rows, the specification's rows first, so the enable runs at 400 uW, the longest, started after 23 minutes in run X and after 61 minutes in run U. Every bench's time limit is at least three times its longest run of runs O and X, and of run X's runs at run U's pace, about twice as slow.
+
+| Bench | Condition | Run O | Run U | Run X | Started after (run X) |
+|---|---|---|---|---|---|
+| enable | ff_hot, 400 uW | 46.2 minutes | 84.0 minutes | 38.0 minutes | 23 minutes |
+| enable | tt, 400 uW | 31.0 minutes | 55.1 minutes | 24.4 minutes | 23 minutes |
+| loadstep | ff_hot | 26.7 minutes | 48.9 minutes | 20.6 minutes | 21 minutes |
+| enable | ss_cold, 400 uW | 26.4 minutes | 48.5 minutes | 21.2 minutes | 23 minutes |
+| overload | ff_hot | 23.6 minutes | 40.5 minutes | 20.0 minutes | 33 minutes |
+| steady | ff_hot, 400 uW | 21.5 minutes | 37.6 minutes | 18.6 minutes | 41 minutes |
+| startup | ss, 50 C, 60% light, 30 uW | 16.9 minutes | 30.7 minutes | 18.9 minutes | 44 minutes |
+| overload | tt | 16.6 minutes | 28.4 minutes | 14.3 minutes | 31 minutes |
+| startup | tt, 200 uW | 15.9 minutes | 28.1 minutes | 13.9 minutes | 45 minutes |
+| steady | ss_cold, 400 uW | 14.3 minutes | 24.6 minutes | 11.2 minutes | 36 minutes |
+| loadstep | tt | 13.8 minutes | 27.7 minutes | 11.2 minutes | 21 minutes |
+| steady | tt, 400 uW | 12.5 minutes | 31.7 minutes | 10.5 minutes | 15 minutes |
+| steady | every 200 uW run at the three corners | 7.6 to 8.8 minutes | 16.5 to 21.5 minutes | 6.8 to 8.0 minutes (9 runs) | 1 to 8 minutes |
+| steady | every 30 uW run | 7.5 to 9.4 minutes | 16.7 to 22.4 minutes | 6.1 to 7.8 minutes (9 runs) | 8 to 15 minutes |
 
 The forced-state runs now stop once a whole S1 to S4 cycle has followed recovery, without their 0.2 ns step limit, which takes 4.5 times fewer time points over the 32 runs (`doc/failures/simulation-cost-forced-states.md`). The restart without the power-on delay takes 11% of the points out of the enable run at tt and 400 uW, and none at ss_cold (`doc/failures/simulation-cost-start-state.md`). At ff_hot and 400 uW no request ends after the return, so that run still goes to its limit. The NOR3 charge-entry gate saves about 3% of the points of every transfer.
 
-A transfer still costs about 1,650 time points, and each stage of logic in series in a transfer adds 5 to 15 of them (`doc/failures/simulation-cost-per-transfer.md`). The steady runs already hold only the transfers that their measurement needs, so the sign-off stays well above 45 minutes until the controller and the power stage's drivers have about half as many stages in series in each transfer. The longest run is the enable run at ff_hot and 400 uW, which goes to its limit because the pump cannot hold VDD there.
+Under Gear a transfer cost about 1,650 time points, and under the trapezoidal rule it costs about a fifth fewer. Each stage of logic in series in a transfer adds 5 to 15 of them under Gear (`doc/failures/simulation-cost-per-transfer.md`). The steady runs already hold only the transfers that their measurement needs, so the sign-off stays well above 45 minutes until the controller and the power stage's drivers have about half as many stages in series in each transfer. The longest run is the enable run at ff_hot and 400 uW, which goes to its limit because the pump cannot hold VDD there.
 
 ### Simulator settings
 
-Every run uses Gear integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 3e-17 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net. With a charge tolerance of 1e-16 C, 15 of the 41 macro runs of run F stopped with "timestep too small", mostly at ss_cold; with 3e-17 C no run of run H or run J stopped, and one of run I did (the enable run at ss_cold and 400 uW). A stop happens where one step holds a whole cascade of logic edges, triggered by a slow ramp such as the hold-off node, and Newton fails on it. ngspice then retries from the last failed iterate, and the PSP devices, which have no voltage limiting, never come back. `doc/failures/simulator-timestep-stall.md` gives the evidence and the runs that chose these settings. The macro benches print every 10 ns.
+Every macro run uses trapezoidal integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 1e-17 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The block benches and the sharing and bias start-up decks set Gear integration with a relative tolerance of 1e-4 in their own decks. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net. A run stops with "timestep too small" where one step holds a whole cascade of logic edges and Newton fails on it, since ngspice then retries from the last failed iterate and the PSP devices, which have no voltage limiting, never come back. Under Gear, a charge tolerance of 1e-16 C stopped 15 of the 41 macro runs of run F, while with 3e-17 C no run of run H or run J stopped, and one of run I did (the enable run at ss_cold and 400 uW), as `doc/failures/simulator-timestep-stall.md` records. The trapezoidal rule takes longer steps at the same tolerances, and at 3e-17 C it stopped two runs, each at a built-in diode, so the charge tolerance is now 1e-17 C and the PV stack's junction is a source. At these settings the whole steady deck at tt and 30 uW takes 173,121 Newton iterations against 214,838 under Gear at 3e-17 C, and in run X every figure lies within 0.08% of run T's under Gear (`doc/failures/simulator-trapezoidal-stops.md`). The macro benches print every 10 ns.
 
 ## Layout
 

@@ -59,7 +59,7 @@ The settings were chosen on these decks (commit 55cb0fa and before):
 
 ## Fix and what is still open
 
-The sign-off configuration now sets `chgtol=3e-17` and `trtol=1`, both tighter than the defaults, with reltol still 1e-3, and the macro benches print every 10 ns with no step limit. With `chgtol=1e-16`, 15 of the 41 runs of the macro benches stopped in run F (the sign-off on commit 65a11c2).
+The sign-off configuration then set `chgtol=3e-17` and `trtol=1` under Gear, both tighter than the defaults, with reltol still 1e-3 (it has since moved to the trapezoidal rule at 1e-17 C, in the note on the trapezoidal stops), and the macro benches print every 10 ns with no step limit. With `chgtol=1e-16`, 15 of the 41 runs of the macro benches stopped in run F (the sign-off on commit 65a11c2).
 
 The tighter tolerance was first tried on the decks above, and then on the whole steady bench at ss_cold through `signoff sim`, on commit 125c301 with the tolerance and a count of 20 entries of S1 at 100 and 200 uW changed in the working copy (most of these runs started before the brown-out detector was added to the controller): the three 200 uW samples, the 30 uW nominal run and its three samples, and the 100 uW and 400 uW runs all ran to their ends, where samples 2 and 3 at 200 uW, samples 2 and 3 at 30 uW, and the 100 uW and 400 uW runs had stopped in run F. Their figures met every row of the bench at that corner.
 
