@@ -84,7 +84,7 @@ The controller's low-supply detector shortens its hold-off, time-out and sharing
 
 #### Run T
 
-Run T is the whole of `.ci/run` on commit eaab370 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and the table's last column names each figure's source. It took 202.6 minutes on 8 cores (Run times) and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. The model's goal (model_error_400u_points, at most 3) was met with 0.365 points, and the faults check caught both planted faults of the macro. Runs Q and R, on the same circuits in commit cc3a461, an earlier commit of this change that did not land, gave the same figures to the digits shown.
+Run T is the whole of `.ci/run` on commit eaab370 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and the table's last column names each figure's source. It ran under Gear integration and took 202.6 minutes on 8 cores, the first 141 of them beside the six runs of run S (Crossing corners), and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot. The model's goal (model_error_400u_points, at most 3) was met with 0.365 points, and the faults check caught both planted faults of the macro. Runs Q and R, on the same circuits in commit cc3a461, an earlier commit of this change that did not land, gave the same figures to the digits shown.
 
 | Row | Limit | Figure in run T, by corner | Condition | Source |
 |---|---|---|---|---|
@@ -711,7 +711,7 @@ Under Gear a transfer cost about 1,650 time points, and under the trapezoidal ru
 
 ### Simulator settings
 
-Every macro run uses trapezoidal integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 1e-17 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The block benches and the sharing and bias start-up decks set Gear integration with a relative tolerance of 1e-4 in their own decks. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net. A run stops with "timestep too small" where one step holds a whole cascade of logic edges and Newton fails on it, since ngspice then retries from the last failed iterate and the PSP devices, which have no voltage limiting, never come back. Under Gear, a charge tolerance of 1e-16 C stopped 15 of the 41 macro runs of run F, while with 3e-17 C no run of run H or run J stopped, and one of run I did (the enable run at ss_cold and 400 uW), as `doc/failures/simulator-timestep-stall.md` records. The trapezoidal rule takes longer steps at the same tolerances, and at 3e-17 C it stopped two runs, each at a built-in diode, so the charge tolerance is now 1e-17 C and the PV stack's junction is a source. At these settings the whole steady deck at tt and 30 uW takes 173,121 Newton iterations against 214,838 under Gear at 3e-17 C, and in run X every figure lies within 0.08% of run T's under Gear (`doc/failures/simulator-trapezoidal-stops.md`). The macro benches print every 10 ns.
+Every macro run uses trapezoidal integration with a relative tolerance of 1e-3, a charge tolerance (`chgtol`) of 1e-17 C and a truncation-error factor (`trtol`) of 1, and no bench limits its time step. The block benches and the sharing and bias start-up decks set Gear integration with a relative tolerance of 1e-4 in their own decks. The defaults (10 fC and 7) let ngspice step straight over the controller's edges, because 10 fC is more than the whole charge of a controller net. A run stops with "timestep too small" where one step holds a whole cascade of logic edges and Newton fails on it, since ngspice then retries from the last failed iterate and the PSP devices, which have no voltage limiting, never come back. Under Gear, a charge tolerance of 1e-16 C stopped 15 of the 41 macro runs of run F, while with 3e-17 C no run of run H or run J stopped, and one of run I did (the enable run at ss_cold and 400 uW), as `doc/failures/simulator-timestep-stall.md` records. The trapezoidal rule takes longer steps at the same tolerances, and at 3e-17 C it stopped two runs, each at a built-in diode, so the charge tolerance is now 1e-17 C and the PV stack's junction is a source. At 1e-17 C one more run stopped, at the bias block's start-up node, and the bias block now carries estimated wire loads on its own nets, as the other blocks do. At these settings the whole steady deck at tt and 30 uW takes 173,121 Newton iterations against 214,838 under Gear at 3e-17 C, and in run X every figure lies within 0.08% of run T's under Gear (`doc/failures/simulator-trapezoidal-stops.md`). The macro benches print every 10 ns.
 
 ## Layout
 
