@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The power s
 
 ## Results
 
-Run X is the whole of `.ci/run` on commit a788700 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it, alone on the machine. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and the table's last column names each figure's source. It took 66.3 minutes on 8 cores (Run times) and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. The model's goal (model_error_400u_points, at most 3) was met with 0.362 points, and the faults check caught both planted faults of the macro. Run X integrates with the trapezoidal rule where run T used Gear (Simulator settings), and its bias block carries estimated wire loads on its own nets. Each of its 158 values lies within 0.08% of run T's.
+Run X is the whole of `.ci/run` on commit a788700 in a clean clone with an empty HOME and CI=true, with a copy of the shared folder beside it, alone on the machine. Every macro bench simulated the merged extraction of the drawn power stage, with the other blocks as schematics, and the table's last column names each figure's source. It took 66.3 minutes on 8 cores (Run times) and exited 0. The power stage ended SIGNOFF PASS, and the macro SIGNOFF OPEN, with every row met except enable_recovery_400u at ff_hot, which stands in `signoff/pending`. The model's goal (model_error_400u_points, at most 3) was met with 0.362 points, and the faults check caught both planted faults of the macro. Run X integrates with the trapezoidal rule where run T used Gear (Simulator settings), and its bias block carries estimated wire loads on its own nets. Each of its 158 values lies within 0.08% of run T's. Run Y, the same on commit ec9b755, which changes only bench time limits and documents after a788700, took 64.6 minutes and gave every value of run X.
 
 | Row | Limit | Figure in run X, by corner | Condition | Source |
 |---|---|---|---|---|

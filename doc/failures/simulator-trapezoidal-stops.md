@@ -41,4 +41,4 @@ Run W, `.ci/run` on commit 8ee8d25 (trapezoidal, 1e-17 C, the PV junction as a s
 
 ## Cause and fix
 
-As under Gear, a stop starts at a step that holds a cascade of logic edges, and ngspice then retries from the last failed iterate, where the PSP devices cannot recover (the note on the simulator's stops at controller state changes). With the longer steps of the trapezoidal rule, a step can hold a cascade more often at the same tolerance, which fits the two stops at 3e-17 C. The charge tolerance sets the step at the logic edges, where a controller net holds only a few fC, so the sign-off now uses the trapezoidal rule with chgtol 1e-17 C, reltol 1e-3 and trtol 1. As before, small changes move the instants where Newton fails, so a later change to the circuit could bring a stop back. Run X, `.ci/run` on commit a788700 with these settings and the bias block's wire loads, ran every macro run to its end without a stop, in 66.3 minutes, and each of its 158 values lies within 0.08% of run T's. One clean sign-off is the same evidence on which the Gear settings were chosen, and it does not show that no run can stop.
+As under Gear, a stop starts at a step that holds a cascade of logic edges, and ngspice then retries from the last failed iterate, where the PSP devices cannot recover (the note on the simulator's stops at controller state changes). With the longer steps of the trapezoidal rule, a step can hold a cascade more often at the same tolerance, which fits the two stops at 3e-17 C. The charge tolerance sets the step at the logic edges, where a controller net holds only a few fC, so the sign-off now uses the trapezoidal rule with chgtol 1e-17 C, reltol 1e-3 and trtol 1. As before, small changes move the instants where Newton fails, so a later change to the circuit could bring a stop back. Run X, `.ci/run` on commit a788700 with these settings and the bias block's wire loads, ran every macro run to its end without a stop, in 66.3 minutes, and each of its 158 values lies within 0.08% of run T's. Run Y, the same on commit ec9b755, ran without a stop too and gave the same values. Two clean sign-offs are the kind of evidence on which the Gear settings were chosen, and they do not show that no run can stop.
