@@ -3,16 +3,17 @@
 * Photocurrent follows light and is held over temperature.
 
 * Junction of the stack
-* This is the SPICE diode's equation, with its scaling of IS over temperature from a
-* TNOM of 27 C, written as a source. The diode element stopped a trapezoidal run of the
+* This is the SPICE diode's equation, with its scaling of IS over temperature from
+* TNOM, written as a source. The diode element stopped a trapezoidal run of the
 * enable bench at ss_cold and 400 uW with "timestep too small", where the source runs on.
 .param stack_is = 1.27n
 .param stack_n = 2.66
 .param stack_eg = 2.24
 .param stack_xti = 6
-.func stack_kelvin() {temper + 273.15}
-.func stack_vte() {stack_n * 8.6173303e-5 * stack_kelvin()}
-.func stack_is_t() {stack_is * exp((stack_kelvin() / 300.15 - 1) * stack_eg / stack_vte() + stack_xti / stack_n * ln(stack_kelvin() / 300.15))}
+.param stack_tnom = 27
+.func stack_ratio() {(temper + 273.15) / (stack_tnom + 273.15)}
+.func stack_vte() {stack_n * 8.6173303e-5 * (temper + 273.15)}
+.func stack_is_t() {stack_is * exp((stack_ratio() - 1) * stack_eg / stack_vte() + stack_xti / stack_n * ln(stack_ratio()))}
 
 .subckt pv_stack VIN VSS light=1
 iph VSS junction dc {1.707m*light}
